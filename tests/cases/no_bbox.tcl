@@ -1,0 +1,2 @@
+box 0 -48 276 48
+paint metal1

@@ -1,0 +1,2 @@
+puts "stopping before the closing line"
+exit 0
