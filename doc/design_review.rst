@@ -1,0 +1,144 @@
+Design review
+=============
+
+The plan was reviewed before design work started (rows R1 to R12). Rows P1 to P10 were found while drawing the first cells and in a review of the plan change that followed, and rows S1 to S4 come from a second reading of the plan. Each row keeps the failing case, its fix and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R1
+     - high
+     - A single-height nwell island cannot abut its own copy flipped across VGND. The two dense islands end up 0.16 um apart where nwell.2a needs 1.27 um, and an island that starts high enough to clear its copy is too narrow for nwell.1 (0.84 um).
+     - thr3_1 and fathr_1 are double-height cells with VPWR at both outer edges. The island spans y = 1.27 to 3.49 um in the dense template and 1.46 to 3.98 um in the tall one.
+     - Not built yet. Check abutment of ``signoff run`` on fr272 and fr238 with both cells, and the routed blocks.
+   * - R2
+     - high
+     - No single sizing of the threshold gate gives the inverted carry at all four corners. At tt 0.4 V the carry window needs VB above VDD, there is no window at 1.8 V, and pfet-heavy sizings lose ss −40 °C 0.4 V. A fixed VB/VDD ratio in the supply sweep gives a false minimum supply.
+     - A VB search bench on the extracted cells chooses the sizing and the bias of each corner. The swing limits are set first and are not relaxed. A missed corner stays in signoff/pending with its measured windows. The minimum-supply bench takes VB at each step from the search's table.
+     - Not built yet. The VB search bench, the thr3_1 levels in check logic and the minimum-supply bench.
+   * - R3
+     - medium
+     - Forward bias at 1.8 V is costly. VB = 0.9 V pulls about 32 uA per pfet from VDD into the bias pin at tt, and about 40 uA at ss 100 °C.
+     - A [[spec]] row limits the bias-pin current to 1 nA per cell at each corner.
+     - Not built yet. That spec row at all four corners.
+   * - R4
+     - medium
+     - Compaction that constrains only pairs lying within rule distance in the source loses distant pairs. A poly contact 0.42 um above the ndiff of a tall inv_1 lands 0.075 um from it in the dense cell, under licon.14 (0.19 um).
+     - Constrain each pair of facing edges that overlap in x, whatever their distance in the source, and Euclidean pairs whose x gap is under the rule.
+     - Not built yet. A unit test with a source pair far beyond its rule, and check drc of ``signoff run signoff/fr238.toml`` on all dense cells.
+   * - R5
+     - medium
+     - With the first X1 sizing (nfet 0.6 um, pfet 0.75 um) and a poly contact in the diffusion column, the dense cell overflows by 0.035 um. The fold then makes 0.375 um fingers, under the minimum.
+     - Fold only into fingers within the legal range, or else stop and print the overflowing chain. The X1 limits are given per column.
+     - Not built yet. Unit tests just under and just over each limit.
+   * - R6
+     - medium
+     - Magic extracts a standard-cell nfet narrower than 0.42 um as special_nfet_01v8, and ngspice has no nfet_01v8 bin there. Folding 0.8 um into two 0.40 um fingers therefore fails LVS against the CDL.
+     - 0.42 um is the narrowest nfet finger we use, so the dense nfet widths with no legal fold are 0.615 to 0.84 um.
+     - Applied in the tall cells. inv_1 uses nfet W = 0.48 um and pfet W = 0.75 um, with no finger under 0.42 um, and check lvs of ``signoff run signoff/fr272.toml`` passes on fr272__inv_1. The dense unit tests inside each window are not built yet.
+   * - R7
+     - medium
+     - Dense psdm starts at the 1.19 um implant line, so licon.9 (0.11 um) keeps the poly contact top at or under 1.08 um. An nfet of 0.55 um under the contact passes Magic and the KLayout deck but breaks licon.9, because neither checks it against a mask-hint implant.
+     - The rule table holds licon.9 against the implant line. An nfet under a poly contact is at most 0.485 um wide in the dense template.
+     - inv_1's nfet (0.48 um) lies under its poly contact and is within 0.485 um. The licon.9 row of the rule table and its unit tests (just under and just over 0.485 um) come with the retargeter, which is not built yet.
+   * - R8
+     - medium
+     - ORFS buffers each top-level port at global placement unless DONT_BUFFER_PORTS = 1. A bias near 0.2 V sent through a buffer turns the carry gates into NAND3 or NOR3, and routed LVS still passes.
+     - DONT_BUFFER_PORTS = 1, bias nets dont_touch, island cells dont_use in synthesis, and a project check that each bias net in the routed DEF reaches only bias pins and its port.
+     - Not built yet. The bias-net check with its three DEF fixtures, and the routed blocks.
+   * - R9
+     - medium
+     - Island cells cut the nwell bands of the rows they span. In a row of fathr_1, inv_1 and thr3_1, the band of inv_1 joins no other nwell and gets no tap, so its pfet body floats.
+     - A committed placement step puts a tap cell against both sides of each island cell before the tap grid.
+     - Not built yet. Check routed (LVS of the bodies) on both blocks.
+   * - R10
+     - medium
+     - Magic grows implants 0.125 um around each diffusion. A tall cell with a diffusion 0.155 um from its side edge leaves implant 0.03 um from a kit cell's full-width band, where nsdm.1 and psdm.1 need 0.38 um.
+     - Both templates give the implants as full-width mask hints, the tall one with the kit's extents.
+     - The tall cells give nsdm (up to y = 1.015 um) and psdm (from 1.355 um) as full-width mask hints with the kit's extents. Check abutment of ``signoff run signoff/fr272.toml`` covers it by placing the cells beside three kit cells.
+   * - R11
+     - medium
+     - The fault builds ran ``make dense`` as retargeting only, so DRC, LVS and LEF read the clean GDS and no fault could be caught. Magic also exits 0 after an uncaught Tcl error when its input is /dev/null.
+     - ``make dense`` remakes the dense scripts, GDS and LEF. Each Magic run catches its script's errors and exits 1.
+     - Each Magic run goes through scripts/magic_batch, which fails on a Tcl error or a missing closing line. The unit tests in tests/ cover it (a cell script with a Tcl error must give a non-zero exit status, and a missing file must fail). The ``make dense`` part is not built yet and will be covered by the faults of fr238.
+   * - R12
+     - medium
+     - On 2 cores, about 57 arc side states at 25 points with a 7 s model load and 0.45 s per full-adder transient need about 80 CPU-minutes of characterisation, and CI takes about 81 minutes. Inverter delay runs from 1.6 us at tt 0.4 V to 1.2 ms at ss −40 °C 0.4 V, so windows scaled by 100 miss the edge.
+     - One cell copy per load in each deck, num_threads=1, and windows from a first delay estimate. Stage times are printed and kept in doc/ci_budget.md for 8 and 2 cores, and a 2-core time over 60 minutes is a row in signoff/pending.
+     - Not built yet (the characteriser and doc/ci_budget.md). The timed CI run on 8 cores and under taskset on 2 cores.
+   * - P1
+     - high
+     - Tall cells drawn as planned (pfet_01v8, no hvtp) fail hvtp.1 and hvtp.2 of the KLayout deck in ``signoff run signoff/fr272.toml --only abutment``. Each sky130_fd_sc_hd cell carries hvtp over its full width from y = 1.25 um to the top edge, and where a kit cell below-left and a kit cell above-right meet at a corner of our cell, the two bands touch at one point. Making every pfet hvt, as the kit does, passes abutment but breaks the subthreshold design. An hvt inverter (nfet 0.48 um, pfet 0.75 um) at ss −40 °C 0.4 V takes about 45 ms to rise into 2 fF, and the threshold gate at its carry setting has no VB window at ss −40 °C 0.4 V.
+     - Tall cells keep pfet_01v8 and carry a full-width hvtp mask hint from y = 2.53 to 2.91 um (0.38 um, overhanging the VPWR edge by 0.19 um). Around every corner where kit cells and ours meet, hvtp then covers all four quadrants. hvtp.4 keeps every pfet gate top at or under 2.35 um, so the widest tall pfet finger is 0.865 um. The dense template has no kit neighbours and no hvtp, and one CDL serves both libraries. This change was taken to a separate review of the plan change before the cells were redrawn, and findings P2 to P6 came from it.
+     - Check abutment of ``signoff run signoff/fr272.toml`` (with three kit cells), and the project check of P2 on each tall cell.
+   * - P2
+     - high
+     - hvtp.4 (0.18 um from hvtp to a pfet_01v8 gate) is not in the KLayout deck that signoff uses. The kit's fuller deck writes it as a separation check, which misses a gate that overlaps the strip, and Magic checks it only between devices, not against a mask hint. A gate straddling the strip passes every deck and LVS as a half-hvt device.
+     - scripts/hvtp_check.py checks each built tall cell. It fails on any pfet gate closer than 0.18 um to, or overlapping, the cell's own hvtp or the hvtp a neighbour can bring (a band beyond each side edge from 1.25 to 2.91 um, and one above the top edge). The fr272 template states the gate limit (2.35 um), and the retargeter's input check will require it.
+     - tests/hvtp.test (a gate 0.18 and 0.175 um from the strip and from a side edge, overlapping and straddling gates, two gates in both orders, bad inputs) and ``make check-hvtp`` in ``make test``. The check on the routed tall block is not built yet.
+   * - P3
+     - medium
+     - Where our strip meets a kit band and no cell lies across the VPWR edge on the kit cell's side, the hvtp joins through a neck 0.19 um wide (hvtp.1). This happens in the top row of a block with an odd number of rows and beside a macro or blockage. Signoff's abutment array has full rows, so it cannot show it.
+     - Blocks that mix our tall cells with kit cells keep VGND outermost, or draw a full-width hvtp bar 0.38 um tall at an outer VPWR edge. Our own blocks use only our cells. The rule goes into the library notes for users.
+     - Not built yet (the routed tall block and the library notes), listed in signoff/pending.
+   * - P4
+     - medium
+     - Tall island cells (thr3_1, fathr_1) flanked by our taps fail hvtp.1 at an outer VPWR edge when a kit cell in the next row lines up with the island's side.
+     - Tall island cells carry the strip at both outer VPWR edges (y = −0.19 to 0.19 um and 5.25 to 5.63 um), and none at the middle VGND edge.
+     - Not built yet, listed in signoff/pending with the two cells.
+   * - P5
+     - low
+     - With only the strip, tap_1 alone has 0.46 × 0.38 = 0.175 um² of hvtp, under hvtp.5 (0.265 um²), which the deck that signoff uses does not check.
+     - tap_1 has no gates, so it carries hvtp from 1.25 to 2.91 um, as the kit's tap does. fill_1 will do the same.
+     - Drawn in tap_1. No check of hvtp.5 runs on our cells.
+   * - P6
+     - medium
+     - The gate limit of P1 shrinks the tall pfet range that can fold. Only 0.84, 0.85 and 0.86 um fingers fold into two legal dense fingers on the 5 nm grid, and tall nfets never fold, because the tall maximum (0.73 um) lies inside the window with no dense form.
+     - inv_2, buf_2 and the output stages of famir_1 use pfet fingers of 0.84 to 0.86 um to exercise folding. The retargeter's input check refuses a tall pfet gate above 2.35 um, and its step 5 drops the strip.
+     - Not built yet, listed in signoff/pending with those cells and the input check.
+   * - P7
+     - medium
+     - ngspice's default gmin (1e-12 S) is comparable to subthreshold currents at ss −40 °C 0.4 V. An hvt inverter with its input low reads 0.205 V at the default gmin and 0.379 V at 1e-15 S.
+     - The 0.4 V configurations and the characteriser set gmin to 1e-15 S.
+     - ``[spice] options`` in signoff/fr272.toml. The characteriser is not built yet.
+   * - P8
+     - medium
+     - scnmos and scpmos are locked types in the sky130A tech file, so a script that paints them is silently ignored. The first tall GDS held plain nmos and pmos and no areaid.standardc. Magic also only prints a message for an unknown layer.
+     - magic/build_cell.tcl unlocks the types, and runs the cell script with paint, erase and label wrapped so that an unknown layer fails the build.
+     - Unit tests build-inverter (the .mag holds scnmos and scpmos) and build-unknown-layer.
+   * - P9
+     - medium
+     - Two island cells in adjoining row pairs whose side edges line up at one x put their flanking taps corner to corner on the VPWR line, which fails hvtp.1 and hvtp.2, nwell.1 in both templates and nwell.2a in the dense one.
+     - The placement step forbids that alignment, together with the rule of S2.
+     - Not built yet, listed in signoff/pending.
+   * - P10
+     - low
+     - The bias-current row (1 nA per cell) allows about 0.3 V of forward bias on the islands at 0.4 V, not the plan's 0.4 V.
+     - No design change. doc/threshold_gate.md states the bound that the row sets.
+     - Not built yet, listed in signoff/pending with the report.
+   * - S1
+     - high
+     - thr3_1 stands in both 1.8 V configurations, but a sizing that works at both 0.4 V corners acts as NOR3 at 1.8 V, and a pfet-heavy sizing has no window at ss −40 °C 0.4 V. The pending list could then never empty, and no release could be made.
+     - A second, pfet-heavy threshold cell serves the 1.8 V pair, with the swing and bias-current limits unchanged. This is decided when the gate is built and is reviewed as a plan change then.
+     - Not built yet, listed in signoff/pending.
+   * - S2
+     - high
+     - Two island cells in adjoining row pairs meet across a VPWR edge. At some x offsets the row nwell bands beside them join through a neck one site (0.46 um) wide, under nwell.1 (0.84 um), or stand 0.46 um apart, under nwell.2a (1.27 um). A block can pass only through a lucky placement.
+     - The placement step keeps the facing edges of island cells in adjoining row pairs at least two sites apart, or overlapping by at least four sites. The rule is stated for library users.
+     - Not built yet, listed in signoff/pending.
+   * - S3
+     - medium
+     - With one or two inputs high, thr3_1 draws about one device's on-current continuously. The characteriser counts this as leakage and subtracts it, and the comparison bench sets no period. At 0.4 V the static energy of one operation (about 1.6 fJ over 16 us) is several times the load's CV² (0.32 fJ), so leaving it out makes the threshold adder look cheaper than the kit's adder.
+     - Comparison energy is the total energy from VPWR and the bias pins per operation, leakage included, over one stated period and input sequence common to the compared cells. Static power is reported beside it.
+     - Not built yet, listed in signoff/pending.
+   * - S4
+     - medium
+     - The VB search runs only at the corners, and at tt only 0.40 V is usable, so the minimum-supply sweep from 0.20 to 0.60 V has nothing to interpolate. A VB held at its 0.40 V centre leaves the gate outside its window at 0.20 V and at 0.60 V, and the sweep reports a bias error instead of the minimum supply.
+     - The VB search runs at supplies from 0.20 to 0.60 V in 50 mV steps, for each bias setting and each process and temperature swept. The sweep interpolates only between those points.
+     - Not built yet, listed in signoff/pending.
