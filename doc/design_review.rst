@@ -81,7 +81,7 @@ The plan was reviewed before design work started (rows R1 to R12). Rows P1 to P1
      - high
      - hvtp.4 (0.18 um from hvtp to a pfet_01v8 gate) is not in the KLayout deck that signoff uses. The kit's fuller deck writes it as a separation check, which misses a gate that overlaps the strip, and Magic checks it only between devices, not against a mask hint. A gate straddling the strip passes every deck and LVS as a half-hvt device.
      - scripts/hvtp_check.py checks each built tall cell. It fails on any pfet gate closer than 0.18 um to, or overlapping, the cell's own hvtp or the hvtp a neighbour can bring (a band beyond each side edge from 1.25 to 2.91 um, and one above the top edge). The fr272 template states the gate limit (2.35 um), and the retargeter's input check will require it.
-     - tests/hvtp.test (a gate 0.18 and 0.175 um from the strip and from a side edge, overlapping and straddling gates, two gates in both orders, bad inputs) and ``make check-hvtp`` in ``make test``. The check on the routed tall block is not built yet.
+     - tests/hvtp.test (a gate 0.18 and 0.175 um from the strip and from a side edge, a gate corner 0.1796 um diagonal to an hvtp corner, overlapping and straddling gates, two gates in both orders, bad inputs) and ``make check-hvtp`` in ``make test``. The check on the routed tall block is not built yet.
    * - P3
      - medium
      - Where our strip meets a kit band and no cell lies across the VPWR edge on the kit cell's side, the hvtp joins through a neck 0.19 um wide (hvtp.1). This happens in the top row of a block with an odd number of rows and beside a macro or blockage. Signoff's abutment array has full rows, so it cannot show it.

@@ -1,7 +1,5 @@
-import math
 import os
 import sys
-from fractions import Fraction
 
 import klayout.db as db
 
@@ -39,45 +37,6 @@ def layer(layout, cell, number):
     return db.Region(cell.begin_shapes_rec(index))
 
 
-def cross(origin, a, b):
-    return (a.x - origin.x) * (b.y - origin.y) - (a.y - origin.y) * (b.x - origin.x)
-
-
-def within(point, edge):
-    return (min(edge.p1.x, edge.p2.x) <= point.x <= max(edge.p1.x, edge.p2.x)
-            and min(edge.p1.y, edge.p2.y) <= point.y <= max(edge.p1.y, edge.p2.y))
-
-
-def meet(first, second):
-    sides = [cross(second.p1, second.p2, first.p1), cross(second.p1, second.p2, first.p2),
-             cross(first.p1, first.p2, second.p1), cross(first.p1, first.p2, second.p2)]
-    if sides[0] * sides[1] < 0 and sides[2] * sides[3] < 0:
-        return True
-    ends = [(first.p1, second), (first.p2, second), (second.p1, first), (second.p2, first)]
-    return any(side == 0 and within(point, edge) for side, (point, edge) in zip(sides, ends))
-
-
-# squared distances stay exact, so a gate at exactly the limit is not failed by rounding
-def point_distance(point, edge):
-    dx, dy = edge.dx(), edge.dy()
-    px, py = point.x - edge.p1.x, point.y - edge.p1.y
-    length = dx * dx + dy * dy
-    along = px * dx + py * dy
-    if length == 0 or along <= 0:
-        return Fraction(px * px + py * py)
-    if along >= length:
-        qx, qy = point.x - edge.p2.x, point.y - edge.p2.y
-        return Fraction(qx * qx + qy * qy)
-    return Fraction(px * px + py * py) - Fraction(along * along, length)
-
-
-def edge_distance(first, second):
-    if meet(first, second):
-        return Fraction(0)
-    return min(point_distance(first.p1, second), point_distance(first.p2, second),
-               point_distance(second.p1, first), point_distance(second.p2, first))
-
-
 def check(path):
     if not os.path.isfile(path):
         raise Problem("no such file")
@@ -110,7 +69,6 @@ def check(path):
     hvtp.insert(db.Box(frame.right, side_bottom, frame.right + reach, side_top))
     hvtp.insert(db.Box(frame.left - reach, top_bottom, frame.right + reach, top_top))
     hvtp.merge()
-    hvtp_edges = list(hvtp.edges().each())
 
     # GATES
     poly = layer(layout, top, POLY)
@@ -120,24 +78,29 @@ def check(path):
     if gates.is_empty():
         return True, f"pass {name}: no pfet gate"
 
-    worst = None
-    for gate in sorted(gates.each(), key=lambda polygon: (polygon.bbox().left, polygon.bbox().bottom)):
-        overlaps = not (db.Region(gate) & hvtp).is_empty()
-        distance = min(edge_distance(edge, other) for edge in gate.each_edge() for other in hvtp_edges)
-        if overlaps:
-            distance = Fraction(-1)
-        if worst is None or distance < worst[0]:
-            worst = (distance, gate.bbox())
-
-    distance, box = worst
+    # EdgePair.distance rounds to whole units, so decisions come from the checks and reports from to_dtype
+    limit = units(layout, LIMIT)
     dbu = layout.dbu
-    where = f"({box.left * dbu:.3f},{box.bottom * dbu:.3f};{box.right * dbu:.3f},{box.top * dbu:.3f})"
-    if distance < 0:
-        return False, f"fail {name}: gate overlaps hvtp at {where}"
-    microns = math.sqrt(distance) * dbu
-    if distance < units(layout, LIMIT) ** 2:
-        return False, f"fail {name}: gate at {where} {microns:.3f} um from hvtp"
-    return True, f"pass {name}: least gate-to-hvtp distance {microns:.3f} um"
+
+    def where(box):
+        return f"({box.left * dbu:.3f},{box.bottom * dbu:.3f};{box.right * dbu:.3f},{box.top * dbu:.3f})"
+
+    touching = gates.interacting(hvtp)
+    if not touching.is_empty():
+        box = min(touching.each(), key=lambda polygon: (polygon.bbox().left, polygon.bbox().bottom)).bbox()
+        if (touching & hvtp).is_empty():
+            return False, f"fail {name}: gate at {where(box)} 0.000 um from hvtp"
+        return False, f"fail {name}: gate overlaps hvtp at {where(box)}"
+
+    pairs = list(gates.separation_check(hvtp, limit).each())
+    if pairs:
+        pair = min(pairs, key=lambda pair: pair.to_dtype(dbu).distance())
+        gate = next(polygon for polygon in gates.each() if pair.first.bbox().inside(polygon.bbox()))
+        return False, f"fail {name}: gate at {where(gate.bbox())} {pair.to_dtype(dbu).distance():.4f} um from hvtp"
+
+    reach = max(frame.width(), frame.height()) + 2 * reach
+    least = min(pair.to_dtype(dbu).distance() for pair in gates.separation_check(hvtp, reach).each())
+    return True, f"pass {name}: least gate-to-hvtp distance {least:.3f} um"
 
 
 def main(paths):

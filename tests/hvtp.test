@@ -33,7 +33,7 @@ proc hvtp {args} {
 test hvtp-cases {the generator writes one GDS per case} -body {
     list [run $python $root/tests/cases/hvtp_cases.py $cases] \
         [lsort [glob -nocomplain -tails -directory $cases *]]
-} -result {{0 {}} {across_strip.gds far_gate_first.gds inside_strip.gds limit_below.gds limit_side.gds near_below.gds near_below_coarse.gds near_gate_first.gds near_side.gds no_boundary.gds no_gate.gds touching_strip.gds}}
+} -result {{0 {}} {across_strip.gds far_gate_first.gds inside_strip.gds limit_below.gds limit_side.gds near_below.gds near_below_coarse.gds near_corner.gds near_gate_first.gds near_side.gds no_boundary.gds no_gate.gds touching_strip.gds}}
 
 test hvtp-limit-below {a gate top exactly 0.18 um below the strip passes} -body {
     hvtp [case limit_below]
@@ -41,7 +41,7 @@ test hvtp-limit-below {a gate top exactly 0.18 um below the strip passes} -body 
 
 test hvtp-near-below {a gate top 0.175 um below the strip fails} -body {
     hvtp [case near_below]
-} -result {1 {fail near_below: gate at (0.600,1.600;0.750,2.355) 0.175 um from hvtp} {}}
+} -result {1 {fail near_below: gate at (0.600,1.600;0.750,2.355) 0.1750 um from hvtp} {}}
 
 test hvtp-touching-strip {a gate whose top touches the strip fails} -body {
     hvtp [case touching_strip]
@@ -57,7 +57,12 @@ test hvtp-across-strip {a gate across the bottom edge of the strip fails as an o
 
 test hvtp-near-side {a gate 0.175 um from the side edge fails against the neighbour's hvtp} -body {
     hvtp [case near_side]
-} -result {1 {fail near_side: gate at (0.175,1.600;0.325,2.200) 0.175 um from hvtp} {}}
+} -result {1 {fail near_side: gate at (0.175,1.600;0.325,2.200) 0.1750 um from hvtp} {}}
+
+# 0.127 um in x and in y is 0.1796 um, which a distance rounded to whole nanometres would pass
+test hvtp-near-corner {a gate corner diagonal to an hvtp corner just under 0.18 um fails} -body {
+    hvtp [case near_corner]
+} -result {1 {fail near_corner: gate at (0.600,1.600;0.750,2.403) 0.1796 um from hvtp} {}}
 
 test hvtp-limit-side {a gate 0.18 um from the side edge passes} -body {
     hvtp [case limit_side]
@@ -77,7 +82,7 @@ test hvtp-no-gate {a cell without a pfet gate passes and says so} -body {
 
 test hvtp-coarse-unit {distances follow the database unit of the file} -body {
     hvtp [case near_below_coarse]
-} -result {1 {fail near_below_coarse: gate at (0.600,1.600;0.750,2.355) 0.175 um from hvtp} {}}
+} -result {1 {fail near_below_coarse: gate at (0.600,1.600;0.750,2.355) 0.1750 um from hvtp} {}}
 
 # INPUT ERRORS
 test hvtp-no-boundary {a cell without a boundary fails and says so} -body {

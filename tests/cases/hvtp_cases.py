@@ -40,6 +40,7 @@ CASES = {
     "near_gate_first": [FRAME, gate(0.3, 1.6, 2.33), gate(0.9, 1.6, 2.23)],
     "far_gate_first": [FRAME, gate(0.3, 1.6, 2.23), gate(0.9, 1.6, 2.33)],
     "no_gate": [FRAME, [("diff", (0.335, 1.6, 1.015, 2.2))]],
+    "near_corner": [FRAME[:3], [("hvtp", (0.877, 2.53, WIDTH, 2.91))], gate(0.6, 1.6, 2.403)],
     "no_boundary": [FRAME[1:], gate(0.6, 1.6, 2.2)],
 }
 
