@@ -25,13 +25,12 @@ box 29 0 63 149
 paint locali
 
 # WELL TIE
-box 27 316 65 476
+# one contact, so that the tie also fits between the nwell edge and the psdm strip of the dense row
+box 27 360 65 442
 paint nsubdiff
-foreach y {345 413} {
-    box 29 $y 63 [expr {$y + 34}]
-    paint nsubdiffcont
-}
-box 29 329 63 527
+box 29 384 63 418
+paint nsubdiffcont
+box 29 368 63 527
 paint locali
 
 # PORTS
