@@ -1,0 +1,174 @@
+import math
+import os
+import sys
+
+import klayout.db as db
+
+BOUNDARY = (235, 4)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+LICON = (66, 44)
+NSDM = (93, 44)
+PSDM = (94, 20)
+
+GDS_HEADER = b"\x00\x06\x00\x02"
+
+# least spacings in um
+LIMITS = {"nsd.7": 0.13, "psd.7": 0.13, "licon.9": 0.11}
+
+
+class Problem(Exception):
+    pass
+
+
+def units(layout, microns):
+    value = microns / layout.dbu
+    whole = round(value)
+    if abs(value - whole) > 1e-6:
+        raise Problem(f"{microns} um is off the database grid of {layout.dbu} um")
+    return whole
+
+
+def layer(layout, cell, number):
+    index = layout.find_layer(*number)
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index))
+
+
+def owner(shapes, edge):
+    for polygon in shapes.each():
+        if any(side.contains(edge.p1) and side.contains(edge.p2) for side in polygon.each_edge()):
+            return polygon
+    raise Problem(f"no shape holds the edge {edge}")
+
+
+# EdgePair.distance rounds to whole units, and both it and DEdge.euclidian_distance give 0 for the point
+# pairs that a diagonal corner can yield, so the gap is measured here from the ends of each edge in um.
+def gap(pair, dbu):
+    first, second = pair.to_dtype(dbu).first, pair.to_dtype(dbu).second
+
+    def span(edge, point):
+        if edge.is_degenerate():
+            return edge.p1.distance(point)
+        return edge.euclidian_distance(point)
+
+    return min(span(first, second.p1), span(first, second.p2), span(second, first.p1), span(second, first.p2))
+
+
+def judge(shapes, implant, butting, limit, reach, dbu):
+    # overlapping shapes
+    faults = [(None, polygon.bbox()) for polygon in shapes.overlapping(implant).each()]
+
+    # A touching shape is 0 um away, except along an edge shared with active of the other type (butting).
+    clear = shapes.not_overlapping(implant)
+    edges = clear.edges() - butting
+    sides = implant.edges()
+
+    def pairs(distance):
+        return edges.separation_check(sides, distance, metrics=db.Metrics.Euclidian,
+                                      zero_distance_mode=db.ZeroDistanceMode.IncludeZeroDistanceWhenTouching)
+
+    # spacing violations
+    # A diagonal corner can give the same point pair from both of its edges.
+    for pair in set(pairs(limit).each()):
+        faults.append((gap(pair, dbu), owner(clear, pair.first).bbox()))
+    least = min((gap(pair, dbu) for pair in pairs(reach).each()), default=None)
+    return faults, least
+
+
+def check(path):
+    # file
+    if not os.path.isfile(path):
+        raise Problem("no such file")
+    with open(path, "rb") as stream:
+        if stream.read(4) != GDS_HEADER:
+            raise Problem("not a GDS file")
+    # The reader prints its warnings on stdout among the report lines, and a bad file still raises.
+    options = db.LoadLayoutOptions()
+    options.warn_level = 0
+    layout = db.Layout()
+    layout.read(path, options)
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise Problem(f"{len(tops)} top cells, expected exactly one")
+    top = tops[0]
+    name = top.name
+
+    # BOUNDARY
+    if layer(layout, top, BOUNDARY).is_empty():
+        raise Problem(f"cell {name} has no boundary on {BOUNDARY[0]}/{BOUNDARY[1]}")
+
+    # ACTIVE AND CONTACTS
+    active = layer(layout, top, DIFF) + layer(layout, top, TAP)
+    nsdm = layer(layout, top, NSDM)
+    psdm = layer(layout, top, PSDM)
+    p_active = active & psdm
+    n_active = active & nsdm
+    poly_licons = layer(layout, top, LICON).overlapping(layer(layout, top, POLY)).not_overlapping(active)
+
+    # RULES
+    dbu = layout.dbu
+    frame = top.bbox()
+    reach = frame.width() + frame.height()
+    rules = [
+        ("nsd.7", "p-type active", p_active, "nsdm", nsdm, n_active.edges()),
+        ("psd.7", "n-type active", n_active, "psdm", psdm, p_active.edges()),
+        ("licon.9", "poly licon", poly_licons, "psdm", psdm, db.Edges()),
+    ]
+    faults = []
+    least = []
+    for order, (rule, shape, shapes, implant, region, butting) in enumerate(rules):
+        found, nearest = judge(shapes, region, butting, units(layout, LIMITS[rule]), reach, dbu)
+        faults += [(distance, order, box, rule, shape, implant) for distance, box in found]
+        least.append(f"{rule} none" if nearest is None else f"{rule} {nearest:.3f} um")
+
+    if not faults:
+        return True, f"pass {name}: least {', '.join(least)}", 0
+
+    # worst violation
+    def rank(fault):
+        distance, order, box = fault[:3]
+        return (distance is not None, distance or 0.0, order, box.left, box.bottom)
+
+    distance, order, box, rule, shape, implant = min(faults, key=rank)
+    where = f"({box.left * dbu:.3f},{box.bottom * dbu:.3f};{box.right * dbu:.3f},{box.top * dbu:.3f})"
+    if distance is None:
+        return False, f"fail {name}: {rule} {shape} at {where} overlaps {implant}", len(faults)
+    # Round down, so that a distance just under the limit never prints as the limit.
+    shown = math.floor(distance * 1e4 + 1e-6) / 1e4
+    return False, f"fail {name}: {rule} {shape} at {where} {shown:.4f} um from {implant}", len(faults)
+
+
+def main(paths):
+    if not paths:
+        print("usage: implant_check.py GDS...", file=sys.stderr)
+        return 1
+    failed = False
+    unread = False
+    violations = 0
+    for path in paths:
+        try:
+            passed, line, count = check(path)
+        except Exception as error:
+            print(f"implant_check: {path}: {error}", file=sys.stderr)
+            unread = True
+            continue
+        print(line, flush=True)
+        failed = failed or not passed
+        violations += count
+
+    # A count that leaves out an unread file could look clean to a bench, so it needs every file read.
+    if unread:
+        return 1
+    print(f"violations = {violations}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except Exception as error:
+        print(f"implant_check: {error}", file=sys.stderr)
+        sys.exit(1)
