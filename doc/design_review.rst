@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work started (rows R1 to R12). Rows P1 to P10 were found while drawing the first cells and in a review of the plan change that followed, and rows S1 to S4 come from a second reading of the plan. Each row keeps the failing case, its fix and the test or run that covers it.
+The plan was reviewed before design work started (rows R1 to R12). Rows P1 to P10 were found while drawing the first cells and in a review of the plan change that followed, and rows S1 to S4 come from a second reading of the plan. Rows D1 to D7 were found while building the retargeter and the first dense cells. D1 changed the plan, and one fresh reviewer went through the change before it was built, with Magic and the KLayout deck on small arrays of the dense cells; D2 to D4 come from that review. Each row keeps the failing case, its fix and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -31,22 +31,22 @@ The plan was reviewed before design work started (rows R1 to R12). Rows P1 to P1
      - medium
      - Compaction that constrains only pairs lying within rule distance in the source loses distant pairs. A poly contact 0.42 um above the ndiff of a tall inv_1 lands 0.075 um from it in the dense cell, under licon.14 (0.19 um).
      - Constrain each pair of facing edges that overlap in x, whatever their distance in the source, and Euclidean pairs whose x gap is under the rule.
-     - Not built yet. A unit test with a source pair far beyond its rule, and check drc of ``signoff run signoff/fr238.toml`` on all dense cells.
+     - fashrink constrains every pair of facing intervals in each column and every pair of columns closer than the rule. Unit test compact-far-pair (a poly contact 0.355 um above the diffusion in the source ends exactly 0.19 um above it), and check drc of ``signoff run signoff/fr238.toml`` on fr238__inv_1 and fr238__tap_1.
    * - R5
      - medium
      - With the first X1 sizing (nfet 0.6 um, pfet 0.75 um) and a poly contact in the diffusion column, the dense cell overflows by 0.035 um. The fold then makes 0.375 um fingers, under the minimum.
      - Fold only into fingers within the legal range, or else stop and print the overflowing chain. The X1 limits are given per column.
-     - Not built yet. Unit tests just under and just over each limit.
+     - The overflowing chain is printed and the run stops, writing nothing (unit tests compact-overflow and contact-nfet-over). The finger limits are tested just under and just over (finger-nfet-widest, finger-nfet-over, finger-pfet-widest, finger-pfet-over, contact-nfet-widest). The fold step is not built yet, so a finger over the dense maximum is refused with a message that says whether a legal fold exists (fold-needed-pfet). It stays in signoff/pending.
    * - R6
      - medium
      - Magic extracts a standard-cell nfet narrower than 0.42 um as special_nfet_01v8, and ngspice has no nfet_01v8 bin there. Folding 0.8 um into two 0.40 um fingers therefore fails LVS against the CDL.
      - 0.42 um is the narrowest nfet finger we use, so the dense nfet widths with no legal fold are 0.615 to 0.84 um.
-     - Applied in the tall cells. inv_1 uses nfet W = 0.48 um and pfet W = 0.75 um, with no finger under 0.42 um, and check lvs of ``signoff run signoff/fr272.toml`` passes on fr272__inv_1. The dense unit tests inside each window are not built yet.
+     - Applied in the tall cells. inv_1 uses nfet W = 0.48 um and pfet W = 0.75 um, with no finger under 0.42 um, and check lvs of ``signoff run signoff/fr272.toml`` passes on fr272__inv_1 and of ``signoff run signoff/fr238.toml`` on fr238__inv_1. The input check refuses a finger under 0.42 um. Unit tests fold-window-nfet (0.70 um) and fold-window-pfet (0.80 um) are refused with "no fold ... exists".
    * - R7
      - medium
      - Dense psdm starts at the 1.19 um implant line, so licon.9 (0.11 um) keeps the poly contact top at or under 1.08 um. An nfet of 0.55 um under the contact passes Magic and the KLayout deck but breaks licon.9, because neither checks it against a mask-hint implant.
      - The rule table holds licon.9 against the implant line. An nfet under a poly contact is at most 0.485 um wide in the dense template.
-     - inv_1's nfet (0.48 um) lies under its poly contact and is within 0.485 um. The licon.9 row of the rule table and its unit tests (just under and just over 0.485 um) come with the retargeter, which is not built yet.
+     - Changed by D1. The dense psdm now starts at 1.24 um, so licon.9 keeps the contact top at or under 1.13 um and the nfet under it at or under 0.535 um. The rule table holds licon.9 against the template's psdm line (unit tests contact-nfet-widest at 0.535 um and contact-nfet-over at 0.54 um, which stops on a chain through licon.9), and scripts/implant_check.py checks it on each built dense cell in ``make check-implants``.
    * - R8
      - medium
      - ORFS buffers each top-level port at global placement unless DONT_BUFFER_PORTS = 1. A bias near 0.2 V sent through a buffer turns the carry gates into NAND3 or NOR3, and routed LVS still passes.
@@ -66,7 +66,7 @@ The plan was reviewed before design work started (rows R1 to R12). Rows P1 to P1
      - medium
      - The fault builds ran ``make dense`` as retargeting only, so DRC, LVS and LEF read the clean GDS and no fault could be caught. Magic also exits 0 after an uncaught Tcl error when its input is /dev/null.
      - ``make dense`` remakes the dense scripts, GDS and LEF. Each Magic run catches its script's errors and exits 1.
-     - Each Magic run goes through scripts/magic_batch, which fails on a Tcl error or a missing closing line. The unit tests in tests/ cover it (a cell script with a Tcl error must give a non-zero exit status, and a missing file must fail). The ``make dense`` part is not built yet and will be covered by the faults of fr238.
+     - Each Magic run goes through scripts/magic_batch, which fails on a Tcl error or a missing closing line. The unit tests in tests/build.test and tests/retarget_input.test cover it (a script with a Tcl error, an unknown layer, a missing rail, a label off li1, an odd width and an empty file each give a non-zero exit status and leave no output). ``make dense`` remakes the dense scripts, GDS, LEF, CDL and Verilog with the fashrink sources as prerequisites, and the poly_diff_spacing fault of ``signoff run signoff/fr238.toml``, built with it, fails drc (poly.4 on fr238__inv_1).
    * - R12
      - medium
      - On 2 cores, about 57 arc side states at 25 points with a 7 s model load and 0.45 s per full-adder transient need about 80 CPU-minutes of characterisation, and CI takes about 81 minutes. Inverter delay runs from 1.6 us at tt 0.4 V to 1.2 ms at ss −40 °C 0.4 V, so windows scaled by 100 miss the edge.
@@ -142,3 +142,38 @@ The plan was reviewed before design work started (rows R1 to R12). Rows P1 to P1
      - The VB search runs only at the corners, and at tt only 0.40 V is usable, so the minimum-supply sweep from 0.20 to 0.60 V has nothing to interpolate. A VB held at its 0.40 V centre leaves the gate outside its window at 0.20 V and at 0.60 V, and the sweep reports a bias error instead of the minimum supply.
      - The VB search runs at supplies from 0.20 to 0.60 V in 50 mV steps, for each bias setting and each process and temperature swept. The sweep interpolates only between those points.
      - Not built yet, listed in signoff/pending.
+   * - D1
+     - high
+     - The dense template split nsdm and psdm exactly at the nwell edge (1.19 um). A tap needs psdm over its p-tie below that edge and nsdm over its n-tie above it, so beside a row cell its psdm meets the row cell's psdm corner to corner. Check drc and abutment of ``signoff run signoff/fr238.toml`` failed with psdm.1 and nsdm.1 (0.38 um) at the side edges, and the compactor, given the implants of the row cells beside the tap, found the tap 0.08 um over.
+     - The dense row keeps a band with no implant, as the kit's rows do: nsdm up to 1.02 um and psdm from 1.24 um, with the nwell edge still at 1.19 um. No device loses width (ndiff stays at or under 0.85 um and pdiff at or over 1.37 um), and the poly contact may now reach 1.13 um (R7). The compactor places each cell against the wells and implants of a row cell on each side.
+     - Check drc and abutment of ``signoff run signoff/fr238.toml`` pass on fr238__inv_1 and fr238__tap_1. Unit test compact-implants.
+   * - D2
+     - medium
+     - nsd.7 and psd.7 (0.13 um from an implant to active of the other type) are neither in the deck that signoff runs nor in the first rule table, and Magic does not see mask hints. The first dense tap put its p-tie 0.125 um above the nsdm strip at the VGND edge and its n-tie 0.125 um under the psdm strip at the VPWR edge, and both decks passed it.
+     - nsd.7 and psd.7 are in the rule table. scripts/implant_check.py checks nsd.7, psd.7 and licon.9 on each built dense cell, and signoff/pending keeps a 'tool:' row for each rule the deck lacks.
+     - ``make check-implants`` in ``make test``, the implant_spacing fault of ``signoff run signoff/fr238.toml`` (nsd.7 5 nm short in the rule table, which the check must fail), and the unit tests in tests/implant.test. A command bench of ``signoff`` must read a netlist, so the check runs beside sign-off and not as a [[spec]] row.
+   * - D3
+     - medium
+     - Island cells span two rows, one of them flipped, so at their side edges they must carry the row bands of both: in the dense template psdm up to 1.14 um, nsdm from 1.36 to 3.40 um and psdm from 3.62 um. The templates and the retargeter know only the lines of an upright single row, so an island cell would get its implant edges from the rules alone, and one that kept a split at 1.19 um would stand 0.34 um from the implants of its flanking tap.
+     - The templates state the implant lines of double-height cells, and the retargeter maps them as fixed lines.
+     - Not built yet, listed in signoff/pending (plan:template:island_implants) until the island cells exist.
+   * - D4
+     - low
+     - After D1 the old limits (contact top at 1.08 um, nfet under a poly contact at 0.485 um) would have stayed in the template note, in R7 and in its unit test, where a 0.49 um device that the test expects to fail now fits.
+     - The limits are 1.13 um and 0.535 um everywhere in the project, and the unit tests sit just under and just over 0.535 um.
+     - Unit tests contact-nfet-widest and contact-nfet-over.
+   * - D5
+     - medium
+     - The first tall tap stacked two n-tie contacts. With their licon.7 enclosures they need 0.6 um of n-tap, which the dense row cannot hold between the nwell edge and the psdm strip at the VPWR edge once the tap keeps nsd.2 from its neighbours, and the retargeter cannot drop a contact.
+     - tap_1 has one contact in each tie, in both templates. The two-contact tap is kept as a test case of a cell that does not fit.
+     - Unit test compact-overflow, and checks drc, abutment and lvs of ``signoff run`` on fr272 and fr238.
+   * - D6
+     - low
+     - Magic names a label after the type under it, so a port over a poly contact reads as polycont, and it moves a label with nothing of its own layer under it to space when it saves the cell. The first input check refused the first and named space as the layer of the second.
+     - A port on a contact of li1 counts as on li1, and a port on space is reported as not on li1 at its place.
+     - Unit tests compact-far-pair, retarget-pin-on-metal1 and retarget-pin-off-li.
+   * - D7
+     - low
+     - A pin stub grows straight from a grid point until its whole far end lies inside the net, so that it adds no jog. A li1 pad that covers no pin grid column and no 0.34 um band around a pin row therefore gets no stub, and the run stops with a message, although an L-shaped stub might serve.
+     - No change yet. Source cells draw a pin's li1 over a grid column, as inv_1 does.
+     - Unit test pin-no-point covers the refusal. Listed in signoff/pending (plan:tool:pin_stubs).

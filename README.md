@@ -4,7 +4,7 @@ fashrink is a Tcl package that runs inside Magic 8.3 in batch mode. It takes a s
 
 ## Status
 
-The repository holds the tall central cells inv_1 and tap_1 and the sign-off configuration of fr272. Each of the two cells has its layout script, CDL and Verilog model, and the build makes its GDS and LEF. The retargeter, the dense library, the characteriser, the other cells, the benches and the routed blocks are not built yet. signoff/pending lists each of them.
+The repository holds the central cells inv_1 and tap_1 in both libraries, the retargeter fashrink, and the sign-off configurations of fr272 and fr238. Each tall cell has its layout script, CDL and Verilog model. fashrink writes the dense layout script of each, which is committed in dense/, and the build makes the GDS and LEF of both libraries. The fold step of the retargeter, the characteriser, the other cells, the benches and the routed blocks are not built yet. signoff/pending lists each of them.
 
 ## Getting started
 
@@ -13,7 +13,7 @@ On a fresh machine with the tools below, two commands are needed:
 - `make` runs the main job. It builds every cell view from source into build/.
 - `make test` runs the tests. It runs the unit tests, then `make`, then the hvtp check of the tall cells, then each `signoff run`.
 
-`bash .ci/run` installs what CI needs and then runs `make test`. After a layout change, `make lef` copies the rebuilt LEF over the committed files in lef/fr272/.
+`bash .ci/run` installs what CI needs and then runs `make test`. `make dense` retargets the cells and builds everything that sign-off reads of the dense library, and prints each cell's retarget time. After a layout change, `make views` copies the rebuilt LEF of both libraries and the dense scripts over the committed files, and `make area` writes doc/area.md from the committed LEF.
 
 ## Tools
 
@@ -40,17 +40,24 @@ On a fresh machine with the tools below, two commands are needed:
 | cells/NAME/NAME.tcl | the Magic paint-and-label script of the cell |
 | cells/NAME/NAME.cdl | the schematic, written apart from the layout |
 | cells/NAME/NAME.v | the Verilog model |
+| fashrink/ | the retargeter, a Tcl package for Magic, with its rule table (rules.tcl) |
+| dense/NAME.tcl | the dense layout script that fashrink writes from cells/NAME/NAME.tcl |
 | magic/ | scripts that Magic runs in batch mode |
 | scripts/ | small helpers |
-| lef/fr272/ | committed LEF of the tall cells |
-| signoff/ | the sign-off configuration (fr272.toml) and the list of open items (pending) |
-| tests/ | unit tests, with our own inputs in cases/ and files from elsewhere in fixtures/ |
+| lef/fr272/, lef/fr238/ | committed LEF of the cells of each library |
+| lef/sites/ | the hand-written site LEF of fr238 and fr238dbl |
+| signoff/ | the sign-off configurations (fr272.toml, fr238.toml) and the list of open items (pending) |
+| tests/ | unit tests, with our own inputs in cases/, files from elsewhere in fixtures/ and planted faults in faults/ |
 | doc/ | design notes and reports |
 | build/ | everything the build writes, not committed |
 
 ## Units and names
 
 Cell scripts use Magic internal units of 5 nm (magscale 1 2), so the tall row is 544 units high. Cell names carry the library prefix in every view (fr272__inv_1). The source CDL and Verilog use the bare name, and the build adds the prefix.
+
+## The retarget step
+
+`package require fashrink` loads the retargeter into Magic, and `fashrink::retarget SOURCE -template fr238 -out FILE` writes the dense script and a short report beside it (FILE with the extension .report: folds, the binding constraint chain and the pins moved). magic/retarget.tcl runs it in batch mode for the Makefile. It reads the source script into a scratch cell, checks it against the tall template, compacts every y coordinate with longest paths over the rule table, moves each signal pin to the site grid, and writes the script through a temporary file, so a failed run leaves no output. A cell that does not fit stops with the chain of rules that overflows. The fold step is not built yet, so a finger wider than the dense maximum (nfet 0.615 um, pfet 0.775 um) is refused, and the message says whether a legal fold exists. A pin stub grows straight from a grid point, so a pin's li1 should cover a grid column (x = 0.23 + 0.46 i um).
 
 ## Magic in batch mode
 
@@ -59,3 +66,5 @@ Every Magic run reads its input from /dev/null, catches its Tcl errors and exits
 ## Change to the plan
 
 Every sky130_fd_sc_hd cell carries hvtp over its full width from y = 1.25 um to the top edge. Our tall cells keep pfet_01v8 and carry a full-width hvtp strip from y = 2.53 to 2.91 um, so that hvtp does not pinch where kit cells and ours meet in full rows. Finding P3 covers an outer VPWR edge with no row beyond it. Rule hvtp.4 then keeps every pfet gate at or under 2.35 um, and scripts/hvtp_check.py checks it, because no deck does against a mask hint. tap_1 carries hvtp from 1.25 um like the kit's tap. The dense template has no hvtp, and one CDL per cell serves both libraries. The design review keeps this as findings P1 to P6.
+
+The dense row does not split its implants at the nwell edge as the plan gave it. It keeps a band with no implant, as the kit's rows do, with nsdm up to 1.02 um and psdm from 1.24 um, because a tap's own implants must keep 0.38 um from those of the row cells beside it. The poly contact may then reach 1.13 um, and an nfet under it 0.535 um. tap_1 has one contact in each tie, because two stacked n-tie contacts do not fit the dense row. The deck that `signoff` runs lacks licon.9, nsd.7 and psd.7 against mask-hint implants, so the rule table holds them and scripts/implant_check.py checks each built dense cell in `make check-implants`, which `make test` runs. The implant_spacing fault of signoff/fr238.toml plants nsd.7 5 nm short in the rule table and must fail that check. The design review keeps this as findings D1 to D7.
