@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work started (rows R1 to R12). Rows P1 to P10 were found while drawing the first cells and in a review of the plan change that followed, and rows S1 to S4 come from a second reading of the plan. Rows D1 to D7 were found while building the retargeter and the first dense cells. D1 changed the plan, and one fresh reviewer went through the change before it was built, with Magic and the KLayout deck on small arrays of the dense cells; D2 to D4 come from that review. Each row keeps the failing case, its fix and the test or run that covers it.
+The plan was reviewed before design work started (rows R1 to R12). Rows P1 to P10 were found while drawing the first cells and in a review of the plan change that followed, and rows S1 to S4 come from a second reading of the plan. Rows D1 to D8 were found while building the retargeter and the first dense cells. D1 changed the plan, and one fresh reviewer went through the change before it was built, with Magic and the KLayout deck on small arrays of the dense cells; D2 to D4 come from that review. Each row keeps the failing case, its fix and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -177,3 +177,8 @@ The plan was reviewed before design work started (rows R1 to R12). Rows P1 to P1
      - A pin stub grows straight from a grid point until its whole far end lies inside the net, so that it adds no jog. A li1 pad that covers no pin grid column and no 0.34 um band around a pin row therefore gets no stub, and the run stops with a message, although an L-shaped stub might serve.
      - No change yet. Source cells draw a pin's li1 over a grid column, as inv_1 does.
      - Unit test pin-no-point covers the refusal. Listed in signoff/pending (plan:tool:pin_stubs).
+   * - D8
+     - medium
+     - The first rule table kept, for every width and enclosure, no more than the source had in y. A source short of an enclosure that must hold on every side (licon.8, 0.05 um of poly around a poly contact) then kept its fault in the dense cell. It was found by building the dense output of the synthetic test cells in a scratch copy and running check drc of ``signoff run`` on it, which also showed that those cells broke poly.7 in x.
+     - Widths and the enclosures that must hold on every side (poly.8, licon.5a, licon.8, ct.4, met1.4, the well and implant enclosures) are enforced in y. Only licon.5c, licon.7, licon.8a, li.5 and met1.5, which may be met in either direction, keep what the source had. The synthetic cells were redrawn to meet poly.7 and licon.8.
+     - Unit test compact-enclosure-all. The scratch run of check drc and abutment on the dense far_pair, pfet_high, contact_nfet (0.535 um) and finger (0.615 and 0.775 um) cells with fr238__tap_1 passed after the fix. That run is not part of CI.

@@ -228,14 +228,15 @@ proc fashrink::compact::generate {tiles labels} {
         dict set widths $mask $value
     }
 
-    # widths, and overlaps of a mask across neighbouring columns, which keep a polygon in one piece
+    # widths, and overlaps of a mask across neighbouring columns, which keep a polygon in one piece;
+    # an interval is the whole height of its polygon in that column, so it always needs the width
     foreach rule $::fashrink::rules::width {
         lassign $rule name value mask
         for {set i 0} {$i < $nslabs} {incr i} {
             set where "x [um [lindex $slabs $i 0]]"
             foreach interval [dict get $column $i $mask] {
                 lassign $interval b t bkey tkey
-                need $bkey $tkey [expr {min($t - $b, $value)}] $name "$mask at $where"
+                need $bkey $tkey $value $name "$mask at $where"
             }
         }
     }
@@ -299,7 +300,7 @@ proc fashrink::compact::generate {tiles labels} {
 
     # enclosure
     foreach rule $::fashrink::rules::enclosure {
-        lassign $rule name value inner outer
+        lassign $rule name value inner outer mode
         for {set i 0} {$i < $nslabs} {incr i} {
             set where "x [um [lindex $slabs $i 0]]"
             foreach a [dict get $column $i $inner] {
@@ -307,8 +308,14 @@ proc fashrink::compact::generate {tiles labels} {
                 foreach c [dict get $column $i $outer] {
                     lassign $c cb ct cbkey ctkey
                     if {$cb <= $ab && $at <= $ct} {
-                        need $cbkey $abkey [expr {min($ab - $cb, $value)}] $name "$outer below $inner at $where"
-                        need $atkey $ctkey [expr {min($ct - $at, $value)}] $name "$outer above $inner at $where"
+                        set below $value
+                        set above $value
+                        if {$mode eq "side"} {
+                            set below [expr {min($ab - $cb, $value)}]
+                            set above [expr {min($ct - $at, $value)}]
+                        }
+                        need $cbkey $abkey $below $name "$outer below $inner at $where"
+                        need $atkey $ctkey $above $name "$outer above $inner at $where"
                     }
                 }
             }

@@ -1,8 +1,8 @@
 # sky130A rule values in Magic internal units (5 nm), named as in the SkyWater periphery rules.
 # The compactor moves shapes only in y, so each value below is the one that applies between
-# edges facing each other vertically. A rule that may be met in either direction (licon.5c,
-# licon.7, licon.8a, li.5, met1.5) is kept at its directional value, and the compactor never asks
-# for more than the source already had there, because x is unchanged.
+# edges facing each other vertically. An enclosure that may be met in either direction (licon.5c,
+# licon.7, licon.8a, li.5, met1.5) is marked "side": the compactor asks for no more than the source
+# already had in y, because a source short of it there meets it in x, which does not change.
 
 namespace eval fashrink::rules {
     # MASKS
@@ -78,19 +78,22 @@ namespace eval fashrink::rules {
 
     # enclosure: an interval of the inner mask lies inside one of the outer mask by this much
     variable enclosure {
-        {poly.8      26 gate    poly}
-        {licon.5c    12 devcon  diff}
-        {licon.7     24 tapcon  diff}
-        {licon.8a    16 polycon poly}
-        {li.5        16 licon   li}
-        {ct.4         0 mcon    li}
-        {met1.5      12 mcon    met1}
-        {diff/tap.8  36 pdiff   nwell}
-        {diff/tap.10 36 ntap    nwell}
-        {nsd.5a      25 ndiff   nsdm}
-        {nsd.5b      25 ntap    nsdm}
-        {psd.5a      25 pdiff   psdm}
-        {psd.5b      25 ptap    psdm}
+        {poly.8      26 gate    poly    all}
+        {licon.5a     8 devcon  diff    all}
+        {licon.5c    12 devcon  diff    side}
+        {licon.7     24 tapcon  diff    side}
+        {licon.8     10 polycon poly    all}
+        {licon.8a    16 polycon poly    side}
+        {li.5        16 licon   li      side}
+        {ct.4         0 mcon    li      all}
+        {met1.4       6 mcon    met1    all}
+        {met1.5      12 mcon    met1    side}
+        {diff/tap.8  36 pdiff   nwell   all}
+        {diff/tap.10 36 ntap    nwell   all}
+        {nsd.5a      25 ndiff   nsdm    all}
+        {nsd.5b      25 ntap    nsdm    all}
+        {psd.5a      25 pdiff   psdm    all}
+        {psd.5b      25 ptap    psdm    all}
     }
 
     # fixed: each tile of these types keeps its source height (contact cuts and device W)

@@ -58,14 +58,22 @@ set cases $root/tests/cases
 # far_pair: the gate poly starts at 0.105 um (poly.2/2), the diffusion 0.13 um higher (poly.8),
 # W = 0.42 um puts its top at 0.655 um. The contact goes to 0.655 + 0.19 (licon.14) = 0.845 um,
 # however far it was in the source. The pad's bottom is held by poly.4 at 0.655 + 0.075 = 0.73 um,
-# and the li1 shares that edge. Pad and li1 keep their 0.03 um over the contact, so they end at
-# 1.015 + 0.03 = 1.045 um.
+# and the li1 may not pass it. The li1 keeps its 0.03 um over the contact (li.5 is met in x), so
+# it ends at 1.015 + 0.03 = 1.045 um, and the pad keeps 0.08 um (licon.8a) and ends at 1.095 um.
 test compact-far-pair {a pair far beyond its rule in the source is still held at the rule} -body {
     lassign [retarget $cases/far_pair.tcl] status errors script
     list $status [boxes $script scnmos] [boxes $script polycont] \
         [lsort -integer -unique [lmap box [boxes $script poly] {lindex $box 1}]] \
+        [lsort -integer -unique [lmap box [boxes $script poly] {lindex $box 3}]] \
         [lindex [boxes $script locali] 2]
-} -result {0 {{77 47 107 131}} {{75 169 109 203}} {21 131 146 169 203} {59 146 125 169}}
+} -result {0 {{77 47 107 131}} {{75 169 109 203}} {21 131 146 169 203} {47 146 169 203 219} {59 146 125 169}}
+
+# A pad only 0.03 um over its contact in y meets licon.8a in x, but licon.8 (0.05 um on every
+# side) still holds in y, so the pad ends at 1.015 + 0.05 = 1.065 um.
+test compact-enclosure-all {an enclosure needed on every side is enforced in y} -body {
+    lassign [retarget $cases/far_pair.tcl over 6] status errors script
+    list $status [lsort -integer -unique [lmap box [boxes $script poly] {lindex $box 3}]]
+} -result {0 {47 146 169 203 213}}
 
 # pfet_high: the gate poly ends 0.105 um under the VPWR edge (2.275 um), the diffusion 0.13 um
 # lower (2.145 um), and W = 0.5 um puts its bottom at 1.645 um, with the poly 0.13 um under it

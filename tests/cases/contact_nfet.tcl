@@ -5,7 +5,7 @@ source [file join [file dirname [info script]] frame.tcl]
 
 set top [expr {47 + $finger}]
 set contact [expr {$top + 38}]
-box 40 47 144 $top
+box 27 47 157 $top
 paint ndiff
 box 77 47 107 $top
 paint scnmos

@@ -1,21 +1,25 @@
-# An nfet whose poly contact sits 0.355 um above the diffusion, far beyond licon.14 (0.19 um).
+# An nfet whose poly contact sits 0.305 um above the diffusion, far beyond licon.14 (0.19 um).
+# $over is the pad's poly above the contact, 0.08 um unless the test sets it.
 set width 184
 source [file join [file dirname [info script]] frame.tcl]
+if {![info exists over]} {
+    set over 16
+}
 
-box 40 60 144 144
+box 27 60 157 144
 paint ndiff
 box 77 60 107 144
 paint scnmos
-box 77 34 107 199
+box 77 34 107 189
 paint poly
-box 59 199 127 255
+box 59 189 127 [expr {239 + $over}]
 paint poly
-box 75 215 109 249
+box 75 205 109 239
 paint polycont
-box 59 209 125 255
+box 59 199 125 249
 paint locali
 
-box 92 232 92 232
+box 92 222 92 222
 label A c locali
 port make 3
 port use signal

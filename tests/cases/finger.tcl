@@ -10,7 +10,7 @@ if {$type eq "scnmos"} {
     set diffusion pdiff
 }
 set top [expr {$bottom + $finger}]
-box 40 $bottom 144 $top
+box 27 $bottom 157 $top
 paint $diffusion
 box 77 $bottom 107 $top
 paint $type

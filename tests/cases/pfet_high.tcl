@@ -2,7 +2,7 @@
 set width 184
 source [file join [file dirname [info script]] frame.tcl]
 
-box 40 340 144 440
+box 27 340 157 440
 paint pdiff
 box 77 340 107 440
 paint scpmos
