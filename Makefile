@@ -17,7 +17,7 @@ FASHRINK := $(wildcard fashrink/*.tcl) magic/retarget.tcl templates/fr272.tcl te
 
 # TALL LIBRARY
 define tall_cell
-$(TALL)/gds/fr272__$(1).gds $(TALL)/lef/fr272__$(1).lef $(TALL)/mag/fr272__$(1).mag &: cells/$(1)/$(1).tcl templates/fr272.tcl magic/build_cell.tcl $(MAGIC)
+$(TALL)/gds/fr272__$(1).gds $(TALL)/lef/fr272__$(1).lef $(TALL)/mag/fr272__$(1).mag &: cells/$(1)/$(1).tcl templates/fr272.tcl magic/build_cell.tcl fashrink/draw.tcl $(MAGIC)
 	@mkdir -p $(TALL)/log
 	FR_TEMPLATE=templates/fr272.tcl FR_SCRIPT=cells/$(1)/$(1).tcl FR_CELL=fr272__$(1) FR_OUT=$(TALL) \
 	    $(MAGIC) magic/build_cell.tcl $(TALL)/log/fr272__$(1).build.log
@@ -41,7 +41,7 @@ $(DENSE)/dense/$(1).tcl: cells/$(1)/$(1).tcl $(FASHRINK) $(MAGIC)
 	    $(MAGIC) magic/retarget.tcl $(DENSE)/log/fr238__$(1).retarget.log
 	@grep '^fashrink: ' $(DENSE)/log/fr238__$(1).retarget.log
 
-$(DENSE)/gds/fr238__$(1).gds $(DENSE)/lef/fr238__$(1).lef $(DENSE)/mag/fr238__$(1).mag &: $(DENSE)/dense/$(1).tcl templates/fr238.tcl magic/build_cell.tcl $(MAGIC)
+$(DENSE)/gds/fr238__$(1).gds $(DENSE)/lef/fr238__$(1).lef $(DENSE)/mag/fr238__$(1).mag &: $(DENSE)/dense/$(1).tcl templates/fr238.tcl magic/build_cell.tcl fashrink/draw.tcl $(MAGIC)
 	FR_TEMPLATE=templates/fr238.tcl FR_SCRIPT=$$< FR_CELL=fr238__$(1) FR_OUT=$(DENSE) \
 	    $(MAGIC) magic/build_cell.tcl $(DENSE)/log/fr238__$(1).build.log
 

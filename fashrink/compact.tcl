@@ -593,38 +593,35 @@ proc fashrink::compact::binding_chain {node edges low high} {
     if {$node eq ""} {
         return {}
     }
+    concat [tight $node $edges $low 1] [tight $node $edges $high 0]
+}
+
+# the tight edges from =0 to the node (toward 1) or from the node back to =0, by the longest
+# path distances of that direction
+proc fashrink::compact::tight {node edges dist toward} {
     set chain {}
     set at $node
-    while {$at ne "=0"} {
+    while {$at ne "=0" && [llength $chain] <= [llength $edges]} {
         set found ""
         foreach edge $edges {
             lassign $edge from to weight
-            if {$to eq $at && [dict exists $low $from] && [dict get $low $from] + $weight == [dict get $low $at]} {
+            if {!$toward} {
+                lassign [list $to $from] from to
+            }
+            if {$to eq $at && [dict exists $dist $from] && [dict get $dist $from] + $weight == [dict get $dist $at]} {
                 set found $edge
+                set at $from
                 break
             }
         }
-        if {$found eq "" || [llength $chain] > 200} {
+        if {$found eq ""} {
             break
         }
-        set chain [linsert $chain 0 $found]
-        set at [lindex $found 0]
-    }
-    set at $node
-    while {$at ne "=0"} {
-        set found ""
-        foreach edge $edges {
-            lassign $edge from to weight
-            if {$from eq $at && [dict exists $high $to] && [dict get $high $to] + $weight == [dict get $high $at]} {
-                set found $edge
-                break
-            }
+        if {$toward} {
+            set chain [linsert $chain 0 $found]
+        } else {
+            lappend chain $found
         }
-        if {$found eq "" || [llength $chain] > 400} {
-            break
-        }
-        lappend chain $found
-        set at [lindex $found 1]
     }
     return $chain
 }

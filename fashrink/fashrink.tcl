@@ -1,8 +1,8 @@
 namespace eval fashrink {
     variable home [file dirname [file normalize [info script]]]
-    variable recorded {}
 }
 
+source [file join $fashrink::home draw.tcl]
 source [file join $fashrink::home rules.tcl]
 source [file join $fashrink::home compact.tcl]
 source [file join $fashrink::home pins.tcl]
@@ -25,37 +25,9 @@ proc fashrink::template {name folder} {
 }
 
 # READ
-# The source script runs into a scratch cell with checked drawing commands. Properties are
-# recorded as the script sets them, because Magic does not give mask hints back.
-namespace eval fashrink::draw {
-    proc known {layer} {
-        if {[uplevel #0 [list tech layers $layer]] eq ""} {
-            error "unknown layer '$layer'"
-        }
-    }
-    proc paint {layer} {
-        known $layer
-        uplevel #0 [list paint $layer]
-    }
-    proc erase {layer} {
-        known $layer
-        uplevel #0 [list erase $layer]
-    }
-    proc label {text position layer} {
-        known $layer
-        uplevel #0 [list label $text $position $layer]
-    }
-    proc property {name args} {
-        if {[llength $args] != 1} {
-            error "property $name needs one value"
-        }
-        dict set ::fashrink::recorded $name [lindex $args 0]
-        uplevel #0 [list property $name [lindex $args 0]]
-    }
-}
-
+# The source script runs into a scratch cell with the checked drawing commands of draw.tcl.
 proc fashrink::read_source {script cell folder} {
-    variable recorded {}
+    set fashrink::draw::properties {}
     if {![file readable $script]} {
         error "cannot read $script"
     }
@@ -78,7 +50,7 @@ proc fashrink::read_source {script cell folder} {
         cd $here
     }
     set mag [parse_mag [file join $folder $cell.mag]]
-    dict set mag properties $recorded
+    dict set mag properties $fashrink::draw::properties
     return $mag
 }
 

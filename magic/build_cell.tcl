@@ -5,30 +5,8 @@ proc need {name} {
     return $::env($name)
 }
 
-# Magic only prints a message for an unknown layer, so cell scripts run with checked commands.
-# Magic finds a command by the name it is called with, so the real ones are called from the
-# global namespace and not as ::paint.
-namespace eval draw {
-    proc known {layer} {
-        if {[uplevel #0 [list tech layers $layer]] eq ""} {
-            error "unknown layer '$layer'"
-        }
-    }
-    proc paint {layer} {
-        known $layer
-        uplevel #0 [list paint $layer]
-    }
-    proc erase {layer} {
-        known $layer
-        uplevel #0 [list erase $layer]
-    }
-    proc label {text position layer} {
-        known $layer
-        uplevel #0 [list label $text $position $layer]
-    }
-}
-
 proc build_cell {} {
+    source [file join [file dirname [file dirname [file normalize [info script]]]] fashrink draw.tcl]
     set template_file [need FR_TEMPLATE]
     set script [need FR_SCRIPT]
     set cell [need FR_CELL]
@@ -46,7 +24,7 @@ proc build_cell {} {
     load $cell -silent
     units internal
     snap internal
-    if {[catch {namespace eval draw [list source $script]} message]} {
+    if {[catch {namespace eval fashrink::draw [list source $script]} message]} {
         error "$cell: $script: $message"
     }
     if {[catch {property FIXED_BBOX} bbox] || [llength $bbox] != 4} {

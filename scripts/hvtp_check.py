@@ -1,7 +1,8 @@
-import os
 import sys
 
 import klayout.db as db
+
+from gds_cell import Problem, layer, read, units
 
 BOUNDARY = (235, 4)
 NWELL = (64, 20)
@@ -18,37 +19,8 @@ TOP_BAND = (2.72, 4.19)  # kit cells in the flipped row above
 REACH = 1.0
 
 
-class Problem(Exception):
-    pass
-
-
-def units(layout, microns):
-    value = microns / layout.dbu
-    whole = round(value)
-    if abs(value - whole) > 1e-6:
-        raise Problem(f"{microns} um is off the database grid of {layout.dbu} um")
-    return whole
-
-
-def layer(layout, cell, number):
-    index = layout.find_layer(*number)
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index))
-
-
 def check(path):
-    if not os.path.isfile(path):
-        raise Problem("no such file")
-    # the reader prints its warnings on stdout among the report lines, and a bad file still raises
-    options = db.LoadLayoutOptions()
-    options.warn_level = 0
-    layout = db.Layout()
-    layout.read(path, options)
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise Problem(f"{len(tops)} top cells, expected exactly one")
-    top = tops[0]
+    layout, top = read(path)
     name = top.name
 
     # BOUNDARY

@@ -1,8 +1,9 @@
 import math
-import os
 import sys
 
 import klayout.db as db
+
+from gds_cell import Problem, layer, read, units
 
 BOUNDARY = (235, 4)
 DIFF = (65, 20)
@@ -12,29 +13,8 @@ LICON = (66, 44)
 NSDM = (93, 44)
 PSDM = (94, 20)
 
-GDS_HEADER = b"\x00\x06\x00\x02"
-
 # least spacings in um
 LIMITS = {"nsd.7": 0.13, "psd.7": 0.13, "licon.9": 0.11}
-
-
-class Problem(Exception):
-    pass
-
-
-def units(layout, microns):
-    value = microns / layout.dbu
-    whole = round(value)
-    if abs(value - whole) > 1e-6:
-        raise Problem(f"{microns} um is off the database grid of {layout.dbu} um")
-    return whole
-
-
-def layer(layout, cell, number):
-    index = layout.find_layer(*number)
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index))
 
 
 def owner(shapes, edge):
@@ -79,21 +59,7 @@ def judge(shapes, implant, butting, limit, reach, dbu):
 
 
 def check(path):
-    # file
-    if not os.path.isfile(path):
-        raise Problem("no such file")
-    with open(path, "rb") as stream:
-        if stream.read(4) != GDS_HEADER:
-            raise Problem("not a GDS file")
-    # The reader prints its warnings on stdout among the report lines, and a bad file still raises.
-    options = db.LoadLayoutOptions()
-    options.warn_level = 0
-    layout = db.Layout()
-    layout.read(path, options)
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise Problem(f"{len(tops)} top cells, expected exactly one")
-    top = tops[0]
+    layout, top = read(path)
     name = top.name
 
     # BOUNDARY

@@ -1,0 +1,42 @@
+import os
+
+import klayout.db as db
+
+GDS_HEADER = b"\x00\x06\x00\x02"
+
+
+class Problem(Exception):
+    pass
+
+
+def units(layout, microns):
+    value = microns / layout.dbu
+    whole = round(value)
+    if abs(value - whole) > 1e-6:
+        raise Problem(f"{microns} um is off the database grid of {layout.dbu} um")
+    return whole
+
+
+def layer(layout, cell, number):
+    index = layout.find_layer(*number)
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index))
+
+
+def read(path):
+    if not os.path.isfile(path):
+        raise Problem("no such file")
+    # KLayout reads a text CIF file named .gds without a word, so the header is checked first
+    with open(path, "rb") as stream:
+        if stream.read(4) != GDS_HEADER:
+            raise Problem("not a GDS file")
+    # the reader prints its warnings on stdout among the report lines, and a bad file still raises
+    options = db.LoadLayoutOptions()
+    options.warn_level = 0
+    layout = db.Layout()
+    layout.read(path, options)
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise Problem(f"{len(tops)} top cells, expected exactly one")
+    return layout, tops[0]
