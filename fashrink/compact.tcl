@@ -1,4 +1,5 @@
 namespace eval fashrink::compact {
+    namespace path ::fashrink
     variable source {}
     variable target {}
     variable line_map {}
@@ -137,10 +138,6 @@ proc fashrink::compact::equal {a b rule where} {
 
 proc fashrink::compact::mask_of {name} {
     dict get $::fashrink::rules::masks $name
-}
-
-proc fashrink::compact::um {units} {
-    format %.3f [expr {$units * 0.005}]
 }
 
 # SLABS

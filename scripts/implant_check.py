@@ -125,7 +125,7 @@ def main(paths):
         failed = failed or not passed
         violations += count
 
-    # A count that leaves out an unread file could look clean to a bench, so it needs every file read.
+    # a count that left out an unread file could look clean, so it is printed only when every file was read
     if unread:
         return 1
     print(f"violations = {violations}")

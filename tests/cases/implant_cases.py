@@ -13,7 +13,8 @@ LAYERS = {
     "psdm": (94, 20),
 }
 
-# lengths in um, laid out like the dense inv_1 with its implant line at 1.19
+# lengths in um, in a frame 2.38 um high whose implants split at 1.19 um; the rules do not depend on
+# where the split lies
 WIDTH = 1.38
 FRAME = [
     ("boundary", (0, 0, WIDTH, 2.38)),
