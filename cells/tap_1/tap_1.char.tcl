@@ -1,0 +1,1 @@
+bench well_tie

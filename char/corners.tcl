@@ -1,0 +1,18 @@
+namespace eval ::char {}
+
+# process, supply (V), temperature (C) and the delay of an inverter into 2 fF, which
+# bounds the first estimate's window
+set char::corners {
+    tt_025C_0v40 {process tt vdd 0.40 temp 25 scale 1.6e-6}
+    ss_n40C_0v40 {process ss vdd 0.40 temp -40 scale 1.2e-3}
+    tt_025C_1v80 {process tt vdd 1.80 temp 25 scale 17e-12}
+    ss_100C_1v60 {process ss vdd 1.60 temp 100 scale 40e-12}
+}
+
+proc char::corner {name} {
+    variable corners
+    if {![dict exists $corners $name]} {
+        error "char: unknown corner '$name'"
+    }
+    dict get $corners $name
+}

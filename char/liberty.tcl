@@ -1,0 +1,282 @@
+namespace eval ::char {
+    variable here [file dirname [file normalize [info script]]]
+}
+foreach part {function corners} {
+    source [file join $char::here $part.tcl]
+}
+
+# UNITS
+# SI figures become ns, pF, nW and pJ (pF times V squared)
+proc char::number {value} {
+    if {![string is double -strict $value]} {
+        error "char: '$value' is no number"
+    }
+    if {$value == 0} {
+        return 0
+    }
+    format %.6g $value
+}
+
+proc char::scaled {values factor} {
+    join [lmap value $values {number [expr {$value * $factor}]}] ", "
+}
+
+proc char::table_lines {indent name template slews loads rows factor} {
+    set pad [string repeat " " $indent]
+    set lines [list "$pad$name (\"$template\") \{"]
+    lappend lines "$pad    index_1 (\"[scaled $slews 1e9]\");"
+    lappend lines "$pad    index_2 (\"[scaled $loads 1e12]\");"
+    set quoted [lmap row $rows {format {"%s"} [scaled $row $factor]}]
+    lappend lines "$pad    values ([join $quoted ", \\\n$pad        "]);"
+    lappend lines "$pad\}"
+    return $lines
+}
+
+# LEF AREA
+proc char::lef_size {path cell} {
+    if {![file isfile $path]} {
+        error "char: no LEF $path"
+    }
+    set file [open $path]
+    set text [read $file]
+    close $file
+    # only the text between the cell's own MACRO and END lines counts
+    if {![regexp -line "^\\s*MACRO\\s+$cell\\s*\$" $text]
+            || ![regexp "(?w)^\\s*MACRO\\s+$cell\\s*\$(.*?)^\\s*END\\s+$cell\\s*\$" $text -> body]} {
+        error "char: $path has no macro $cell"
+    }
+    if {![regexp {\mSIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $body -> width height]} {
+        error "char: $path gives no SIZE for $cell"
+    }
+    list $width $height
+}
+
+# RESULTS
+proc char::read_result {path} {
+    if {![file isfile $path]} {
+        error "char: no characterisation result $path"
+    }
+    set file [open $path]
+    set result [read $file]
+    close $file
+    if {[catch {dict size $result}]} {
+        error "char: $path is no characterisation result"
+    }
+    foreach key {cell corner loads leakage pins arcs} {
+        if {![dict exists $result $key]} {
+            error "char: $path has no $key"
+        }
+    }
+    return $result
+}
+
+# LIBRARY
+# cells is a list of {name record lef result}
+proc char::liberty {library corner_name cells} {
+    set corner [corner $corner_name]
+    set vdd [dict get $corner vdd]
+    set temp [dict get $corner temp]
+    set lines [list "/* Written by char/liberty.tcl from ngspice runs of the extracted netlists. */"]
+    lappend lines "library (\"${library}__$corner_name\") \{"
+    foreach line [list \
+            {technology ("cmos");} \
+            {delay_model : "table_lookup";} \
+            {time_unit : "1ns";} \
+            {voltage_unit : "1V";} \
+            {current_unit : "1mA";} \
+            {pulling_resistance_unit : "1kohm";} \
+            {leakage_power_unit : "1nW";} \
+            {capacitive_load_unit (1, "pf");} \
+            "nom_process : 1;" \
+            "nom_temperature : [number $temp];" \
+            "nom_voltage : [number $vdd];" \
+            "operating_conditions (\"$corner_name\") \{" \
+            "    process : 1;" \
+            "    temperature : [number $temp];" \
+            "    voltage : [number $vdd];" \
+            "\}" \
+            "default_operating_conditions : \"$corner_name\";" \
+            "voltage_map (\"VPWR\", [number $vdd]);" \
+            "voltage_map (\"VPB\", [number $vdd]);" \
+            {voltage_map ("VGND", 0);} \
+            {voltage_map ("VNB", 0);} \
+            {input_threshold_pct_rise : 50;} \
+            {input_threshold_pct_fall : 50;} \
+            {output_threshold_pct_rise : 50;} \
+            {output_threshold_pct_fall : 50;} \
+            {slew_lower_threshold_pct_rise : 20;} \
+            {slew_lower_threshold_pct_fall : 20;} \
+            {slew_upper_threshold_pct_rise : 80;} \
+            {slew_upper_threshold_pct_fall : 80;} \
+            {slew_derate_from_library : 1;} \
+            {default_cell_leakage_power : 0;} \
+            {default_fanout_load : 1;} \
+            {default_inout_pin_cap : 0;} \
+            {default_input_pin_cap : 0;} \
+            {default_output_pin_cap : 0;} \
+            {default_leakage_power_density : 0;} \
+            "lu_table_template (\"delay_5x5\") \{" \
+            {    variable_1 : input_net_transition;} \
+            {    variable_2 : total_output_net_capacitance;} \
+            {    index_1 ("1, 2, 3, 4, 5");} \
+            {    index_2 ("1, 2, 3, 4, 5");} \
+            "\}" \
+            "power_lut_template (\"energy_5x5\") \{" \
+            {    variable_1 : input_transition_time;} \
+            {    variable_2 : total_output_net_capacitance;} \
+            {    index_1 ("1, 2, 3, 4, 5");} \
+            {    index_2 ("1, 2, 3, 4, 5");} \
+            "\}"] {
+        lappend lines "    $line"
+    }
+    foreach entry $cells {
+        lassign $entry name record_path lef result_path
+        set record [read_record $record_path]
+        set result [read_result $result_path]
+        if {[dict get $result cell] ne $name || [dict get $result corner] ne $corner_name} {
+            error "char: $result_path holds [dict get $result cell] at [dict get $result corner],\
+                not $name at $corner_name"
+        }
+        lappend lines "" {*}[cell_lines $name $record [lef_size $lef $name] $result]
+    }
+    lappend lines "\}"
+    return [join $lines \n]\n
+}
+
+proc char::cell_lines {name record size result} {
+    lassign $size width height
+    set inputs [dict get $record inputs]
+    set outputs [dict get $record outputs]
+    set lines [list "    cell (\"$name\") \{"]
+    lappend lines "        area : [number [expr {$width * $height}]];"
+
+    # leakage, the mean over the input states as the cell's own
+    set sum 0.0
+    set states [dict get $result leakage]
+    if {[llength $states] == 0} {
+        error "char: $name has no leakage figure"
+    }
+    foreach entry $states {
+        set sum [expr {$sum + [lindex $entry 1]}]
+    }
+    lappend lines "        cell_leakage_power : [number [expr {$sum / [llength $states] * 1e9}]];"
+    if {[llength $inputs] > 0} {
+        foreach entry $states {
+            lassign $entry state value
+            lappend lines "        leakage_power () \{" \
+                "            when : \"[when $state]\";" \
+                "            value : [number [expr {$value * 1e9}]];" \
+                "            related_pg_pin : \"VPWR\";" \
+                "        \}"
+        }
+    }
+    if {[dict get $record bench] ne ""} {
+        lappend lines "        dont_use : true;" "        dont_touch : true;"
+    }
+
+    # supply pins
+    lappend lines \
+        "        pg_pin (\"VPWR\") \{" \
+        "            pg_type : \"primary_power\";" \
+        "            voltage_name : \"VPWR\";" \
+        "        \}" \
+        "        pg_pin (\"VGND\") \{" \
+        "            pg_type : \"primary_ground\";" \
+        "            voltage_name : \"VGND\";" \
+        "        \}"
+    if {[llength $outputs] > 0} {
+        lappend lines \
+            "        pg_pin (\"VPB\") \{" \
+            "            pg_type : \"nwell\";" \
+            "            physical_connection : \"device_layer\";" \
+            "            voltage_name : \"VPB\";" \
+            "        \}" \
+            "        pg_pin (\"VNB\") \{" \
+            "            pg_type : \"pwell\";" \
+            "            physical_connection : \"device_layer\";" \
+            "            voltage_name : \"VNB\";" \
+            "        \}"
+    }
+
+    foreach pin $inputs {
+        if {![dict exists $result pins $pin]} {
+            error "char: $name has no capacitance for $pin"
+        }
+        set rise [dict get $result pins $pin rise_capacitance]
+        set fall [dict get $result pins $pin fall_capacitance]
+        lappend lines \
+            "        pin (\"$pin\") \{" \
+            "            direction : input;" \
+            "            capacitance : [number [expr {0.5 * ($rise + $fall) * 1e12}]];" \
+            "            rise_capacitance : [number [expr {$rise * 1e12}]];" \
+            "            fall_capacitance : [number [expr {$fall * 1e12}]];" \
+            "            related_power_pin : \"VPWR\";" \
+            "            related_ground_pin : \"VGND\";" \
+            "        \}"
+    }
+
+    set loads [dict get $result loads]
+    foreach pin $outputs {
+        lappend lines \
+            "        pin (\"$pin\") \{" \
+            "            direction : output;" \
+            "            function : \"[dict get $record functions $pin]\";" \
+            "            max_capacitance : [number [expr {[lindex $loads end] * 1e12}]];" \
+            "            related_power_pin : \"VPWR\";" \
+            "            related_ground_pin : \"VGND\";"
+        set found 0
+        foreach arc [dict get $result arcs] {
+            if {[dict get $arc output] ne $pin} {
+                continue
+            }
+            incr found
+            set slews [dict get $arc slews]
+            set tables [dict get $arc tables]
+            lappend lines \
+                "            timing () \{" \
+                "                related_pin : \"[dict get $arc input]\";" \
+                "                timing_sense : [dict get $arc sense];" \
+                "                timing_type : combinational;"
+            foreach table {cell_rise rise_transition cell_fall fall_transition} {
+                lappend lines {*}[table_lines 16 $table delay_5x5 $slews $loads \
+                    [dict get $tables $table] 1e9]
+            }
+            lappend lines "            \}" \
+                "            internal_power () \{" \
+                "                related_pin : \"[dict get $arc input]\";" \
+                "                related_pg_pin : \"VPWR\";"
+            foreach {table key} {rise_power rise_power fall_power fall_power} {
+                lappend lines {*}[table_lines 16 $table energy_5x5 $slews $loads \
+                    [dict get $tables $key] 1e12]
+            }
+            lappend lines "            \}"
+        }
+        if {$found == 0} {
+            error "char: $name has no arc to $pin"
+        }
+        lappend lines "        \}"
+    }
+    lappend lines "    \}"
+    return $lines
+}
+
+# usage: tclsh char/liberty.tcl LIBRARY CORNER OUT {NAME RECORD LEF RESULT} ...
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] < 4} {
+        puts stderr "usage: tclsh char/liberty.tcl LIBRARY CORNER OUT NAME:RECORD:LEF:RESULT ..."
+        exit 2
+    }
+    lassign $argv library corner out
+    set cells [lmap spec [lrange $argv 3 end] {split $spec :}]
+    try {
+        set text [char::liberty $library $corner $cells]
+    } on error message {
+        puts stderr $message
+        exit 1
+    }
+    set temporary $out.part
+    set file [open $temporary w]
+    puts -nonewline $file $text
+    close $file
+    file rename -force $temporary $out
+}

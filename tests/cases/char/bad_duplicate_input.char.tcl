@@ -1,0 +1,3 @@
+input A
+input A
+output Y {!A}

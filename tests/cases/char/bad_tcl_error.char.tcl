@@ -1,0 +1,2 @@
+input A
+outptu Y {!A}

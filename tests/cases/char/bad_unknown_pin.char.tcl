@@ -1,0 +1,3 @@
+input A
+input B
+output Y {!(A&C)}

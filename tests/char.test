@@ -1,0 +1,392 @@
+package require tcltest 2.5
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+
+source [file join $root tests common.tcl]
+source [file join $root char characterise.tcl]
+
+set cases [file join $root tests cases char]
+set work [scratch]
+set inverter [file join $root cells inv_1 inv_1.char.tcl]
+set netlist [file join $root build extracted fr272__inv_1.spice]
+set lef [file join $root lef fr272 fr272__inv_1.lef]
+
+proc write_file {path text} {
+    set file [open $path w]
+    puts -nonewline $file $text
+    close $file
+}
+
+proc read_file {path} {
+    set file [open $path]
+    set text [read $file]
+    close $file
+    return $text
+}
+
+# the message of a script that must fail, with the folders left off its paths
+proc failure {script} {
+    if {![catch {uplevel 1 $script} message]} {
+        return "no failure"
+    }
+    string map [list $::work/ "" $::root/ ""] $message
+}
+
+# each number within 1% of its expected figure, a zero within 0.01
+proc near {expected actual} {
+    if {[llength $expected] != [llength $actual]} {
+        return 0
+    }
+    foreach want $expected have $actual {
+        set tolerance [expr {$want == 0 ? 0.01 : 0.01 * abs($want)}]
+        if {![string is double -strict $have] || abs($have - $want) > $tolerance} {
+            return 0
+        }
+    }
+    return 1
+}
+customMatch near near
+
+# RC REFERENCE
+# tau = 10 kOhm x 10 fF = 100 ps.  Past a ramp of length T the output is
+# V [1 - K e^{-t/tau}] with K = (tau/T)(e^{T/tau} - 1), so the delay is tau ln 2K - T/2,
+# and the slew is tau ln 4 when 20% also lies past the ramp.  The deck works out both edges.
+test char-rc-run {the RC deck runs and its four columns read back} -body {
+    file mkdir $work/rc
+    file copy $cases/rc.sp $work/rc
+    set here [pwd]
+    cd $work/rc
+    try {
+        set status [run ngspice -b rc.sp > ngspice.log]
+    } finally {
+        cd $here
+    }
+    set rc [char::read_wrdata $work/rc/rc.txt {v(in) v(out) i(vsupply)}]
+    list $status [dict keys $rc]
+} -result {{0 {}} {time v(in) v(out) i(vsupply)}}
+
+test char-rc-rise {a 10 ps ramp into 100 ps gives the hand-worked delay and slew} -body {
+    set times [dict get $rc time]
+    list [char::delay $times [dict get $rc v(in)] [dict get $rc v(out)] 1.8 rise rise 0] \
+        [char::slew $times [dict get $rc v(out)] 1.8 rise 0]
+} -match near -result {69.356e-12 138.629e-12}
+
+test char-rc-fall {a 100 ps ramp into 100 ps, measured as falling, gives the fall figures} -body {
+    set times [dict get $rc time]
+    list [char::delay $times [dict get $rc v(in)] [dict get $rc v(out)] 1.8 fall fall 1.5e-9] \
+        [char::slew $times [dict get $rc v(out)] 1.8 fall 1.5e-9]
+} -match near -result {73.447e-12 144.400e-12}
+
+# the result is the energy less C V^2 as a share of C V^2, then the charge over V
+test char-rc-charge {charging C to V draws C V^2 from the supply and a charge of C V} -body {
+    set charge [expr {-[char::integral [dict get $rc time] [dict get $rc i(vsupply)] 0 1.5e-9]}]
+    set energy [expr {1.8 * $charge}]
+    list [expr {($energy - 32.4e-15) / 32.4e-15}] [expr {$charge / 1.8}]
+} -match near -result {0 10e-15}
+
+# SIDE STATES
+test char-slowest-second {the slower second entry wins with its slew and energy} -body {
+    char::slowest {{{B 0} 20e-12 15e-12 3e-15} {{B 1} 31e-12 22e-12 5e-15}}
+} -result {{B 1} 31e-12 22e-12 5e-15}
+
+test char-slowest-first {the slower first entry wins with its slew and energy} -body {
+    char::slowest {{{B 1} 31e-12 22e-12 5e-15} {{B 0} 20e-12 15e-12 3e-15}}
+} -result {{B 1} 31e-12 22e-12 5e-15}
+
+test char-slowest-equal {of two equal delays the first entry is kept} -body {
+    char::slowest {{{B 0} 25e-12 15e-12 3e-15} {{B 1} 25e-12 22e-12 5e-15}}
+} -result {{B 0} 25e-12 15e-12 3e-15}
+
+test char-slowest-empty {no side state fails} -body {
+    failure {char::slowest {}}
+} -result {char: no side state to choose from}
+
+# CHARACTERISATION
+test char-inv {a short run of inv_1 gives one negative-unate arc slowing with load} -setup {
+    lassign [run make -s -C $root build/extracted/fr272__inv_1.spice] status errors
+    if {$status != 0} {
+        error "make could not extract fr272__inv_1: $errors"
+    }
+} -body {
+    set result [char::characterise cell fr272__inv_1 corner tt_025C_1v80 record $inverter \
+        netlist $netlist folder $work/inv slews 20e-12 loads {1e-15 2e-15 4e-15}]
+    set arc [lindex [dict get $result arcs] 0]
+    set slowing {}
+    foreach table {cell_rise cell_fall} {
+        set delays [lindex [dict get $arc tables $table] 0]
+        lappend slowing [expr {$delays eq [lsort -real -unique $delays]}]
+    }
+    list [dict get $result cell] [llength [dict get $result arcs]] [dict get $arc sense] \
+        [llength [dict get $arc slews]] {*}$slowing
+} -result {fr272__inv_1 1 negative_unate 1 1 1}
+
+# GARBLED OUTPUT
+set good " time v(in) v(out)\n 0 0 1.8\n 1e-9 0.9 1.8\n 2e-9 1.8 0\n"
+
+proc wrdata {name text} {
+    write_file $::work/$name $text
+    failure {char::read_wrdata $::work/$name {v(in) v(out)}}
+}
+
+test char-wrdata-good {a well-formed file reads back by column} -body {
+    write_file $work/good.txt $good
+    char::read_wrdata $work/good.txt {v(in) v(out)}
+} -result {time {0 1e-9 2e-9} v(in) {0 0.9 1.8} v(out) {1.8 1.8 0}}
+
+test char-wrdata-empty {an empty file fails} -body {
+    wrdata empty.txt ""
+} -result {char: empty.txt holds 0 lines, too few for a transient}
+
+test char-wrdata-header {a file of only the header fails} -body {
+    wrdata header.txt " time v(in) v(out)\n"
+} -result {char: header.txt holds 1 lines, too few for a transient}
+
+test char-wrdata-truncated {a last row cut short fails} -body {
+    wrdata truncated.txt [string range $good 0 end-3]
+} -result {char: truncated.txt line 4 has 2 fields, expected 3}
+
+test char-wrdata-text {a field that is no number fails} -body {
+    wrdata text.txt [string map {"0.9 1.8" "0.9 x1.8"} $good]
+} -result {char: text.txt line 3 has 'x1.8', not a number}
+
+test char-wrdata-nan {a nan field fails} -body {
+    wrdata nan.txt [string map {"0.9 1.8" "nan 1.8"} $good]
+} -result {char: nan.txt line 3 has 'nan', not a number}
+
+test char-wrdata-columns {a header naming other vectors fails} -body {
+    wrdata columns.txt [string map {v(out) v(y)} $good]
+} -result {char: columns.txt has columns 'time v(in) v(y)', expected 'time v(in) v(out)'}
+
+test char-wrdata-backwards {a row going back in time fails} -body {
+    wrdata backwards.txt [string map {2e-9 0.5e-9} $good]
+} -result {char: backwards.txt line 4 goes back in time}
+
+test char-wrdata-missing {a missing file fails} -body {
+    failure {char::read_wrdata $work/missing.txt {v(in) v(out)}}
+} -result {char: no simulation output missing.txt}
+
+test char-op-rows {an operating point of two rows fails} -body {
+    write_file $work/op.txt " vgnd v(in) v(out)\n 0 0 1.8\n 0 1.8 0\n"
+    failure {char::read_op $work/op.txt {v(in) v(out)}}
+} -result {char: op.txt holds 3 lines, expected a header and one row}
+
+# a log as ngspice leaves it, with lines of its own before the count of rows
+proc ngspice_log {name lines} {
+    set text "\nNote: Compatibility modes selected: hs a\n\n\nCircuit: * char fr272__inv_1\n\n"
+    append text "Doing analysis at TEMP = 25.000000 and TNOM = 27.000000\n\n"
+    foreach line $lines {
+        append text $line\n
+    }
+    append text "No. of Data Rows : 9042\nngspice-45 done\n"
+    write_file $::work/$name $text
+    failure {char::check_log $::work/$name}
+}
+
+test char-log-good {a log of a finished run passes} -body {
+    ngspice_log good.log {"Using SPARSE 1.3 as Direct Linear Solver"}
+} -result {no failure}
+
+test char-log-error {a log with an error line fails on that line} -body {
+    ngspice_log error.log {"Error: unknown subckt: x0 in_a vgnd vnb vpb0 vpwr0 out0_y fr272__inv_1"}
+} -result {char: error.log: Error: unknown subckt: x0 in_a vgnd vnb vpb0 vpwr0 out0_y fr272__inv_1}
+
+test char-log-measure {a log with a failed measurement fails on that line} -body {
+    ngspice_log measure.log {" meas tran est_first trig v(in_A) val=0.9 rise=1 targ v(out2_Y) val=0.9 fall=1 failed!"}
+} -result {char: measure.log: meas tran est_first trig v(in_A) val=0.9 rise=1 targ v(out2_Y) val=0.9 fall=1 failed!}
+
+test char-log-timestep {a log with a timestep too small fails on that line} -body {
+    ngspice_log timestep.log {{doAnalyses: TRAN:  Timestep too small; time = 2.5e-10, timestep = 1.25e-22}}
+} -result {char: timestep.log: doAnalyses: TRAN:  Timestep too small; time = 2.5e-10, timestep = 1.25e-22}
+
+test char-log-unfinished {a log without the closing done line fails} -body {
+    write_file $work/unfinished.log [string map {"ngspice-45 done\n" ""} [read_file $work/good.log]]
+    failure {char::check_log $work/unfinished.log}
+} -result {char: unfinished.log does not end as a finished ngspice run}
+
+# the first half of the rows are kept, then five fields of the next one
+test char-run-truncated {a run whose output stops inside a row fails its analysis} -setup {
+    file copy $work/inv $work/truncated
+    set lines [split [read_file $work/truncated/run0.txt] \n]
+    set half [expr {[llength $lines] / 2}]
+    set cut [lrange [regexp -all -inline {\S+} [lindex $lines $half]] 0 4]
+    write_file $work/truncated/run0.txt [join [lrange $lines 0 $half-1] \n]\n$cut\n
+    set record [char::read_record $inverter]
+    set setup [char::deck cell fr272__inv_1 netlist $netlist corner tt_025C_1v80 record $record \
+        slews 20e-12 loads {1e-15 2e-15 4e-15}]
+} -body {
+    failure {char::analyse $work/truncated $setup $record fr272__inv_1 tt_025C_1v80}
+} -match glob -result {char: truncated/run0.txt line * has 5 fields, expected 12}
+
+# MISSING NETLIST
+test char-netlist-missing {a missing netlist fails before any folder is made} -body {
+    list [failure {char::characterise cell fr272__inv_1 corner tt_025C_1v80 record $inverter \
+        netlist $work/missing.spice folder $work/no_netlist}] [file exists $work/no_netlist]
+} -result {{char: no netlist missing.spice} 0}
+
+test char-run-missing {run.tcl with a missing netlist exits 1, names it and leaves no result} -body {
+    lassign [run [info nameofexecutable] $root/char/run.tcl fr272__inv_1 tt_025C_1v80 $inverter \
+        $work/missing.spice $work/no_run] status errors
+    list $status [string map [list $work/ ""] [string trim $errors]] \
+        [file exists $work/no_run/result.tcl]
+} -result {1 {char: no netlist missing.spice} 0}
+
+test char-netlist-other-cell {a netlist without the cell's subckt fails} -body {
+    failure {char::characterise cell fr272__inv_1 corner tt_025C_1v80 record $inverter \
+        netlist $cases/unprefixed.spice folder $work/unprefixed}
+} -result {char: tests/cases/char/unprefixed.spice holds no subckt fr272__inv_1}
+
+test char-netlist-no-input {a subckt without an input of the record fails} -body {
+    failure {char::characterise cell fr272__inv_1 corner tt_025C_1v80 record $inverter \
+        netlist $cases/no_input.spice folder $work/no_input}
+} -result {char: fr272__inv_1 has no port A in its netlist}
+
+# LIMITS
+# An inverting output falls over 1.5 to 2.5 ns behind an input rising over 1 to 2 ns,
+# then creeps to $rest by the end of its window at 11 ns, where the input falls.
+proc settled {name rest} {
+    set rows [list 0 0 1.8 1 0 1.8 1.5 0.9 1.8 2 1.8 0.9 2.5 1.8 0 11 1.8 $rest \
+        12 0 $rest 13 0 1.8 21 0 1.8]
+    set text " time v(in_A) i(vin_A) v(out0_Y) i(vvpwr0) i(vvpb0)\n"
+    foreach {t vin vout} $rows {
+        append text " ${t}e-9 $vin 0 $vout 0 0\n"
+    }
+    write_file $::work/$name $text
+    set setup {copies 1 saves {v(in_A) i(vin_A) v(out0_Y) i(vvpwr0) i(vvpb0)}}
+    char::transient $::work/$name $setup {run0 A Y {} negative 0} 1.8 1e-15
+}
+
+test char-settled-inside {an output 1.9% from its rail at the end of its window passes} -body {
+    lindex [dict get [settled inside.txt 0.0342] fall rows] 0
+} -match near -result {0.5e-9 0.6e-9 0}
+
+test char-settled-past {an output 2.1% from its rail at the end of its window fails} -body {
+    failure {settled past.txt 0.0378}
+} -result {char: past.txt: copy 0 of Y ends its fall window at 0.0378 V, not settled}
+
+test char-crossing-sample {a level met exactly at a sample crosses at that sample} -body {
+    char::crossing {0 1e-9 2e-9 3e-9} {0 0.6 1.2 1.8} 1.2 rise 0
+} -result 2e-9
+
+test char-crossing-last {a level met exactly at the last sample crosses there} -body {
+    char::crossing {0 1e-9 2e-9 3e-9} {0 0.6 1.2 1.8} 1.8 rise 0
+} -result 3e-9
+
+test char-crossing-beyond {a level just beyond the last sample fails} -body {
+    failure {char::crossing {0 1e-9 2e-9 3e-9} {0 0.6 1.2 1.8} 1.8001 rise 0}
+} -result {char: no rise crossing of 1.8001 after 0}
+
+# An output that passes 50% at 1.5 ns under an input ramp that passes it at 2 ns is
+# 0.5 ns early, which a slow input at 0.4 V gives.
+test char-delay-negative {an output that passes 50% before its input gives a negative delay} -body {
+    format %.4g [char::delay {0 1e-9 2e-9 3e-9} {0 0 0.2 0.4} {0.4 0.4 0 0} 0.4 rise fall 0]
+} -result -5e-10
+
+# CELL RECORDS
+test char-record-inverter {an inverter has one negative-unate arc without side inputs} -body {
+    set arcs [char::arcs [char::read_record $inverter]]
+    list $arcs [char::timing_sense [lindex $arcs 0 2]]
+} -result {{{A Y {{{} negative}}}} negative_unate}
+
+test char-record-mux {the select of a 2:1 mux is non-unate over two side states} -body {
+    set arcs [char::arcs [char::read_record $cases/mux2_1.char.tcl]]
+    list [lmap arc $arcs {char::timing_sense [lindex $arc 2]}] [lindex $arcs 2]
+} -result {{positive_unate positive_unate non_unate} {S X {{{A0 0 A1 1} positive} {{A0 1 A1 0} negative}}}}
+
+test char-record-xor {an XOR is non-unate from both inputs} -body {
+    set arcs [char::arcs [char::read_record $cases/xor2_1.char.tcl]]
+    list [lmap arc $arcs {char::timing_sense [lindex $arc 2]}] [lindex $arcs 0]
+} -result {{non_unate non_unate} {A X {{{B 0} positive} {{B 1} negative}}}}
+
+test char-record-unknown-pin {a function reading a pin that is no input fails} -body {
+    failure {char::read_record $cases/bad_unknown_pin.char.tcl}
+} -result {char: tests/cases/char/bad_unknown_pin.char.tcl: the function of Y reads 'C', which is no input}
+
+test char-record-operator {a function with an unknown operator fails} -body {
+    failure {char::read_record $cases/bad_operator.char.tcl}
+} -result {char: tests/cases/char/bad_operator.char.tcl: function '~A' has '~', which is no operator or pin}
+
+test char-record-empty {an empty function fails} -body {
+    failure {char::read_record $cases/bad_empty_function.char.tcl}
+} -result {char: tests/cases/char/bad_empty_function.char.tcl: function '' is empty}
+
+test char-record-duplicate {an input named twice fails} -body {
+    failure {char::read_record $cases/bad_duplicate_input.char.tcl}
+} -result {char: tests/cases/char/bad_duplicate_input.char.tcl: input A is named twice}
+
+test char-record-tcl-error {a record that is not valid Tcl fails} -body {
+    failure {char::read_record $cases/bad_tcl_error.char.tcl}
+} -result {char: tests/cases/char/bad_tcl_error.char.tcl: invalid command name "outptu"}
+
+# LIBERTY
+proc liberty {name result {lef {}}} {
+    if {$lef eq ""} {
+        set lef $::lef
+    }
+    set out $::work/$name.lib
+    lassign [run [info nameofexecutable] $::root/char/liberty.tcl fr272 tt_025C_1v80 $out \
+        fr272__inv_1:$::inverter:$lef:$result] status errors
+    list $status [string map [list $::work/ "" $::root/ ""] [string trim $errors]] \
+        [lsort [glob -nocomplain -tails -directory $::work $name.lib*]]
+}
+
+proc attribute {text name} {
+    regexp -line "^\\s*$name : (\\S+);" $text -> value
+    return $value
+}
+
+proc table {text name} {
+    regexp "$name \\(\"\\w+\"\\) \\{(\[^\}\]*)\\}" $text -> body
+    lmap quoted [regexp -all -inline {"[^"]*"} $body] {string trim $quoted \"}
+}
+
+# the hand-made result after a dict replace or remove
+proc result_with {name action args} {
+    set result [read_file $::cases/inv_1.result.tcl]
+    write_file $::work/$name.tcl [dict $action $result {*}$args]
+    return $::work/$name.tcl
+}
+
+# Area is 1.38 x 2.72 = 3.7536 um2.  Leakage is the mean of 0.1 and 0.3 nW, 0.2 nW.
+# The capacitance is the mean of 1.5 and 2.5 fF, 0.002 pF.  Slews of 10 and 40 ps are
+# 0.01 and 0.04 ns, loads of 1 and 4 fF are 0.001 and 0.004 pF, delays of 20 to 35 ps
+# are 0.02 to 0.035 ns and energies of 3 to 3.7 fJ are 0.003 to 0.0037 pJ.
+test char-liberty-units {a hand-made result is written in ns, pF, nW and pJ} -body {
+    set run [liberty good $cases/inv_1.result.tcl]
+    set text [read_file $work/good.lib]
+    list $run [attribute $text area] [attribute $text cell_leakage_power] \
+        [attribute $text capacitance] [table $text cell_rise] [table $text rise_power]
+} -result {{0 {} good.lib} 3.7536 0.2 0.002 {{0.01, 0.04} {0.001, 0.004} {0.02, 0.03} {0.025, 0.035}} {{0.01, 0.04} {0.001, 0.004} {0.003, 0.0032} {0.0035, 0.0037}}}
+
+test char-liberty-not-dict {a result that is no dict fails and writes nothing} -body {
+    write_file $work/not_dict.tcl "cell fr272__inv_1 corner tt_025C_1v80 loads\n"
+    liberty not_dict $work/not_dict.tcl
+} -result {1 {char: not_dict.tcl is no characterisation result} {}}
+
+test char-liberty-no-key {a result without its arcs fails and writes nothing} -body {
+    liberty no_key [result_with no_key remove arcs]
+} -result {1 {char: no_key.tcl has no arcs} {}}
+
+test char-liberty-other-cell {a result of another cell fails and writes nothing} -body {
+    liberty other_cell [result_with other_cell replace cell fr272__tap_1]
+} -result {1 {char: other_cell.tcl holds fr272__tap_1 at tt_025C_1v80, not fr272__inv_1 at tt_025C_1v80} {}}
+
+test char-liberty-other-corner {a result of another corner fails and writes nothing} -body {
+    liberty other_corner [result_with other_corner replace corner ss_100C_1v60]
+} -result {1 {char: other_corner.tcl holds fr272__inv_1 at ss_100C_1v60, not fr272__inv_1 at tt_025C_1v80} {}}
+
+test char-liberty-no-lef {a missing LEF fails and writes nothing} -body {
+    liberty no_lef $cases/inv_1.result.tcl $work/missing.lef
+} -result {1 {char: no LEF missing.lef} {}}
+
+test char-liberty-no-size {a LEF without the cell's SIZE fails and writes nothing} -body {
+    write_file $work/no_size.lef [regsub -line {^\s*SIZE .*$\n} [read_file $lef] ""]
+    liberty no_size $cases/inv_1.result.tcl $work/no_size.lef
+} -result {1 {char: no_size.lef gives no SIZE for fr272__inv_1} {}}
+
+test char-liberty-size-of-other-macro {a LEF whose only SIZE belongs to a later macro fails} -body {
+    liberty two_macros $cases/inv_1.result.tcl $cases/two_macros.lef
+} -result {1 {char: tests/cases/char/two_macros.lef gives no SIZE for fr272__inv_1} {}}
+
+file delete -force $work
+cleanupTests
