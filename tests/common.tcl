@@ -22,3 +22,20 @@ proc run {args} {
     file delete $errors
     return [list $status $text]
 }
+
+# LISTED MISSES
+# A listed miss runs as a test, but its failure is printed and counted apart, so that the
+# suite goes on. Each one has a row miss:NAME in signoff/pending, and one that passes must
+# come off the list.
+proc listed_miss {name description args} {
+    set failed $::tcltest::numTests(Failed)
+    set current $::tcltest::currentFailure
+    uplevel 1 [list tcltest::test $name $description {*}$args]
+    if {$::tcltest::numTests(Failed) > $failed} {
+        incr ::tcltest::numTests(Failed) -1
+        set ::tcltest::currentFailure $current
+        lappend ::listed_misses $name
+    } else {
+        lappend ::listed_passes $name
+    }
+}

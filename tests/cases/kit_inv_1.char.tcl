@@ -1,0 +1,2 @@
+input A
+output Y {!A}
