@@ -14,6 +14,11 @@ DENSE_CELLS := $(CENTRAL_CELLS)
 TALL := build/fr272
 DENSE := build/fr238
 FASHRINK := $(wildcard fashrink/*.tcl) magic/retarget.tcl templates/fr272.tcl templates/fr238.tcl
+CHAR := $(wildcard char/*.tcl)
+LIBRARIES := fr272 fr238
+LOW_CORNERS := tt_025C_0v40 ss_n40C_0v40
+HIGH_CORNERS := tt_025C_1v80 ss_100C_1v60
+CORNERS := $(LOW_CORNERS) $(HIGH_CORNERS)
 
 # TALL LIBRARY
 define tall_cell
@@ -55,18 +60,57 @@ $(DENSE)/verilog/fr238__$(1).v: cells/$(1)/$(1).v scripts/prefix.tcl
 endef
 $(foreach cell,$(DENSE_CELLS),$(eval $(call dense_cell,$(cell))))
 
+# CHARACTERISATION
+# One ngspice run per cell and corner, each in its own folder, so make -j runs them side by side.
+build/extracted/fr272__%.spice: $(TALL)/gds/fr272__%.gds $(TALL)/cdl/fr272__%.cdl
+	signoff extract signoff/fr272.toml fr272__$*
+
+build/extracted/fr238__%.spice: $(DENSE)/gds/fr238__%.gds $(DENSE)/cdl/fr238__%.cdl
+	signoff extract signoff/fr238.toml fr238__$*
+
+define char_cell
+build/char/$(1)/$(2)/$(3)/result.tcl: build/extracted/$(1)__$(3).spice cells/$(3)/$(3).char.tcl $(CHAR)
+	$(TCLSH) char/run.tcl $(1)__$(3) $(2) cells/$(3)/$(3).char.tcl $$< $$(@D)
+endef
+$(foreach lib,$(LIBRARIES),$(foreach corner,$(CORNERS),$(foreach cell,$(CENTRAL_CELLS),\
+    $(eval $(call char_cell,$(lib),$(corner),$(cell))))))
+
+char_results = $(foreach cell,$(CENTRAL_CELLS),build/char/$(1)/$(2)/$(cell)/result.tcl)
+char_cells = $(foreach cell,$(CENTRAL_CELLS),$(1)__$(cell):cells/$(cell)/$(cell).char.tcl:lef/$(1)/$(1)__$(cell).lef:build/char/$(1)/$(2)/$(cell)/result.tcl)
+
+define liberty
+build/lib/$(1)__$(2).lib: $(call char_results,$(1),$(2)) $(foreach cell,$(CENTRAL_CELLS),lef/$(1)/$(1)__$(cell).lef) $(CHAR)
+	@mkdir -p $$(@D)
+	$(TCLSH) char/liberty.tcl $(1) $(2) $$@ $(call char_cells,$(1),$(2))
+endef
+$(foreach lib,$(LIBRARIES),$(foreach corner,$(CORNERS),$(eval $(call liberty,$(lib),$(corner)))))
+
+# timed Verilog, one set for each supply pair: typical and slow delays of the middle table entry
+define timed_verilog
+build/verilog/$(1)/$(1)__$(2).v: build/$(1)/verilog/$(1)__$(2).v build/lib/$(1)__tt_025C_0v40.lib build/lib/$(1)__ss_n40C_0v40.lib char/verilog.tcl
+	@mkdir -p $$(@D)
+	$(TCLSH) char/verilog.tcl $$(wordlist 1,3,$$^) $$@
+
+build/verilog/$(1)_1v80/$(1)__$(2).v: build/$(1)/verilog/$(1)__$(2).v build/lib/$(1)__tt_025C_1v80.lib build/lib/$(1)__ss_100C_1v60.lib char/verilog.tcl
+	@mkdir -p $$(@D)
+	$(TCLSH) char/verilog.tcl $$(wordlist 1,3,$$^) $$@
+endef
+$(foreach lib,$(LIBRARIES),$(foreach cell,$(CENTRAL_CELLS),$(eval $(call timed_verilog,$(lib),$(cell)))))
+
+LIBERTY := $(foreach lib,$(LIBRARIES),$(foreach corner,$(CORNERS),build/lib/$(lib)__$(corner).lib))
+TIMED := $(foreach lib,$(LIBRARIES),$(foreach cell,$(CENTRAL_CELLS),\
+    build/verilog/$(lib)/$(lib)__$(cell).v build/verilog/$(lib)_1v80/$(lib)__$(cell).v))
+
 tall_views = $(foreach cell,$(1),$(TALL)/gds/fr272__$(cell).gds $(TALL)/lef/fr272__$(cell).lef \
     $(TALL)/cdl/fr272__$(cell).cdl $(TALL)/verilog/fr272__$(cell).v)
 dense_views = $(foreach cell,$(1),$(DENSE)/dense/$(cell).tcl $(DENSE)/gds/fr238__$(cell).gds \
     $(DENSE)/lef/fr238__$(cell).lef $(DENSE)/cdl/fr238__$(cell).cdl $(DENSE)/verilog/fr238__$(cell).v)
 
-.PHONY: all central tall dense extract check-hvtp check-implants area views unit test signoff clean
+.PHONY: all central tall dense extract char check-hvtp check-implants area views unit test signoff clean
 
-all: tall dense extract build/doc/area.md
+all: tall dense extract char build/doc/area.md
 
-central: $(call tall_views,$(CENTRAL_CELLS)) $(call dense_views,$(CENTRAL_CELLS))
-	signoff extract signoff/fr272.toml $(addprefix fr272__,$(CENTRAL_CELLS))
-	signoff extract signoff/fr238.toml $(addprefix fr238__,$(CENTRAL_CELLS))
+central: $(call tall_views,$(CENTRAL_CELLS)) $(call dense_views,$(CENTRAL_CELLS)) $(LIBERTY) $(TIMED)
 
 tall: $(call tall_views,$(TALL_CELLS))
 
@@ -74,9 +118,11 @@ tall: $(call tall_views,$(TALL_CELLS))
 dense: $(call dense_views,$(DENSE_CELLS))
 
 # the netlists that the characteriser and every sign-off simulation read
-extract: tall dense
-	signoff extract signoff/fr272.toml $(addprefix fr272__,$(TALL_CELLS))
-	signoff extract signoff/fr238.toml $(addprefix fr238__,$(DENSE_CELLS))
+extract: $(foreach cell,$(TALL_CELLS),build/extracted/fr272__$(cell).spice) \
+    $(foreach cell,$(DENSE_CELLS),build/extracted/fr238__$(cell).spice)
+
+# Liberty of both libraries at every corner, and the timed Verilog
+char: $(LIBERTY) $(TIMED)
 
 # hvtp.4 against the tall hvtp strip, which no deck checks
 check-hvtp: tall
@@ -94,11 +140,17 @@ build/doc/area.md: scripts/area.tcl $(wildcard lef/fr272/*.lef lef/fr238/*.lef)
 area: build/doc/area.md
 	cp build/doc/area.md doc/area.md
 
-# copy the built LEF and dense scripts over the committed ones after a layout change
+# copy the built LEF and dense scripts over the committed ones after a layout change, and
+# then the Liberty and timed Verilog made from them
 views: tall dense
 	cp $(TALL)/lef/*.lef lef/fr272/
 	cp $(DENSE)/lef/*.lef lef/fr238/
 	cp $(DENSE)/dense/*.tcl dense/
+	$(MAKE) char
+	mkdir -p lib $(foreach lib,$(LIBRARIES),verilog/$(lib) verilog/$(lib)_1v80)
+	cp build/lib/*.lib lib/
+	$(foreach lib,$(LIBRARIES),cp build/verilog/$(lib)/*.v verilog/$(lib)/ && \
+	    cp build/verilog/$(lib)_1v80/*.v verilog/$(lib)_1v80/ &&) true
 
 unit:
 	$(TCLSH) tests/all.tcl
@@ -106,15 +158,20 @@ unit:
 signoff: all
 	signoff run signoff/fr272.toml
 	signoff run signoff/fr238.toml
+	signoff run signoff/fr272_1v80.toml
+	signoff run signoff/fr238_1v80.toml
 
 # CI runs this; each stage prints its time and the core count
 test:
 	scripts/stage unit $(MAKE) unit
+	scripts/stage central $(MAKE) -j$$(nproc) central
 	scripts/stage build $(MAKE) -j$$(nproc) all
 	scripts/stage check-hvtp $(MAKE) check-hvtp
 	scripts/stage check-implants $(MAKE) check-implants
 	scripts/stage signoff-fr272 signoff run signoff/fr272.toml
 	scripts/stage signoff-fr238 signoff run signoff/fr238.toml
+	scripts/stage signoff-fr272_1v80 signoff run signoff/fr272_1v80.toml
+	scripts/stage signoff-fr238_1v80 signoff run signoff/fr238_1v80.toml
 
 clean:
 	rm -rf build

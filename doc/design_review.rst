@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work started (rows R1 to R12). Rows P1 to P10 were found while drawing the first cells and in a review of the plan change that followed, and rows S1 to S4 come from a second reading of the plan. Rows D1 to D8 were found while building the retargeter and the first dense cells. D1 changed the plan, and one fresh reviewer went through the change before it was built, with Magic and the KLayout deck on small arrays of the dense cells; D2 to D4 come from that review. Each row keeps the failing case, its fix and the test or run that covers it.
+The plan was reviewed before design work started (rows R1 to R12). Rows P1 to P10 were found while drawing the first cells and in a review of the plan change that followed, and rows S1 to S4 come from a second reading of the plan. Rows D1 to D8 were found while building the retargeter and the first dense cells, and rows C1 to C4 while building the characteriser. D1 changed the plan, and one fresh reviewer went through the change before it was built, with Magic and the KLayout deck on small arrays of the dense cells; D2 to D4 come from that review. Each row keeps the failing case, its fix and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -70,8 +70,8 @@ The plan was reviewed before design work started (rows R1 to R12). Rows P1 to P1
    * - R12
      - medium
      - On 2 cores, about 57 arc side states at 25 points with a 7 s model load and 0.45 s per full-adder transient need about 80 CPU-minutes of characterisation, and CI takes about 81 minutes. Inverter delay runs from 1.6 us at tt 0.4 V to 1.2 ms at ss −40 °C 0.4 V, so windows scaled by 100 miss the edge.
-     - One cell copy per load in each deck, num_threads=1, and windows from a first delay estimate. Stage times are printed and kept in doc/ci_budget.md for 8 and 2 cores, and a 2-core time over 60 minutes is a row in signoff/pending.
-     - Not built yet (the characteriser and doc/ci_budget.md). The timed CI run on 8 cores and under taskset on 2 cores.
+     - One ngspice run per cell and corner, with one cell copy per load, so that each transient fills a row of the table, and num_threads=1. The run's first transient estimates the delay, and the slews and windows of the rest follow from it. Each run has its own folder, and make -j runs them side by side. Stage times are printed and kept in doc/ci_budget.md for 8 and 2 cores, and a 2-core time over 60 minutes is a row in signoff/pending.
+     - char/deck.tcl and the Makefile's characterisation rules. Check arcs of the four ``signoff run`` configurations, and doc/ci_budget.md for the measured stage times.
    * - P1
      - high
      - Tall cells drawn as planned (pfet_01v8, no hvtp) fail hvtp.1 and hvtp.2 of the KLayout deck in ``signoff run signoff/fr272.toml --only abutment``. Each sky130_fd_sc_hd cell carries hvtp over its full width from y = 1.25 um to the top edge, and where a kit cell below-left and a kit cell above-right meet at a corner of our cell, the two bands touch at one point. Making every pfet hvt, as the kit does, passes abutment but breaks the subthreshold design. An hvt inverter (nfet 0.48 um, pfet 0.75 um) at ss −40 °C 0.4 V takes about 45 ms to rise into 2 fF, and the threshold gate at its carry setting has no VB window at ss −40 °C 0.4 V.
@@ -106,7 +106,7 @@ The plan was reviewed before design work started (rows R1 to R12). Rows P1 to P1
      - medium
      - ngspice's default gmin (1e-12 S) is comparable to subthreshold currents at ss −40 °C 0.4 V. An hvt inverter with its input low reads 0.205 V at the default gmin and 0.379 V at 1e-15 S.
      - The 0.4 V configurations and the characteriser set gmin to 1e-15 S.
-     - ``[spice] options`` in signoff/fr272.toml. The characteriser is not built yet.
+     - ``[spice] options`` in the four sign-off configurations, and the option line of every characterisation deck (char/deck.tcl).
    * - P8
      - medium
      - scnmos and scpmos are locked types in the sky130A tech file, so a script that paints them is silently ignored. The first tall GDS held plain nmos and pmos and no areaid.standardc. Magic also only prints a message for an unknown layer.
@@ -182,3 +182,23 @@ The plan was reviewed before design work started (rows R1 to R12). Rows P1 to P1
      - The first rule table kept, for every width and enclosure, no more than the source had in y. A source short of an enclosure that must hold on every side (licon.8, 0.05 um of poly around a poly contact) then kept its fault in the dense cell. It was found by building the dense output of the synthetic test cells in a scratch copy and running check drc of ``signoff run`` on it, which also showed that those cells broke poly.7 in x.
      - Widths and the enclosures that must hold on every side (poly.8, licon.5a, licon.8, ct.4, met1.4, the well and implant enclosures) are enforced in y. Only licon.5c, licon.7, licon.8a, li.5 and met1.5, which may be met in either direction, keep what the source had. The synthetic cells were redrawn to meet poly.7 and licon.8.
      - Unit test compact-enclosure-all. The scratch run of check drc and abutment on the dense far_pair, pfet_high, contact_nfet (0.535 um) and finger (0.615 and 0.775 um) cells with fr238__tap_1 passed after the fix. That run is not part of CI.
+   * - C1
+     - medium
+     - At 0.4 V the inverter's switching point lies away from VDD/2, so under the slowest input slews its output passes 50% before its input does. A delay search that looked for the output crossing only after the input's stopped at the window's end and failed the run.
+     - Both crossings are searched from the start of the edge's window, so such a delay comes out negative, as Liberty allows.
+     - The tt_025C_0v40 tables of inv_1 in both libraries hold such entries, and check arcs of ``signoff run signoff/fr272.toml`` and fr238.toml compares them with ngspice. Unit tests in tests/char.test.
+   * - C2
+     - medium
+     - Magic extracts no resistance for tap_1, so its stated bench, the well tie resistance, cannot come from a simulation of the extracted netlist. Against the kit's sky130_fd_sc_hd__tapvpwrvgnd_1 our n-tie reads 248 ohm (fr272) and 234 ohm (fr238) where the kit's two-contact tie reads 135 ohm, because our tap has one contact in each tie (D5).
+     - benches/well_tie.py works out each tie from the layout with the Magic technology file's nominal contact and sheet resistances. The rows allow one contact with its strap (300 ohm n-tie, 700 ohm p-tie), and a tie with no contact or cut from its rail reads 1e9 ohm.
+     - The well_tie bench and its spec rows in all four configurations, and unit tests in tests/well_tie.test (a case worked out by hand, one against two contacts, the kit's tap, an open and a cut tie).
+   * - C3
+     - low
+     - In the 1.8 V configurations (kind models) the netlist that a command bench gets only includes the extracted netlist, so the well tie bench found no tap subckt in it.
+     - The bench follows .include lines.
+     - Unit tests well-tie-included and well-tie-missing-include, and the spec check of ``signoff run signoff/fr272_1v80.toml``.
+   * - C4
+     - low
+     - Each Verilog specify delay must lie within the range of its arc's tables over a configuration's corners, and the 0.4 V and 1.8 V tables do not overlap, so one Verilog model cannot serve both configurations of a library.
+     - Each library has two timed Verilog sets, verilog/LIB/ from the 0.4 V pair and verilog/LIB_1v80/ from the 1.8 V pair. Each delay is a min:typ:max triple of the middle table entry, typical for min and typ and slow for max.
+     - Check liberty of the four ``signoff run`` configurations, and unit tests in tests/verilog.test.

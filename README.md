@@ -4,16 +4,16 @@ fashrink is a Tcl package that runs inside Magic 8.3 in batch mode. It takes a s
 
 ## Status
 
-The repository holds the central cells inv_1 and tap_1 in both libraries, the retargeter fashrink, and the sign-off configurations of fr272 and fr238. Each tall cell has its layout script, CDL and Verilog model. fashrink writes the dense layout script of each, which is committed in dense/, and the build makes the GDS and LEF of both libraries. The fold step of the retargeter, the characteriser, the other cells, the benches and the routed blocks are not built yet. signoff/pending lists each of them.
+The repository holds the central cells inv_1 and tap_1 in both libraries, the retargeter fashrink, the characteriser, and four sign-off configurations (fr272 and fr238 at 0.4 V, fr272_1v80 and fr238_1v80 at 1.8 V). Each tall cell has its layout script, CDL, Verilog model and cell record. fashrink writes the dense layout script of each, which is committed in dense/, and the build makes the GDS and LEF of both libraries, extracts them, and characterises them at four corners into Liberty and timed Verilog. The fold step of the retargeter, the other cells, most benches and the routed blocks are not built yet. signoff/pending lists each of them.
 
 ## Getting started
 
 On a fresh machine with the tools below, two commands are needed:
 
-- `make` runs the main job. It builds every cell view from source into build/.
-- `make test` runs the tests. It runs the unit tests, then `make`, then the hvtp check of the tall cells and the implant check of the dense cells, then each `signoff run`.
+- `make` runs the main job. It builds every cell view from source into build/, extracts the cells and characterises them.
+- `make test` runs the tests. It runs the unit tests, then `make central` and `make`, then the hvtp check of the tall cells and the implant check of the dense cells, then the four `signoff run` calls.
 
-`bash .ci/run` installs what CI needs and then runs `make test`. `make dense` retargets the cells and builds everything that sign-off reads of the dense library, and prints each cell's retarget time. After a layout change, `make views` copies the rebuilt LEF of both libraries and the dense scripts over the committed files, and `make area` writes doc/area.md from the committed LEF.
+`bash .ci/run` installs what CI needs and then runs `make test`. `make dense` retargets the cells and builds everything that sign-off reads of the dense library, and prints each cell's retarget time. `make char` writes the Liberty files (build/lib/) and the timed Verilog (build/verilog/). After a layout change, `make views` copies the rebuilt LEF of both libraries and the dense scripts over the committed files, and then the Liberty and timed Verilog made from them. `make area` writes doc/area.md from the committed LEF.
 
 ## Tools
 
@@ -40,13 +40,18 @@ On a fresh machine with the tools below, two commands are needed:
 | cells/NAME/NAME.tcl | the Magic paint-and-label script of the cell |
 | cells/NAME/NAME.cdl | the schematic, written apart from the layout |
 | cells/NAME/NAME.v | the Verilog model |
+| cells/NAME/NAME.char.tcl | the cell record for the characteriser: inputs, outputs with their functions, or the bench of a cell with no logic |
 | fashrink/ | the retargeter, a Tcl package for Magic, with its rule table (rules.tcl) |
 | dense/NAME.tcl | the dense layout script that fashrink writes from cells/NAME/NAME.tcl |
 | magic/ | scripts that Magic runs in batch mode |
 | scripts/ | small helpers |
 | lef/fr272/, lef/fr238/ | committed LEF of the cells of each library |
 | lef/sites/ | the hand-written site LEF of fr238 and fr238dbl |
-| signoff/ | the sign-off configurations (fr272.toml, fr238.toml) and the list of open items (pending) |
+| char/ | the characteriser (Tcl) and the writers of Liberty and timed Verilog |
+| lib/ | committed Liberty, one file per library and corner |
+| verilog/LIB/, verilog/LIB_1v80/ | committed timed Verilog of each library, with the delays of its 0.4 V and its 1.8 V Liberty |
+| benches/ | the benches that sign-off runs |
+| signoff/ | the sign-off configurations (fr272.toml, fr238.toml, fr272_1v80.toml, fr238_1v80.toml) and the list of open items (pending) |
 | tests/ | unit tests, with our own inputs in cases/, files from elsewhere in fixtures/ and planted faults in faults/ |
 | doc/ | design notes and reports |
 | build/ | everything the build writes, not committed |
@@ -58,6 +63,14 @@ Cell scripts use Magic internal units of 5 nm (magscale 1 2), so the tall row is
 ## The retarget step
 
 `package require fashrink` loads the retargeter into Magic, and `fashrink::retarget SOURCE -template fr238 -out FILE` writes the dense script and a short report beside it (FILE with the extension .report: folds, the binding constraint chain and the pins moved). magic/retarget.tcl runs it in batch mode for the Makefile. It reads the source script into a scratch cell, checks it against the tall template, compacts every y coordinate with longest paths over the rule table, moves each signal pin to the site grid, and writes the script through a temporary file, so a failed run leaves no output. A cell that does not fit stops with the chain of rules that overflows. The fold step is not built yet, so a finger wider than the dense maximum (nfet 0.615 um, pfet 0.775 um) is refused, and the message says whether a legal fold exists. A pin stub grows straight from a grid point, so a pin's li1 should cover a grid column (x = 0.23 + 0.46 i um).
+
+## Characterisation
+
+char/run.tcl simulates one cell at one corner in its own folder under build/char/, on the netlist that `signoff extract` writes. One ngspice run holds all points: the leakage of every input state, a first transient that estimates the delay, and then one transient per side state and input slew. Each deck holds one copy of the cell per output load, so one transient fills a row of the table. The loads are 0.5, 1.3, 3.2, 8 and 20 fF. The input slews are 0.25, 0.7, 2, 5 and 12 times the estimate, so the tables follow each corner's speed. Delay runs from 50% to 50%, slew is the 20 to 80% time of a straight ramp, and where several side states move an output the slowest is kept at each point. Pin capacitance is the input's charge over its swing, and internal energy is what VPWR and VPB give during an edge, less the static power and, on a rising output, the load's CV².
+
+char/liberty.tcl writes one Liberty file per library and corner into build/lib/, with the cell area from the committed LEF. char/verilog.tcl writes the timed Verilog of each cell. Its specify delays are min:typ:max triples of the middle table entry, from the typical corner for min and typ and from the slow one for max. Each library has one set for the 0.4 V pair and one for the 1.8 V pair, because a delay must lie within the tables of every corner of its configuration.
+
+tap_1 has no logic, so its stated bench, the well tie resistance, stands in for logic and arcs. Magic extracts no resistance for the tap, so benches/well_tie.py works each tie out from the layout with the contact and sheet resistances of the Magic technology file.
 
 ## Magic in batch mode
 
