@@ -5,14 +5,8 @@ from pathlib import Path
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
-from gds_cell import Problem, layer, read
+from gds_cell import LI1, LICON, MCON, MET1, NWELL, TAP, Problem, layer, read
 
-NWELL = (64, 20)
-TAP = (65, 44)
-LICON = (66, 44)
-LI1 = (67, 20)
-MCON = (67, 44)
-MET1 = (68, 20)
 MET1_LABELS = [(68, 5), (68, 16)]
 
 # printed for a tie that is missing or open, so that any max fails
@@ -22,7 +16,6 @@ TIES = [
     ("nwell_tie_ohm", "n-tap", True, "VPWR", "nsc"),
     ("pwell_tie_ohm", "p-tap", False, "VGND", "psc"),
 ]
-
 
 # TECHNOLOGY
 def tech_values():

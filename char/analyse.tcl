@@ -29,12 +29,7 @@ proc char::simulate {folder deck} {
 
 # ngspice goes on after many errors, so its log is read for them
 proc char::check_log {log} {
-    if {![file isfile $log]} {
-        error "char: no ngspice log $log"
-    }
-    set file [open $log]
-    set text [read $file]
-    close $file
+    set text [read_text $log "ngspice log"]
     foreach line [split $text \n] {
         if {[regexp -nocase {error|failed|too small|aborted|singular|no such vector|fatal} $line]} {
             error "char: $log: [string trim $line]"
@@ -69,12 +64,7 @@ proc char::leakage {folder setup vdd} {
 
 # wrdata after an operating point writes one row whose first column is a node voltage
 proc char::read_op {path names} {
-    if {![file isfile $path]} {
-        error "char: no simulation output $path"
-    }
-    set file [open $path]
-    set lines [split [string trim [read $file]] \n]
-    close $file
+    set lines [split [string trim [read_text $path "simulation output"]] \n]
     if {[llength $lines] != 2} {
         error "char: $path holds [llength $lines] lines, expected a header and one row"
     }

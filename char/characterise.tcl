@@ -1,7 +1,7 @@
 namespace eval ::char {
     variable here [file dirname [file normalize [info script]]]
 }
-foreach part {measure function corners deck analyse} {
+foreach part {text measure function corners deck analyse} {
     source [file join $char::here $part.tcl]
 }
 

@@ -45,12 +45,7 @@ proc char::model_lines {process} {
 
 # NETLIST PORTS
 proc char::subckt_ports {netlist cell} {
-    if {![file isfile $netlist]} {
-        error "char: no netlist $netlist"
-    }
-    set file [open $netlist]
-    set text [read $file]
-    close $file
+    set text [read_text $netlist netlist]
     # join continuation lines before looking for the subckt line
     set text [regsub -all {\n\+} $text " "]
     foreach line [split $text \n] {

@@ -6,12 +6,7 @@ namespace eval ::char {}
 #   output Y {!A}  an output pin and its Liberty function
 #   bench NAME     a cell with no logic, judged by that bench instead
 proc char::read_record {path} {
-    if {![file isfile $path]} {
-        error "char: no cell record $path"
-    }
-    set file [open $path]
-    set text [read $file]
-    close $file
+    set text [read_text $path "cell record"]
 
     set interp [interp create -safe]
     variable record [dict create inputs {} outputs {} functions {} bench ""]

@@ -1,7 +1,7 @@
 namespace eval ::char {
     variable here [file dirname [file normalize [info script]]]
 }
-foreach part {function corners} {
+foreach part {text function corners} {
     source [file join $char::here $part.tcl]
 }
 
@@ -34,12 +34,7 @@ proc char::table_lines {indent name template slews loads rows factor} {
 
 # LEF AREA
 proc char::lef_size {path cell} {
-    if {![file isfile $path]} {
-        error "char: no LEF $path"
-    }
-    set file [open $path]
-    set text [read $file]
-    close $file
+    set text [read_text $path LEF]
     # only the text between the cell's own MACRO and END lines counts
     if {![regexp -line "^\\s*MACRO\\s+$cell\\s*\$" $text]
             || ![regexp "(?w)^\\s*MACRO\\s+$cell\\s*\$(.*?)^\\s*END\\s+$cell\\s*\$" $text -> body]} {
@@ -53,12 +48,7 @@ proc char::lef_size {path cell} {
 
 # RESULTS
 proc char::read_result {path} {
-    if {![file isfile $path]} {
-        error "char: no characterisation result $path"
-    }
-    set file [open $path]
-    set result [read $file]
-    close $file
+    set result [read_text $path "characterisation result"]
     if {[catch {dict size $result}]} {
         error "char: $path is no characterisation result"
     }

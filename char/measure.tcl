@@ -4,12 +4,7 @@ namespace eval ::char {}
 # ngspice writes one header line of vector names (wr_vecnames) and one time column
 # (wr_singlescale); every row must hold a number for each name, in rising time.
 proc char::read_wrdata {path names} {
-    if {![file isfile $path]} {
-        error "char: no simulation output $path"
-    }
-    set file [open $path]
-    set lines [split [string trim [read $file]] \n]
-    close $file
+    set lines [split [string trim [read_text $path "simulation output"]] \n]
     if {[llength $lines] < 3} {
         error "char: $path holds [llength $lines] lines, too few for a transient"
     }

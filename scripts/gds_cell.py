@@ -4,6 +4,20 @@ import klayout.db as db
 
 GDS_HEADER = b"\x00\x06\x00\x02"
 
+# sky130 GDS layers, as layer and datatype
+BOUNDARY = (235, 4)
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+LICON = (66, 44)
+LI1 = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+HVTP = (78, 44)
+NSDM = (93, 44)
+PSDM = (94, 20)
+
 
 class Problem(Exception):
     pass

@@ -2,14 +2,7 @@ import sys
 
 import klayout.db as db
 
-from gds_cell import Problem, layer, read, units
-
-BOUNDARY = (235, 4)
-NWELL = (64, 20)
-DIFF = (65, 20)
-POLY = (66, 20)
-PSDM = (94, 20)
-HVTP = (78, 44)
+from gds_cell import BOUNDARY, DIFF, HVTP, NWELL, POLY, PSDM, Problem, layer, read, units
 
 # lengths in um, heights from the bottom edge of the cell
 LIMIT = 0.18  # hvtp.4

@@ -3,15 +3,7 @@ import sys
 
 import klayout.db as db
 
-from gds_cell import Problem, layer, read, units
-
-BOUNDARY = (235, 4)
-DIFF = (65, 20)
-TAP = (65, 44)
-POLY = (66, 20)
-LICON = (66, 44)
-NSDM = (93, 44)
-PSDM = (94, 20)
+from gds_cell import BOUNDARY, DIFF, LICON, NSDM, POLY, PSDM, TAP, Problem, layer, read, units
 
 # least spacings in um
 LIMITS = {"nsd.7": 0.13, "psd.7": 0.13, "licon.9": 0.11}
