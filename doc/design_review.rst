@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work started (rows R1 to R12). Rows P1 to P10 were found while drawing the first cells and in a review of the plan change that followed, and rows S1 to S4 come from a second reading of the plan. Rows D1 to D8 were found while building the retargeter and the first dense cells, and rows C1 to C4 while building the characteriser. D1 changed the plan, and one fresh reviewer went through the change before it was built, with Magic and the KLayout deck on small arrays of the dense cells; D2 to D4 come from that review. Each row keeps the failing case, its fix and the test or run that covers it.
+The plan was reviewed before design work started (rows R1 to R12). Rows P1 to P10 were found while drawing the first cells and in a review of the plan change that followed, and rows S1 to S4 come from a second reading of the plan. Rows D1 to D8 were found while building the retargeter and the first dense cells, and rows C1 to C5 while building the characteriser. D1 changed the plan, and one fresh reviewer went through the change before it was built, with Magic and the KLayout deck on small arrays of the dense cells; D2 to D4 come from that review. Each row keeps the failing case, its fix and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -189,7 +189,7 @@ The plan was reviewed before design work started (rows R1 to R12). Rows P1 to P1
      - The tt_025C_0v40 tables of inv_1 in both libraries hold such entries, and check arcs of ``signoff run signoff/fr272.toml`` and fr238.toml compares them with ngspice. Unit tests in tests/char.test.
    * - C2
      - medium
-     - Magic extracts no resistance for tap_1, so its stated bench, the well tie resistance, cannot come from a simulation of the extracted netlist. Against the kit's sky130_fd_sc_hd__tapvpwrvgnd_1 our n-tie reads 248 ohm (fr272) and 234 ohm (fr238) where the kit's two-contact tie reads 135 ohm, because our tap has one contact in each tie (D5).
+     - Magic extracts no resistance for tap_1, so its stated bench, the well tie resistance, cannot come from a simulation of the extracted netlist. Against the kit's sky130_fd_sc_hd__tapvpwrvgnd_1 our n-tie reads 248 ohm (fr272) and 234 ohm (fr238) where the kit's two-contact tie reads 135 ohm, because our tap has one contact in each tie (D5). These are the figures of the well_tie bench in ``signoff run signoff/fr272.toml`` and fr238.toml, and of unit test well-tie-kit.
      - benches/well_tie.py works out each tie from the layout with the Magic technology file's nominal contact and sheet resistances. The rows allow one contact with its strap (300 ohm n-tie, 700 ohm p-tie), and a tie with no contact or cut from its rail reads 1e9 ohm.
      - The well_tie bench and its spec rows in all four configurations, and unit tests in tests/well_tie.test (a case worked out by hand, one against two contacts, the kit's tap, an open and a cut tie).
    * - C3
@@ -202,3 +202,8 @@ The plan was reviewed before design work started (rows R1 to R12). Rows P1 to P1
      - Each Verilog specify delay must lie within the range of its arc's tables over a configuration's corners, and the 0.4 V and 1.8 V tables do not overlap, so one Verilog model cannot serve both configurations of a library.
      - Each library has two timed Verilog sets, verilog/LIB/ from the 0.4 V pair and verilog/LIB_1v80/ from the 1.8 V pair. Each delay is a min:typ:max triple of the middle table entry, typical for min and typ and slow for max.
      - Check liberty of the four ``signoff run`` configurations, and unit tests in tests/verilog.test.
+   * - C5
+     - low
+     - The second-source comparison runs our characteriser on the extracted kit sky130_fd_sc_hd__inv_1 at one point of the kit's tt_025C_1v80 table (slew 53 ps, load 3.57 fF). The fall delay and slew agree within 4%, but the rise delay is 19% and the rising slew 30% above the kit's table. The figures come from ``tclsh tests/all.tcl -file kit_inv.test``. The cause is not established, and the kit's tables may come from other models or parasitics than the installed ones.
+     - None in the characteriser. The comparison keeps its 15% bound, which still tells a factor of 2 and a swapped edge apart, and the two rising cases stay in as listed misses.
+     - tests/kit_inv.test, with the misses kit-inv-cell-rise and kit-inv-rise-transition listed in signoff/pending.

@@ -126,11 +126,11 @@ test hvtp-one-bad-file {a missing file fails the run even after a cell that pass
 } -result {1 {pass limit_below: least gate-to-hvtp distance 0.180 um} 1}
 
 # BUILT CELLS
-# make all runs first, so the check never reads a GDS older than its cell script
+# make tall runs first, so the check never reads a GDS older than its cell script
 test hvtp-built-cells {the built inv_1 and tap_1 pass} -body {
-    lassign [run make -C $root all] status errors
+    lassign [run make -C $root tall] status errors
     if {$status != 0} {
-        error "make all failed, so the built cells cannot be checked: $errors"
+        error "make tall failed, so the built cells cannot be checked: $errors"
     }
     hvtp $root/build/fr272/gds/fr272__inv_1.gds $root/build/fr272/gds/fr272__tap_1.gds
 } -result {0 {pass fr272__inv_1: least gate-to-hvtp distance 0.295 um
