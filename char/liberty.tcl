@@ -264,9 +264,5 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts stderr $message
         exit 1
     }
-    set temporary $out.part
-    set file [open $temporary w]
-    puts -nonewline $file $text
-    close $file
-    file rename -force $temporary $out
+    char::write_text $out $text
 }

@@ -14,7 +14,5 @@ try {
     puts stderr $message
     exit 1
 }
-set file [open [file join $folder result.tcl] w]
-puts $file $result
-close $file
+char::write_text [file join $folder result.tcl] $result\n
 puts "char: $cell at $corner in [format %.1f [expr {([::tcl::clock::milliseconds] - $start) / 1000.0}]] s"

@@ -9,3 +9,19 @@ proc char::read_text {path what} {
     close $file
     return $text
 }
+
+# through a temporary file, so that a failed write leaves no output
+proc char::write_text {path text} {
+    set temporary $path.part
+    set file ""
+    try {
+        set file [open $temporary w]
+        puts -nonewline $file $text
+        close $file
+        file rename -force $temporary $path
+    } on error message {
+        catch {close $file}
+        file delete $temporary
+        error "char: can't write $path: $message"
+    }
+}

@@ -3,6 +3,7 @@ namespace eval ::char::verilog {
     variable tokens {}
     variable position 0
 }
+source [file join [file dirname [file normalize [info script]]] text.tcl]
 
 # LIBERTY TOKENS
 # each token is {kind text line}, kind being word, string or mark
@@ -120,10 +121,7 @@ proc char::verilog::library {file_path} {
     variable path $file_path
     variable tokens
     variable position 0
-    set file [open $path]
-    set text [read $file]
-    close $file
-    set tokens [tokenise $path $text]
+    set tokens [tokenise $path [char::read_text $path Liberty]]
 
     if {[llength $tokens] == 0} {
         error "$path: no library group"
@@ -301,9 +299,7 @@ proc char::verilog::timed {source typical slow out} {
 
     # the model
     set cell [file rootname [file tail $source]]
-    set file [open $source]
-    set text [read $file]
-    close $file
+    set text [char::read_text $source "Verilog model"]
     set names [regexp -all -inline -line {^\s*module\s+([A-Za-z_][A-Za-z0-9_$]*)} $text]
     if {[llength $names] != 2} {
         error "$source holds [expr {[llength $names] / 2}] modules, not one"
@@ -357,18 +353,7 @@ proc char::verilog::timed {source typical slow out} {
     }
 
     set header "// Written by char/verilog.tcl from $source, $typical and $slow."
-    set temporary $out.part
-    set output ""
-    try {
-        set output [open $temporary w]
-        puts -nonewline $output [join [linsert $lines 0 $header] \n]
-        close $output
-        file rename -force $temporary $out
-    } on error message {
-        catch {close $output}
-        file delete $temporary
-        error $message
-    }
+    char::write_text $out [join [linsert $lines 0 $header] \n]
 }
 
 # usage: tclsh char/verilog.tcl SOURCE.v TYPICAL.lib SLOW.lib OUT.v
