@@ -6,6 +6,7 @@ import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 from gds_cell import LI1, LICON, MCON, MET1, NWELL, TAP, Problem, layer, read
+from spice_netlist import subckt
 
 MET1_LABELS = [(68, 5), (68, 16)]
 
@@ -72,65 +73,6 @@ def tech_values():
         "psc": milliohms(contacts, "psc", "contact psc"),
         "li1": milliohms(sheets, "(allli)/locali", "resist (allli)/locali"),
     }
-
-
-# NETLIST
-# signoff hands some configurations a netlist that only includes the extracted one
-def netlist_statements(path, depth=0):
-    if depth > 8:
-        raise Problem(f"netlist {path}: includes nest too deep")
-    try:
-        text = Path(path).read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise Problem(f"netlist {path}: {error}")
-
-    statements = []
-    for line in text.splitlines():
-        if line.startswith("+") and statements:
-            statements[-1] += " " + line[1:]
-        else:
-            statements.append(line)
-
-    expanded = []
-    for statement in statements:
-        words = statement.split(None, 1)
-        if words and words[0].lower() == ".include":
-            if len(words) < 2:
-                raise Problem(f"netlist {path}: .include without a file")
-            included = Path(path).parent / words[1].strip().strip("'\"")
-            expanded.extend(netlist_statements(included, depth + 1))
-        else:
-            expanded.append(statement)
-    return expanded
-
-
-def netlist_ports(path, cell):
-    statements = netlist_statements(path)
-
-    subckts = {}
-    open_subckt = None
-    for statement in statements:
-        words = statement.split()
-        if not words:
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            if open_subckt is not None:
-                raise Problem(f"netlist {path}: .subckt inside .subckt {open_subckt}")
-            if len(words) < 2:
-                raise Problem(f"netlist {path}: .subckt without a name")
-            open_subckt = words[1].lower()
-            subckts[open_subckt] = [word.lower() for word in words[2:] if "=" not in word]
-        elif keyword == ".ends":
-            if open_subckt is None:
-                raise Problem(f"netlist {path}: .ends without .subckt")
-            open_subckt = None
-    if open_subckt is not None:
-        raise Problem(f"netlist {path}: .subckt {open_subckt} has no .ends")
-
-    if cell.lower() not in subckts:
-        raise Problem(f"netlist {path} has no subckt {cell}")
-    return subckts[cell.lower()]
 
 
 # LAYOUT
@@ -233,7 +175,7 @@ def main(arguments):
         return 1
 
     try:
-        ports = netlist_ports(netlist, top.name)
+        ports = subckt(netlist, top.name).ports
     except Exception as error:
         print(f"well_tie: {error}", file=sys.stderr)
         return 1

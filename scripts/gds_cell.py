@@ -31,6 +31,14 @@ def units(layout, microns):
     return whole
 
 
+def area_units(layout, square_microns):
+    value = square_microns / layout.dbu ** 2
+    whole = round(value)
+    if abs(value - whole) > 1e-6:
+        raise Problem(f"{square_microns} um2 is off the database grid of {layout.dbu} um")
+    return whole
+
+
 def layer(layout, cell, number):
     index = layout.find_layer(*number)
     if index is None:

@@ -40,8 +40,18 @@ CASES = {
     "near_gate_first": [FRAME, gate(0.3, 1.6, 2.33), gate(0.9, 1.6, 2.23)],
     "far_gate_first": [FRAME, gate(0.3, 1.6, 2.23), gate(0.9, 1.6, 2.33)],
     "no_gate": [FRAME, [("diff", (0.335, 1.6, 1.015, 2.2))]],
-    "near_corner": [FRAME[:3], [("hvtp", (0.877, 2.53, WIDTH, 2.91))], gate(0.6, 1.6, 2.403)],
+    "near_corner": [FRAME[:3], [("hvtp", (0.877, 2.53, WIDTH, 3.1))], gate(0.6, 1.6, 2.403)],  # tall enough for hvtp.5
     "no_boundary": [FRAME[1:], gate(0.6, 1.6, 2.2)],
+    "two_near_gates": [FRAME, gate(0.3, 1.6, 2.355), gate(0.9, 1.6, 2.36)],
+
+    # hvtp.5, the limit being 0.265 um2
+    "area_under": [FRAME[:3], [("hvtp", (0, 2.53, 0.695, 2.91))]],
+    "area_limit": [FRAME[:3], [("hvtp", (0, 2.38, 0.5, 2.91))]],
+    "area_over": [FRAME[:3], [("hvtp", (0, 2.53, 0.7, 2.91))]],
+    "small_shape_first": [FRAME[:3], [("hvtp", (0, 2.41, 0.6, 2.91)), ("hvtp", (0.75, 2.41, WIDTH, 2.91))]],
+    "large_shape_first": [FRAME[:3], [("hvtp", (0, 2.41, 0.63, 2.91)), ("hvtp", (0.78, 2.41, WIDTH, 2.91))]],
+    "gate_and_area": [FRAME[:3], [("hvtp", (0, 2.53, 0.695, 2.91))], gate(0.3, 1.6, 2.355)],
+    "no_hvtp": [FRAME[:3], gate(0.6, 1.6, 2.2)],
 }
 
 
