@@ -124,7 +124,7 @@ extract: $(foreach cell,$(TALL_CELLS),build/extracted/fr272__$(cell).spice) \
 # Liberty of both libraries at every corner, and the timed Verilog
 char: $(LIBERTY) $(TIMED)
 
-# hvtp.4 against the tall hvtp strip, which no deck checks
+# hvtp.3 to hvtp.5 on every tall cell, which no deck checks; sign-off runs the same check as a bench
 check-hvtp: tall
 	$(PYTHON_EXE) scripts/hvtp_check.py $(foreach cell,$(TALL_CELLS),$(TALL)/gds/fr272__$(cell).gds)
 
@@ -166,7 +166,6 @@ test:
 	scripts/stage unit $(MAKE) unit
 	scripts/stage central $(MAKE) -j$$(nproc) central
 	scripts/stage build $(MAKE) -j$$(nproc) all
-	scripts/stage check-hvtp $(MAKE) check-hvtp
 	scripts/stage check-implants $(MAKE) check-implants
 	scripts/stage signoff-fr272 signoff run signoff/fr272.toml
 	scripts/stage signoff-fr238 signoff run signoff/fr238.toml

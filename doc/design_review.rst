@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work started (rows R1 to R12). Rows P1 to P10 were found while drawing the first cells and in a review of the plan change that followed, and rows S1 to S4 come from a second reading of the plan. Rows D1 to D8 were found while building the retargeter and the first dense cells, and rows C1 to C5 while building the characteriser. D1 changed the plan, and one fresh reviewer went through the change before it was built, with Magic and the KLayout deck on small arrays of the dense cells; D2 to D4 come from that review. Each row keeps the failing case, its fix and the test or run that covers it.
+The plan was reviewed before design work started (rows R1 to R12). Rows P1 to P10 were found while drawing the first cells and in a review of the plan change that followed, and rows S1 to S4 come from a second reading of the plan. The plan changed after S1 to S4, and one fresh reviewer then read the whole changed plan, looking for faults between the changed parts and the rest, with short schematic DC sweeps of the threshold gate in ngspice. Rows V1 to V5 come from that review. Rows D1 to D8 were found while building the retargeter and the first dense cells, and rows C1 to C5 while building the characteriser. D1 changed the plan, and one fresh reviewer went through the change before it was built, with Magic and the KLayout deck on small arrays of the dense cells; D2 to D4 come from that review. Each row keeps the failing case, its fix and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -81,7 +81,7 @@ The plan was reviewed before design work started (rows R1 to R12). Rows P1 to P1
      - high
      - hvtp.4 (0.18 um from hvtp to a pfet_01v8 gate) is not in the KLayout deck that signoff uses. The kit's fuller deck writes it as a separation check, which misses a gate that overlaps the strip, and Magic checks it only between devices, not against a mask hint. A gate straddling the strip passes every deck and LVS as a half-hvt device.
      - scripts/hvtp_check.py checks each built tall cell. It fails on any pfet gate closer than 0.18 um to, or overlapping, the cell's own hvtp or the hvtp a neighbour can bring (a band beyond each side edge from 1.25 to 2.91 um, and one above the top edge). The fr272 template states the gate limit (2.35 um), and the retargeter's input check will require it.
-     - tests/hvtp.test (a gate 0.18 and 0.175 um from the strip and from a side edge, a gate corner 0.1796 um diagonal to an hvtp corner, overlapping and straddling gates, two gates in both orders, bad inputs) and ``make check-hvtp`` in ``make test``. The check on the routed tall block is not built yet.
+     - The hvtp bench of each tall cell in ``signoff run signoff/fr272.toml``, whose spec row allows 0 violations, and the hvtp_gate fault there, which moves the pfet of inv_1 so that its gate top lies 0.175 um from the strip and must fail that row (V3). tests/hvtp.test (a gate 0.18 and 0.175 um from the strip and from a side edge, a gate corner 0.1796 um diagonal to an hvtp corner, overlapping and straddling gates, two gates in both orders, bad inputs), and ``make check-hvtp`` as the quick local command. The check on the routed tall block is not built yet.
    * - P3
      - medium
      - Where our strip meets a kit band and no cell lies across the VPWR edge on the kit cell's side, the hvtp joins through a neck 0.19 um wide (hvtp.1). This happens in the top row of a block with an odd number of rows and beside a macro or blockage. Signoff's abutment array has full rows, so it cannot show it.
@@ -96,7 +96,7 @@ The plan was reviewed before design work started (rows R1 to R12). Rows P1 to P1
      - low
      - With only the strip, tap_1 alone has 0.46 × 0.38 = 0.175 um² of hvtp, under hvtp.5 (0.265 um²), which the deck that signoff uses does not check.
      - tap_1 has no gates, so it carries hvtp from 1.25 to 2.91 um, as the kit's tap does. fill_1 will do the same.
-     - Drawn in tap_1. No check of hvtp.5 runs on our cells.
+     - Drawn in tap_1. The hvtp check counts every hvtp shape of a lone tall cell under 0.265 um², and runs as the hvtp bench of tap_1 in ``signoff run signoff/fr272.toml``. Unit tests of a shape just under and just over the area in tests/hvtp.test.
    * - P6
      - medium
      - The gate limit of P1 shrinks the tall pfet range that can fold. Only 0.84, 0.85 and 0.86 um fingers fold into two legal dense fingers on the 5 nm grid, and tall nfets never fold, because the tall maximum (0.73 um) lies inside the window with no dense form.
@@ -125,23 +125,48 @@ The plan was reviewed before design work started (rows R1 to R12). Rows P1 to P1
    * - S1
      - high
      - thr3_1 stands in both 1.8 V configurations, but a sizing that works at both 0.4 V corners acts as NOR3 at 1.8 V, and a pfet-heavy sizing has no window at ss −40 °C 0.4 V. The pending list could then never empty, and no release could be made.
-     - A second, pfet-heavy threshold cell serves the 1.8 V pair, with the swing and bias-current limits unchanged. This is decided when the gate is built and is reviewed as a plan change then.
-     - Not built yet, listed in signoff/pending.
+     - The library has two threshold gates of one topology and layout style. thr3_1 is sized for the 0.4 V pair and thr3p_1, with wider pfets, for the 1.8 V pair, and each is judged for logic, swing and timing only at its own pair, with the same swing and bias-current limits. The 1.8 V configurations hold every cell but thr3_1 and fathr_1 (V2).
+     - Not built yet. signoff/pending rows plan:case:S1, plan:cell:fr272__thr3p_1 and plan:cell:fr238__thr3p_1.
    * - S2
      - high
      - Two island cells in adjoining row pairs meet across a VPWR edge. At some x offsets the row nwell bands beside them join through a neck one site (0.46 um) wide, under nwell.1 (0.84 um), or stand 0.46 um apart, under nwell.2a (1.27 um). A block can pass only through a lucky placement.
-     - The placement step keeps the facing edges of island cells in adjoining row pairs at least two sites apart, or overlapping by at least four sites. The rule is stated for library users.
-     - Not built yet, listed in signoff/pending.
+     - The placement step keeps the facing side edges of island cells in adjoining row pairs at least two sites apart, or overlapping by at least four sites, and never lined up (P9). doc/library.md states the rule for users.
+     - Not built yet. signoff/pending rows plan:case:S2, plan:tool:island_taps and plan:report:library.
    * - S3
      - medium
      - With one or two inputs high, thr3_1 draws about one device's on-current continuously. The characteriser counts this as leakage and subtracts it, and the comparison bench sets no period. At 0.4 V the static energy of one operation (about 1.6 fJ over 16 us) is several times the load's CV² (0.32 fJ), so leaving it out makes the threshold adder look cheaper than the kit's adder.
-     - Comparison energy is the total energy from VPWR and the bias pins per operation, leakage included, over one stated period and input sequence common to the compared cells. Static power is reported beside it.
-     - Not built yet, listed in signoff/pending.
+     - Comparison energy is the total energy from VPWR and the bias pins over one operation, leakage included, for one stated period and input sequence that every compared cell gets. Static power is reported beside it, and the characteriser's internal energy is never used for the comparison.
+     - Not built yet. signoff/pending rows plan:case:S3, plan:bench:comparison and plan:report:comparison.
    * - S4
      - medium
      - The VB search runs only at the corners, and at tt only 0.40 V is usable, so the minimum-supply sweep from 0.20 to 0.60 V has nothing to interpolate. A VB held at its 0.40 V centre leaves the gate outside its window at 0.20 V and at 0.60 V, and the sweep reports a bias error instead of the minimum supply.
-     - The VB search runs at supplies from 0.20 to 0.60 V in 50 mV steps, for each bias setting and each process and temperature swept. The sweep interpolates only between those points.
-     - Not built yet, listed in signoff/pending.
+     - The VB search runs thr3_1 and each of fathr_1's three settings at supplies from 0.20 to 0.60 V in 50 mV steps, at tt 25 °C and ss −40 °C, and thr3p_1 at the two 1.8 V corners. The sweep sets VB at each step by interpolating between the search's 50 mV points, never beyond them.
+     - Not built yet. signoff/pending rows plan:case:S4, plan:bench:vb_search and plan:bench:vmin.
+   * - V1
+     - high
+     - The search judged a window by the swing alone, and the supply sweep used those windows at supplies where the 1 nA bias-current bound was never checked. At tt 0.60 V the NAND3 setting of fathr_1 meets its swing for VB = 0 to 0.15 V, but one gate draws 6.0 nA from its bias pin at the window's centre. Within the bound the window shrinks to 0.1375 to 0.160 V, narrower than the 25 mV search step, and at ss −40 °C 0.60 V to 0 to 0.025 V.
+     - A window meets both the swing in all eight vectors and the bias-current bound. The search steps VB by 25 mV and finds each edge by bisection to 2.5 mV. The supply sweep measures every bias-pin current at every step and fails a step above the bound. Each of fathr_1's three settings gets its own sizing from the search.
+     - Not built yet. The VB search bench, the minimum-supply bench and the bias-current spec row, with signoff/pending rows plan:bench:vb_window_bound, plan:sizing:fathr_1, plan:bench:vmin_bias_current and plan:spec:bias_current.
+   * - V2
+     - high
+     - A 1.8 V configuration of kind cells that leaves out thr3_1 and fathr_1 cannot share its library's routed block, because LVS of the block has no schematic for a cell the configuration does not list, and listing them would judge thr3_1 at 1.8 V.
+     - The 1.8 V configurations stay kind models, with no drawn check and no routed block. thr3p_1 is listed in the 0.4 V configuration with a bench in place of logic and arcs, which bounds its supply and bias-pin currents at 0.4 V, so the drawn checks and the routed block see every cell. Its logic, Liberty and arcs are judged in the 1.8 V configuration on the same extracted netlist.
+     - Not built yet. Check routed on both blocks with thr3p_1 placed, and checks logic, liberty and arcs of thr3p_1 in ``signoff run signoff/fr272_1v80.toml`` and fr238_1v80.toml, with signoff/pending rows plan:cell:fr272__thr3p_1, plan:cell:fr238__thr3p_1 and plan:bench:thr3p_1_low_supply.
+   * - V3
+     - medium
+     - The 'tool:' rows for hvtp.3, hvtp.4 and hvtp.5, which the deck lacks, can never close, and a check that runs beside ``signoff`` is never shown to catch anything.
+     - The hvtp check runs inside ``signoff run signoff/fr272.toml`` as one command bench per tall cell, which prints its violation count, with a [[spec]] row of at most 0. The bench also counts the pfets of the extracted netlist, which must equal the gates that it finds in the GDS. The hvtp_gate fault moves the pfet of inv_1 up by 0.12 um, so that its gate top lies 5 nm inside the hvtp.4 distance. The 'tool:' rows stay, so that no release is cut while the deck lacks the rules. The drawn checks run once per library, in its 0.4 V configuration, so the bench is not repeated in fr272_1v80.toml, which reads the same GDS.
+     - Spec rows hvtp_inv_1 and hvtp_tap_1 and the hvtp_gate fault (check faults) of ``signoff run signoff/fr272.toml``, unit tests in tests/hvtp.test, and signoff/pending rows deck:hvtp.3, deck:hvtp.4 and deck:hvtp.5. The check on the routed tall block is not built yet (plan:case:P2).
+   * - V4
+     - medium
+     - Two island cells of one row pair one site apart, with a tap_1 in the gap, meet the rule of a tap against both sides, but the tap's band nwell is then 0.46 um wide, under nwell.1 (0.84 um).
+     - Within one row pair, island cells abut or stand at least two sites apart. The placement step enforces it and doc/library.md states it.
+     - Not built yet. A placement-step test with a one-site gap, which must be refused, and check routed, with signoff/pending rows plan:tool:island_gap and plan:report:library.
+   * - V5
+     - medium
+     - The search ran VB up to 2.5 V. With an input low, a pfet's gate oxide and its drain junction both see VB, so 2.5 V stresses devices rated for 1.8 V, and ``signoff`` does not check voltages across devices.
+     - VB stays between 0 and 1.8 V in the search, and a [[spec]] row bounds it at every corner.
+     - Not built yet. That spec row and the VB search bench, with signoff/pending rows plan:spec:vb_range and plan:bench:vb_search.
    * - D1
      - high
      - The dense template split nsdm and psdm exactly at the nwell edge (1.19 um). A tap needs psdm over its p-tie below that edge and nsdm over its n-tie above it, so beside a row cell its psdm meets the row cell's psdm corner to corner. Check drc and abutment of ``signoff run signoff/fr238.toml`` failed with psdm.1 and nsdm.1 (0.38 um) at the side edges, and the compactor, given the implants of the row cells beside the tap, found the tap 0.08 um over.
@@ -151,7 +176,7 @@ The plan was reviewed before design work started (rows R1 to R12). Rows P1 to P1
      - medium
      - nsd.7 and psd.7 (0.13 um from an implant to active of the other type) are neither in the deck that signoff runs nor in the first rule table, and Magic does not see mask hints. The first dense tap put its p-tie 0.125 um above the nsdm strip at the VGND edge and its n-tie 0.125 um under the psdm strip at the VPWR edge, and both decks passed it.
      - nsd.7 and psd.7 are in the rule table. scripts/implant_check.py checks nsd.7, psd.7 and licon.9 on each built dense cell, and signoff/pending keeps a 'tool:' row for each rule the deck lacks.
-     - ``make check-implants`` in ``make test``, the implant_spacing fault of ``signoff run signoff/fr238.toml`` (nsd.7 5 nm short in the rule table, which the check must fail), and the unit tests in tests/implant.test. A command bench of ``signoff`` must read a netlist, so the check runs beside sign-off and not as a [[spec]] row.
+     - ``make check-implants`` in ``make test``, the implant_spacing fault of ``signoff run signoff/fr238.toml`` (nsd.7 5 nm short in the rule table, which the check must fail), and the unit tests in tests/implant.test. The check runs beside sign-off, and not yet as a command bench with a [[spec]] row as the hvtp check does (V3).
    * - D3
      - medium
      - Island cells span two rows, one of them flipped, so at their side edges they must carry the row bands of both: in the dense template psdm up to 1.14 um, nsdm from 1.36 to 3.40 um and psdm from 3.62 um. The templates and the retargeter know only the lines of an upright single row, so an island cell would get its implant edges from the rules alone, and one that kept a split at 1.19 um would stand 0.34 um from the implants of its flanking tap.

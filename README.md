@@ -11,7 +11,7 @@ The repository holds the central cells inv_1 and tap_1 in both libraries, the re
 On a fresh machine with the tools below, two commands are needed:
 
 - `make` runs the main job. It builds every cell view from source into build/, extracts the cells and characterises them.
-- `make test` runs the tests. It runs the unit tests, then `make central` and `make`, then the hvtp check of the tall cells and the implant check of the dense cells, then the four `signoff run` calls.
+- `make test` runs the tests. It runs the unit tests, then `make central` and `make`, then the implant check of the dense cells, then the four `signoff run` calls.
 
 `bash .ci/run` installs what CI needs and then runs `make test`. `make dense` retargets the cells and builds everything that sign-off reads of the dense library, and prints each cell's retarget time. `make char` writes the Liberty files (build/lib/) and the timed Verilog (build/verilog/). After a layout change, `make views` copies the rebuilt LEF of both libraries and the dense scripts over the committed files, and then the Liberty and timed Verilog made from them. `make area` writes doc/area.md from the committed LEF. doc/ci_budget.md keeps the stage times of a measured CI run on 8 and on 2 cores.
 
@@ -80,6 +80,6 @@ Every Magic run reads its input from /dev/null, catches its Tcl errors and exits
 
 ## Change to the plan
 
-Every sky130_fd_sc_hd cell carries hvtp over its full width from y = 1.25 um to the top edge. Our tall cells keep pfet_01v8 and carry a full-width hvtp strip from y = 2.53 to 2.91 um, so that hvtp does not pinch where kit cells and ours meet in full rows. Finding P3 covers an outer VPWR edge with no row beyond it. Rule hvtp.4 then keeps every pfet gate at or under 2.35 um, and scripts/hvtp_check.py checks it, because no deck does against a mask hint. tap_1 carries hvtp from 1.25 um like the kit's tap. The dense template has no hvtp, and one CDL per cell serves both libraries. The design review keeps this as findings P1 to P6.
+Every sky130_fd_sc_hd cell carries hvtp over its full width from y = 1.25 um to the top edge. Our tall cells keep pfet_01v8 and carry a full-width hvtp strip from y = 2.53 to 2.91 um, so that hvtp does not pinch where kit cells and ours meet in full rows. Finding P3 covers an outer VPWR edge with no row beyond it. Rule hvtp.4 then keeps every pfet gate at or under 2.35 um. The deck that `signoff` runs lacks hvtp.3, hvtp.4 and hvtp.5, and Magic does not check a mask hint, so scripts/hvtp_check.py stands in. `signoff run signoff/fr272.toml` runs it as the hvtp bench of each tall cell, with a spec row of at most 0 violations, and `make check-hvtp` runs it locally. tap_1 carries hvtp from 1.25 um like the kit's tap. The dense template has no hvtp, and one CDL per cell serves both libraries. The design review keeps this as findings P1 to P6 and V3.
 
 The dense row does not split its implants at the nwell edge as the plan gave it. It keeps a band with no implant, as the kit's rows do, with nsdm up to 1.02 um and psdm from 1.24 um, because a tap's own implants must keep 0.38 um from those of the row cells beside it. The poly contact may then reach 1.13 um, and an nfet under it 0.535 um. tap_1 has one contact in each tie, because two stacked n-tie contacts do not fit the dense row. The deck that `signoff` runs lacks licon.9, nsd.7 and psd.7 against mask-hint implants, so the rule table holds them and scripts/implant_check.py checks each built dense cell in `make check-implants`, which `make test` runs. The implant_spacing fault of signoff/fr238.toml plants nsd.7 5 nm short in the rule table and must fail that check. The design review keeps this as findings D1 to D8.

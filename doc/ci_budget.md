@@ -17,4 +17,6 @@ CI runs `make test` through `.ci/run`, and every stage prints its time and the c
 
 The libraries hold inv_1 and tap_1 only, so these times are far below the 60-minute budget. Characterisation is 16 ngspice runs, one per cell, corner and library. An inverter run took 12.7 to 14.2 s in the 8-core run and 9.4 to 15.3 s in the 2-core run, as the build log's `char:` lines give, and a tap run under 1 s. The unit tests take about the same time on both core counts, because they run one after another. They include the retarget runs of the unit tests, a short characterisation of inv_1 and the extraction and characterisation of the kit's inv_1. The build stage takes no time, because the central stage has already built every cell.
 
+After that commit the check-hvtp stage left `make test`, because signoff run signoff/fr272.toml now runs the same check as a bench of each tall cell, with one more fault. Its stage time has not been measured again.
+
 The routed blocks and the remaining cells will add the largest shares. The plan's estimate for a full library is 6 minutes of characterisation on 8 cores and 20 on 2.
