@@ -1,21 +1,17 @@
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+from gds_cell import Problem
 from hvtp_check import check
-from spice_netlist import model, subckt
+from spice_netlist import bench_inputs, model, subckt
 
 
 def main(arguments):
-    if len(arguments) != 1:
-        print("usage: hvtp.py GDS", file=sys.stderr)
-        return 1
-    path = arguments[0]
-
-    netlist = os.environ.get("SIGNOFF_NETLIST", "")
-    if not netlist:
-        print("hvtp: SIGNOFF_NETLIST is not set", file=sys.stderr)
+    try:
+        path, netlist = bench_inputs("hvtp", arguments)
+    except Problem as error:
+        print(error, file=sys.stderr)
         return 1
 
     try:

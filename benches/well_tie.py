@@ -6,7 +6,7 @@ import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 from gds_cell import LI1, LICON, MCON, MET1, NWELL, TAP, Problem, layer, read
-from spice_netlist import subckt
+from spice_netlist import bench_inputs, subckt
 
 MET1_LABELS = [(68, 5), (68, 16)]
 
@@ -152,14 +152,10 @@ def tie(layout, top, values, kind, well, rail_name, contact):
 
 
 def main(arguments):
-    if len(arguments) != 1:
-        print("usage: well_tie.py GDS", file=sys.stderr)
-        return 1
-    path = arguments[0]
-
-    netlist = os.environ.get("SIGNOFF_NETLIST", "")
-    if not netlist:
-        print("well_tie: SIGNOFF_NETLIST is not set", file=sys.stderr)
+    try:
+        path, netlist = bench_inputs("well_tie", arguments)
+    except Problem as error:
+        print(error, file=sys.stderr)
         return 1
 
     try:

@@ -1,8 +1,19 @@
+import os
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from gds_cell import Problem
+
+
+# the GDS argument and the netlist of a command bench, which signoff names in SIGNOFF_NETLIST
+def bench_inputs(name, arguments):
+    if len(arguments) != 1:
+        raise Problem(f"usage: {name}.py GDS")
+    netlist = os.environ.get("SIGNOFF_NETLIST", "")
+    if not netlist:
+        raise Problem(f"{name}: SIGNOFF_NETLIST is not set")
+    return arguments[0], netlist
 
 
 @dataclass
