@@ -1,3 +1,4 @@
+import math
 import os
 
 import klayout.db as db
@@ -37,6 +38,15 @@ def area_units(layout, square_microns):
     if abs(value - whole) > 1e-6:
         raise Problem(f"{square_microns} um2 is off the database grid of {layout.dbu} um")
     return whole
+
+
+# Round down, so that a value just under its limit never prints as the limit.
+def shown(value):
+    return math.floor(value * 1e4 + 1e-6) / 1e4
+
+
+def where(box, dbu):
+    return f"({box.left * dbu:.3f},{box.bottom * dbu:.3f};{box.right * dbu:.3f},{box.top * dbu:.3f})"
 
 
 def layer(layout, cell, number):

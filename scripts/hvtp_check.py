@@ -1,10 +1,9 @@
-import math
 import sys
 from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from gds_cell import BOUNDARY, DIFF, HVTP, NWELL, POLY, PSDM, Problem, area_units, layer, read, units
+from gds_cell import BOUNDARY, DIFF, HVTP, NWELL, POLY, PSDM, Problem, area_units, layer, read, shown, units, where
 
 # lengths in um, heights from the bottom edge of the cell
 LIMIT = 0.18  # hvtp.4
@@ -24,19 +23,11 @@ class Findings:
     area: float = None  # least area of the cell's own hvtp shapes in um2
 
 
-# Round down, so that a value just under its limit never prints as the limit.
-def shown(value):
-    return math.floor(value * 1e4 + 1e-6) / 1e4
-
-
 def check(path):
     layout, top = read(path)
     name = top.name
     findings = Findings(name)
     dbu = layout.dbu
-
-    def where(box):
-        return f"({box.left * dbu:.3f},{box.bottom * dbu:.3f};{box.right * dbu:.3f},{box.top * dbu:.3f})"
 
     def position(polygon):
         return (polygon.bbox().left, polygon.bbox().bottom)
@@ -80,22 +71,22 @@ def check(path):
         region = db.Region(gate)
         box = gate.bbox()
         if not (region & hvtp).is_empty():
-            findings.violations.append(f"fail {name}: gate overlaps hvtp at {where(box)}")
+            findings.violations.append(f"fail {name}: gate overlaps hvtp at {where(box, dbu)}")
             distances.append(0.0)
             continue
         if not region.interacting(hvtp).is_empty():
-            findings.violations.append(f"fail {name}: gate at {where(box)} 0.000 um from hvtp")
+            findings.violations.append(f"fail {name}: gate at {where(box, dbu)} 0.000 um from hvtp")
             distances.append(0.0)
             continue
         pairs = list(region.separation_check(hvtp, limit).each())
         if pairs:
             distance = min(pair.to_dtype(dbu).distance() for pair in pairs)
-            findings.violations.append(f"fail {name}: gate at {where(box)} {shown(distance):.4f} um from hvtp")
+            findings.violations.append(f"fail {name}: gate at {where(box, dbu)} {shown(distance):.4f} um from hvtp")
             distances.append(distance)
             continue
         pairs = list(region.separation_check(hvtp, reach).each())
         if not pairs:
-            raise Problem(f"gate at {where(box)} is more than {reach * dbu:.3f} um from any hvtp")
+            raise Problem(f"gate at {where(box, dbu)} is more than {reach * dbu:.3f} um from any hvtp")
         distances.append(min(pair.to_dtype(dbu).distance() for pair in pairs))
     if distances:
         findings.distance = min(distances)
@@ -107,7 +98,7 @@ def check(path):
     for shape in shapes:
         if shape.area2() < 2 * least_area:
             area = shape.area2() / 2 * dbu ** 2
-            findings.violations.append(f"fail {name}: hvtp shape at {where(shape.bbox())} {shown(area):.4f} um2, "
+            findings.violations.append(f"fail {name}: hvtp shape at {where(shape.bbox(), dbu)} {shown(area):.4f} um2, "
                                        f"under {LEAST_AREA} um2")
     findings.area = min(shape.area2() for shape in shapes) / 2 * dbu ** 2
     return findings

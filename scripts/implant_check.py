@@ -1,9 +1,8 @@
-import math
 import sys
 
 import klayout.db as db
 
-from gds_cell import BOUNDARY, DIFF, LICON, NSDM, POLY, PSDM, TAP, Problem, layer, read, units
+from gds_cell import BOUNDARY, DIFF, LICON, NSDM, POLY, PSDM, TAP, Problem, layer, read, shown, units, where
 
 # least spacings in um
 LIMITS = {"nsd.7": 0.13, "psd.7": 0.13, "licon.9": 0.11}
@@ -91,12 +90,9 @@ def check(path):
         return (distance is not None, distance or 0.0, order, box.left, box.bottom)
 
     distance, order, box, rule, shape, implant = min(faults, key=rank)
-    where = f"({box.left * dbu:.3f},{box.bottom * dbu:.3f};{box.right * dbu:.3f},{box.top * dbu:.3f})"
     if distance is None:
-        return False, f"fail {name}: {rule} {shape} at {where} overlaps {implant}", len(faults)
-    # Round down, so that a distance just under the limit never prints as the limit.
-    shown = math.floor(distance * 1e4 + 1e-6) / 1e4
-    return False, f"fail {name}: {rule} {shape} at {where} {shown:.4f} um from {implant}", len(faults)
+        return False, f"fail {name}: {rule} {shape} at {where(box, dbu)} overlaps {implant}", len(faults)
+    return False, f"fail {name}: {rule} {shape} at {where(box, dbu)} {shown(distance):.4f} um from {implant}", len(faults)
 
 
 def main(paths):
