@@ -49,6 +49,19 @@ def where(box, dbu):
     return f"({box.left * dbu:.3f},{box.bottom * dbu:.3f};{box.right * dbu:.3f},{box.top * dbu:.3f})"
 
 
+# EdgePair.distance rounds to whole units, and both it and DEdge.euclidian_distance give 0 for the point
+# pairs that a diagonal corner can yield, so the gap is measured here from the ends of each edge in um.
+def gap(pair, dbu):
+    first, second = pair.to_dtype(dbu).first, pair.to_dtype(dbu).second
+
+    def span(edge, point):
+        if edge.is_degenerate():
+            return edge.p1.distance(point)
+        return edge.euclidian_distance(point)
+
+    return min(span(first, second.p1), span(first, second.p2), span(second, first.p1), span(second, first.p2))
+
+
 def layer(layout, cell, number):
     index = layout.find_layer(*number)
     if index is None:

@@ -3,7 +3,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from gds_cell import BOUNDARY, DIFF, HVTP, NWELL, POLY, PSDM, Problem, area_units, layer, read, shown, units, where
+from gds_cell import BOUNDARY, DIFF, HVTP, NWELL, POLY, PSDM, Problem, area_units, gap, layer, read, shown, units, where
 
 # lengths in um, heights from the bottom edge of the cell
 LIMIT = 0.18  # hvtp.4
@@ -63,7 +63,7 @@ def check(path):
     gates = sorted((poly & diff & psdm).overlapping(layer(layout, top, NWELL)).each(), key=position)
     findings.gates = len(gates)
 
-    # EdgePair.distance rounds to whole units, so decisions come from the checks and reports from to_dtype
+    # decisions come from the checks, and the reported distances from gap
     limit = units(layout, LIMIT)
     reach = max(frame.width(), frame.height()) + 2 * reach
     distances = []
@@ -80,14 +80,14 @@ def check(path):
             continue
         pairs = list(region.separation_check(hvtp, limit).each())
         if pairs:
-            distance = min(pair.to_dtype(dbu).distance() for pair in pairs)
+            distance = min(gap(pair, dbu) for pair in pairs)
             findings.violations.append(f"fail {name}: gate at {where(box, dbu)} {shown(distance):.4f} um from hvtp")
             distances.append(distance)
             continue
         pairs = list(region.separation_check(hvtp, reach).each())
         if not pairs:
             raise Problem(f"gate at {where(box, dbu)} is more than {reach * dbu:.3f} um from any hvtp")
-        distances.append(min(pair.to_dtype(dbu).distance() for pair in pairs))
+        distances.append(min(gap(pair, dbu) for pair in pairs))
     if distances:
         findings.distance = min(distances)
 

@@ -2,7 +2,7 @@ import sys
 
 import klayout.db as db
 
-from gds_cell import BOUNDARY, DIFF, LICON, NSDM, POLY, PSDM, TAP, Problem, layer, read, shown, units, where
+from gds_cell import BOUNDARY, DIFF, LICON, NSDM, POLY, PSDM, TAP, Problem, gap, layer, read, shown, units, where
 
 # least spacings in um
 LIMITS = {"nsd.7": 0.13, "psd.7": 0.13, "licon.9": 0.11}
@@ -13,19 +13,6 @@ def owner(shapes, edge):
         if any(side.contains(edge.p1) and side.contains(edge.p2) for side in polygon.each_edge()):
             return polygon
     raise Problem(f"no shape holds the edge {edge}")
-
-
-# EdgePair.distance rounds to whole units, and both it and DEdge.euclidian_distance give 0 for the point
-# pairs that a diagonal corner can yield, so the gap is measured here from the ends of each edge in um.
-def gap(pair, dbu):
-    first, second = pair.to_dtype(dbu).first, pair.to_dtype(dbu).second
-
-    def span(edge, point):
-        if edge.is_degenerate():
-            return edge.p1.distance(point)
-        return edge.euclidian_distance(point)
-
-    return min(span(first, second.p1), span(first, second.p2), span(second, first.p1), span(second, first.p2))
 
 
 def judge(shapes, implant, butting, limit, reach, dbu):
