@@ -60,12 +60,89 @@ proc char::read_result {path} {
     return $result
 }
 
+# SLEW LIMIT
+# index_1 of an arc, in ns
+proc char::printed_slews {name arc} {
+    set where "$name arc [dict get $arc input] to [dict get $arc output]"
+    if {![dict exists $arc slews]} {
+        error "char: $where has no slews"
+    }
+    set slews [dict get $arc slews]
+    if {[catch {llength $slews} count] || $count == 0} {
+        error "char: $where has slews '$slews', not a list of numbers"
+    }
+    set printed {}
+    set last 0
+    foreach slew $slews {
+        # nan and inf pass as doubles
+        if {![string is double -strict $slew] || [string match -nocase *n* $slew]} {
+            error "char: $where has slews '$slews', not a list of numbers"
+        }
+        set value [number [expr {$slew * 1e9}]]
+        if {$value <= $last} {
+            error "char: $where has slews '$slews', not rising from above zero"
+        }
+        lappend printed $value
+        set last $value
+    }
+    dict for {table rows} [dict get $arc tables] {
+        if {[llength $rows] != $count} {
+            error "char: $where has $count slews for [llength $rows] rows of $table"
+        }
+    }
+    return $printed
+}
+
+# largest slew of each output
+proc char::slew_ends {name record result} {
+    set ends {}
+    foreach pin [dict get $record outputs] {
+        foreach arc [dict get $result arcs] {
+            if {[dict get $arc output] ne $pin} {
+                continue
+            }
+            set end [lindex [printed_slews $name $arc] end]
+            if {![dict exists $ends $pin] || $end > [dict get $ends $pin]} {
+                dict set ends $pin $end
+            }
+        }
+        if {![dict exists $ends $pin]} {
+            error "char: $name has no arc to $pin"
+        }
+    }
+    return $ends
+}
+
 # LIBRARY
 # cells is a list of {name record lef result}
 proc char::liberty {library corner_name cells} {
     set corner [corner $corner_name]
     set vdd [dict get $corner vdd]
     set temp [dict get $corner temp]
+
+    # cells first, for the slew limit
+    set entries {}
+    set limit ""
+    foreach entry $cells {
+        lassign $entry name record_path lef result_path
+        set record [read_record $record_path]
+        set result [read_result $result_path]
+        if {[dict get $result cell] ne $name || [dict get $result corner] ne $corner_name} {
+            error "char: $result_path holds [dict get $result cell] at [dict get $result corner],\
+                not $name at $corner_name"
+        }
+        set ends [slew_ends $name $record $result]
+        foreach end [dict values $ends] {
+            if {$limit eq "" || $end > $limit} {
+                set limit $end
+            }
+        }
+        lappend entries [list $name $record [lef_size $lef $name] $result $ends]
+    }
+    if {$limit eq ""} {
+        error "char: no cell of $library has an arc at $corner_name, so nothing sets its slew limit"
+    }
+
     set lines [list "/* Written by char/liberty.tcl from ngspice runs of the extracted netlists. */"]
     lappend lines "library (\"${library}__$corner_name\") \{"
     foreach line [list \
@@ -105,6 +182,7 @@ proc char::liberty {library corner_name cells} {
             {default_input_pin_cap : 0;} \
             {default_output_pin_cap : 0;} \
             {default_leakage_power_density : 0;} \
+            "default_max_transition : $limit;" \
             "lu_table_template (\"delay_5x5\") \{" \
             {    variable_1 : input_net_transition;} \
             {    variable_2 : total_output_net_capacitance;} \
@@ -119,21 +197,14 @@ proc char::liberty {library corner_name cells} {
             "\}"] {
         lappend lines "    $line"
     }
-    foreach entry $cells {
-        lassign $entry name record_path lef result_path
-        set record [read_record $record_path]
-        set result [read_result $result_path]
-        if {[dict get $result cell] ne $name || [dict get $result corner] ne $corner_name} {
-            error "char: $result_path holds [dict get $result cell] at [dict get $result corner],\
-                not $name at $corner_name"
-        }
-        lappend lines "" {*}[cell_lines $name $record [lef_size $lef $name] $result]
+    foreach entry $entries {
+        lappend lines "" {*}[cell_lines {*}$entry $limit]
     }
     lappend lines "\}"
     return [join $lines \n]\n
 }
 
-proc char::cell_lines {name record size result} {
+proc char::cell_lines {name record size result ends limit} {
     lassign $size width height
     set inputs [dict get $record inputs]
     set outputs [dict get $record outputs]
@@ -211,15 +282,17 @@ proc char::cell_lines {name record size result} {
             "        pin (\"$pin\") \{" \
             "            direction : output;" \
             "            function : \"[dict get $record functions $pin]\";" \
-            "            max_capacitance : [number [expr {[lindex $loads end] * 1e12}]];" \
+            "            max_capacitance : [number [expr {[lindex $loads end] * 1e12}]];"
+        if {[dict get $ends $pin] < $limit} {
+            lappend lines "            max_transition : [dict get $ends $pin];"
+        }
+        lappend lines \
             "            related_power_pin : \"VPWR\";" \
             "            related_ground_pin : \"VGND\";"
-        set found 0
         foreach arc [dict get $result arcs] {
             if {[dict get $arc output] ne $pin} {
                 continue
             }
-            incr found
             set slews [dict get $arc slews]
             set tables [dict get $arc tables]
             lappend lines \
@@ -240,9 +313,6 @@ proc char::cell_lines {name record size result} {
                     [dict get $tables $key] 1e12]
             }
             lappend lines "            \}"
-        }
-        if {$found == 0} {
-            error "char: $name has no arc to $pin"
         }
         lappend lines "        \}"
     }

@@ -323,9 +323,14 @@ proc liberty {name result {lef {}}} {
     if {$lef eq ""} {
         set lef $::lef
     }
+    written $name fr272__inv_1:$::inverter:$lef:$result
+}
+
+# cells as NAME:RECORD:LEF:RESULT
+proc written {name args} {
     set out $::work/$name.lib
     lassign [run [info nameofexecutable] $::root/char/liberty.tcl fr272 tt_025C_1v80 $out \
-        fr272__inv_1:$::inverter:$lef:$result] status errors
+        {*}$args] status errors
     list $status [string map [list $::work/ "" $::root/ ""] [string trim $errors]] \
         [lsort [glob -nocomplain -tails -directory $::work $name.lib*]]
 }
@@ -387,6 +392,105 @@ test char-liberty-no-size {a LEF without the cell's SIZE fails and writes nothin
 test char-liberty-size-of-other-macro {a LEF whose only SIZE belongs to a later macro fails} -body {
     liberty two_macros $cases/inv_1.result.tcl $cases/two_macros.lef
 } -result {1 {char: tests/cases/char/two_macros.lef gives no SIZE for fr272__inv_1} {}}
+
+# SLEW LIMIT
+# fr272__inv_2 is a second inverter, with the record of inv_1 and its LEF renamed
+write_file $work/inv_2.lef [string map {fr272__inv_1 fr272__inv_2} [read_file $lef]]
+set tap fr272__tap_1:$root/cells/tap_1/tap_1.char.tcl:$root/lef/fr272/fr272__tap_1.lef:$work/tap_1.result.tcl
+write_file $work/tap_1.result.tcl "cell fr272__tap_1 corner tt_025C_1v80 vdd 1.80 temp 25\
+    loads {0.5e-15} leakage {{{} 0.0}} pins {} arcs {}\n"
+
+# the hand-made result as another cell, its arc after a dict replace or remove
+proc arc_with {name cell action args} {
+    set result [dict replace [read_file $::cases/inv_1.result.tcl] cell $cell]
+    set arc [dict $action [lindex [dict get $result arcs] 0] {*}$args]
+    write_file $::work/$name.tcl [dict replace $result arcs [list $arc]]
+    return $::work/$name.tcl
+}
+
+proc inverters {name first second} {
+    written $name fr272__inv_1:$::inverter:$::lef:$first \
+        fr272__inv_2:$::inverter:$::work/inv_2.lef:$second
+}
+
+# the default, then each cell's pins with a limit
+proc slew_limits {name} {
+    set text [read_file $::work/$name.lib]
+    set limits [dict create default [attribute $text default_max_transition]]
+    foreach line [split $text \n] {
+        if {[regexp {^    cell \("(\w+)"\)} $line -> cell]} {
+            dict set limits $cell {}
+        }
+        regexp {^        pin \("(\w+)"\)} $line -> pin
+        if {[regexp {^ +max_transition : (\S+);} $line -> value]} {
+            dict lappend limits $cell $pin $value
+        }
+    }
+    return $limits
+}
+
+# The hand-made slews end at 40 ps, 0.04 ns; the wider ones at 80 ps, 0.08 ns.
+test char-liberty-slew-second {the wider second cell sets the default and the first gets its own limit} -body {
+    list [inverters slew_second $cases/inv_1.result.tcl \
+        [arc_with wide_second fr272__inv_2 replace slews {10e-12 80e-12}]] [slew_limits slew_second]
+} -result {{0 {} slew_second.lib} {default 0.08 fr272__inv_1 {Y 0.04} fr272__inv_2 {}}}
+
+test char-liberty-slew-first {the wider first cell sets the default and the second gets its own limit} -body {
+    list [inverters slew_first [arc_with wide_first fr272__inv_1 replace slews {10e-12 80e-12}] \
+        [arc_with narrow_second fr272__inv_2 replace slews {10e-12 40e-12}]] [slew_limits slew_first]
+} -result {{0 {} slew_first.lib} {default 0.08 fr272__inv_1 {} fr272__inv_2 {Y 0.04}}}
+
+test char-liberty-slew-equal {tables ending at the default give no pin its own limit} -body {
+    list [inverters slew_equal $cases/inv_1.result.tcl \
+        [arc_with equal fr272__inv_2 replace slews {20e-12 40e-12}]] [slew_limits slew_equal]
+} -result {{0 {} slew_equal.lib} {default 0.04 fr272__inv_1 {} fr272__inv_2 {}}}
+
+test char-liberty-slew-printed {ends that differ only past the printed digits are equal} -body {
+    list [inverters slew_printed $cases/inv_1.result.tcl \
+        [arc_with printed fr272__inv_2 replace slews {10e-12 40.0000001e-12}]] [slew_limits slew_printed]
+} -result {{0 {} slew_printed.lib} {default 0.04 fr272__inv_1 {} fr272__inv_2 {}}}
+
+test char-liberty-slew-tap {a tap cell next to an inverter gets no limit} -body {
+    list [written slew_tap fr272__inv_1:$inverter:$lef:$cases/inv_1.result.tcl $tap] \
+        [slew_limits slew_tap]
+} -result {{0 {} slew_tap.lib} {default 0.04 fr272__inv_1 {} fr272__tap_1 {}}}
+
+test char-liberty-no-arc {a library of only a tap cell has no slew limit, fails and writes nothing} -body {
+    written no_arc $tap
+} -result {1 {char: no cell of fr272 has an arc at tt_025C_1v80, so nothing sets its slew limit} {}}
+
+test char-liberty-slew-missing {an arc without slews fails and writes nothing} -body {
+    liberty no_slews [arc_with no_slews fr272__inv_1 remove slews]
+} -result {1 {char: fr272__inv_1 arc A to Y has no slews} {}}
+
+test char-liberty-slew-text {a slew that is no number fails and writes nothing} -body {
+    liberty slew_text [arc_with slew_text fr272__inv_1 replace slews {10e-12 4x0e-12}]
+} -result {1 {char: fr272__inv_1 arc A to Y has slews '10e-12 4x0e-12', not a list of numbers} {}}
+
+test char-liberty-slew-nan {a nan slew fails and writes nothing} -body {
+    liberty slew_nan [arc_with slew_nan fr272__inv_1 replace slews {10e-12 nan}]
+} -result {1 {char: fr272__inv_1 arc A to Y has slews '10e-12 nan', not a list of numbers} {}}
+
+test char-liberty-slew-brace {slews that are no Tcl list fail and write nothing} -body {
+    liberty slew_brace [arc_with slew_brace fr272__inv_1 replace slews "\{10e-12 40e-12"]
+} -result [list 1 "char: fr272__inv_1 arc A to Y has slews '\{10e-12 40e-12', not a list of numbers" {}]
+
+test char-liberty-slew-empty {an empty slew list fails and writes nothing} -body {
+    liberty slew_empty [arc_with slew_empty fr272__inv_1 replace slews {}]
+} -result {1 {char: fr272__inv_1 arc A to Y has slews '', not a list of numbers} {}}
+
+test char-liberty-slew-falling {falling slews fail and write nothing} -body {
+    liberty slew_falling [arc_with slew_falling fr272__inv_1 replace slews {40e-12 10e-12}]
+} -result {1 {char: fr272__inv_1 arc A to Y has slews '40e-12 10e-12', not rising from above zero} {}}
+
+test char-liberty-slew-count {more slews than table rows fail and write nothing} -body {
+    liberty slew_count [arc_with slew_count fr272__inv_1 replace slews {10e-12 40e-12 90e-12}]
+} -result {1 {char: fr272__inv_1 arc A to Y has 3 slews for 2 rows of cell_rise} {}}
+
+test char-liberty-slew-second-garbled {garbled slews of the second cell fail and write nothing} -body {
+    inverters slew_second_garbled $cases/inv_1.result.tcl \
+        [arc_with garbled_second fr272__inv_2 replace slews {10e-12 x}]
+} -result {1 {char: fr272__inv_2 arc A to Y has slews '10e-12 x', not a list of numbers} {}}
 
 file delete -force $work
 cleanupTests

@@ -109,6 +109,26 @@ test verilog-tap {a cell with no arc gets no specify block} -setup {
 } -result {{0 {}} {{`timescale 1ns / 1ps} `celldefine {module fr272__tap_1 (} {`ifdef USE_POWER_PINS}\
 {    inout VPWR,} {    inout VGND} `endif {);} endmodule `endcelldefine {}} {}}
 
+# The default is that of a wider cell that the file does not hold; the inverter's
+# tables end at 0.2 ns, as its own limit says.
+test verilog-slew-limits {the slew limits that the Liberty writer adds are read past} -setup {
+    set folder [scratch]
+    set text [string map [list \
+        "time_unit : \"1ns\";" "time_unit : \"1ns\";\n    default_max_transition : 0.4;" \
+        "function : \"!A\";" "function : \"!A\";\n            max_transition : 0.2;"] \
+        [contents [case typical.lib]]]
+    set file [open $folder/limits.lib w]
+    puts -nonewline $file $text
+    close $file
+} -body {
+    set status [run [info nameofexecutable] $root/char/verilog.tcl [case fr272__inv_1.v] \
+        $folder/limits.lib [case slow.lib] $folder/fr272__inv_1.v]
+    list [regexp -all -line {^ +(default_)?max_transition : } $text] $status \
+        [specify $folder/fr272__inv_1.v]
+} -cleanup {
+    file delete -force $folder
+} -result {2 {0 {}} {{(A => Y) = (0.133:0.133:0.333, 0.233:0.233:0.433);}}}
+
 # FAILURES
 test verilog-missing-source {a missing model fails and writes nothing} -setup {
     set folder [scratch]
