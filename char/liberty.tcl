@@ -93,21 +93,21 @@ proc char::printed_slews {name arc} {
     return $printed
 }
 
-# largest slew of each output
+# Largest slew of each input, over its arcs.  index_1 is the slew at the arc's input, so a
+# limit there keeps the input's slews inside the cell's own tables.
 proc char::slew_ends {name record result} {
-    set ends {}
+    set driven [lmap arc [dict get $result arcs] {dict get $arc output}]
     foreach pin [dict get $record outputs] {
-        foreach arc [dict get $result arcs] {
-            if {[dict get $arc output] ne $pin} {
-                continue
-            }
-            set end [lindex [printed_slews $name $arc] end]
-            if {![dict exists $ends $pin] || $end > [dict get $ends $pin]} {
-                dict set ends $pin $end
-            }
-        }
-        if {![dict exists $ends $pin]} {
+        if {$pin ni $driven} {
             error "char: $name has no arc to $pin"
+        }
+    }
+    set ends {}
+    foreach arc [dict get $result arcs] {
+        set pin [dict get $arc input]
+        set end [lindex [printed_slews $name $arc] end]
+        if {![dict exists $ends $pin] || $end > [dict get $ends $pin]} {
+            dict set ends $pin $end
         }
     }
     return $ends
@@ -270,7 +270,11 @@ proc char::cell_lines {name record size result ends limit} {
             "            direction : input;" \
             "            capacitance : [number [expr {0.5 * ($rise + $fall) * 1e12}]];" \
             "            rise_capacitance : [number [expr {$rise * 1e12}]];" \
-            "            fall_capacitance : [number [expr {$fall * 1e12}]];" \
+            "            fall_capacitance : [number [expr {$fall * 1e12}]];"
+        if {[dict exists $ends $pin] && [dict get $ends $pin] < $limit} {
+            lappend lines "            max_transition : [dict get $ends $pin];"
+        }
+        lappend lines \
             "            related_power_pin : \"VPWR\";" \
             "            related_ground_pin : \"VGND\";" \
             "        \}"
@@ -282,11 +286,7 @@ proc char::cell_lines {name record size result ends limit} {
             "        pin (\"$pin\") \{" \
             "            direction : output;" \
             "            function : \"[dict get $record functions $pin]\";" \
-            "            max_capacitance : [number [expr {[lindex $loads end] * 1e12}]];"
-        if {[dict get $ends $pin] < $limit} {
-            lappend lines "            max_transition : [dict get $ends $pin];"
-        }
-        lappend lines \
+            "            max_capacitance : [number [expr {[lindex $loads end] * 1e12}]];" \
             "            related_power_pin : \"VPWR\";" \
             "            related_ground_pin : \"VGND\";"
         foreach arc [dict get $result arcs] {

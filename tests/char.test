@@ -430,15 +430,15 @@ proc slew_limits {name} {
 }
 
 # The hand-made slews end at 40 ps, 0.04 ns; the wider ones at 80 ps, 0.08 ns.
-test char-liberty-slew-second {the wider second cell sets the default and the first gets its own limit} -body {
+test char-liberty-slew-second {the wider second cell sets the default and the first one's input gets its own limit} -body {
     list [inverters slew_second $cases/inv_1.result.tcl \
         [arc_with wide_second fr272__inv_2 replace slews {10e-12 80e-12}]] [slew_limits slew_second]
-} -result {{0 {} slew_second.lib} {default 0.08 fr272__inv_1 {Y 0.04} fr272__inv_2 {}}}
+} -result {{0 {} slew_second.lib} {default 0.08 fr272__inv_1 {A 0.04} fr272__inv_2 {}}}
 
-test char-liberty-slew-first {the wider first cell sets the default and the second gets its own limit} -body {
+test char-liberty-slew-first {the wider first cell sets the default and the second one's input gets its own limit} -body {
     list [inverters slew_first [arc_with wide_first fr272__inv_1 replace slews {10e-12 80e-12}] \
         [arc_with narrow_second fr272__inv_2 replace slews {10e-12 40e-12}]] [slew_limits slew_first]
-} -result {{0 {} slew_first.lib} {default 0.08 fr272__inv_1 {} fr272__inv_2 {Y 0.04}}}
+} -result {{0 {} slew_first.lib} {default 0.08 fr272__inv_1 {} fr272__inv_2 {A 0.04}}}
 
 test char-liberty-slew-equal {tables ending at the default give no pin its own limit} -body {
     list [inverters slew_equal $cases/inv_1.result.tcl \
