@@ -9,6 +9,8 @@ namespace eval ::char {
     # time steps per estimated delay
     variable resolution 50
     variable models /opt/pdk/sky130A/libs.tech/combined
+    # junction conductance (S); signoff's [spice] options must give the same
+    variable gmin 1e-21
 }
 
 # MODELS
@@ -100,7 +102,8 @@ proc char::deck {args} {
 
     set lines [list "* char $cell at [dict get $options corner]"]
     lappend lines {*}[model_lines [dict get $corner process]]
-    lappend lines ".option seed=1 gmin=1e-15 method=gear reltol=1e-4 abstol=1e-16 chgtol=1e-18"
+    lappend lines ".option seed=1 gmin=$char::gmin method=gear reltol=1e-4\
+        abstol=[dict get $corner abstol] chgtol=1e-18"
     lappend lines ".temp [dict get $corner temp]"
     lappend lines ".param vdd=$vdd ramp=1e-12 lead=1e-12 half=1e-9"
     foreach pin $inputs {
@@ -213,7 +216,7 @@ proc char::deck {args} {
     }
     lappend lines quit .endc .end
     dict create text [join $lines \n]\n saves $saves leakage $leakage runs $runs copies $copies \
-        loads $loads points [llength $points]
+        loads $loads points [llength $points] outputs $outputs
 }
 
 # the moving input starts low; each side input holds its level

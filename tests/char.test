@@ -12,27 +12,6 @@ set inverter [file join $root cells inv_1 inv_1.char.tcl]
 set netlist [file join $root build extracted fr272__inv_1.spice]
 set lef [file join $root lef fr272 fr272__inv_1.lef]
 
-proc write_file {path text} {
-    set file [open $path w]
-    puts -nonewline $file $text
-    close $file
-}
-
-proc read_file {path} {
-    set file [open $path]
-    set text [read $file]
-    close $file
-    return $text
-}
-
-# the message of a script that must fail, with the folders left off its paths
-proc failure {script} {
-    if {![catch {uplevel 1 $script} message]} {
-        return "no failure"
-    }
-    string map [list $::work/ "" $::root/ ""] $message
-}
-
 # each number within 1% of its expected figure, a zero within 0.01
 proc near {expected actual} {
     if {[llength $expected] != [llength $actual]} {
@@ -252,7 +231,7 @@ proc settled {name rest} {
         append text " ${t}e-9 $vin 0 $vout 0 0\n"
     }
     write_file $::work/$name $text
-    set setup {copies 1 saves {v(in_A) i(vin_A) v(out0_Y) i(vvpwr0) i(vvpb0)}}
+    set setup {copies 1 saves {v(in_A) i(vin_A) v(out0_Y) i(vvpwr0) i(vvpb0)} outputs Y}
     char::transient $::work/$name $setup {run0 A Y {} negative 0} 1.8 1e-15
 }
 
@@ -263,6 +242,34 @@ test char-settled-inside {an output 1.9% from its rail at the end of its window 
 test char-settled-past {an output 2.1% from its rail at the end of its window fails} -body {
     failure {settled past.txt 0.0378}
 } -result {char: past.txt: copy 0 of Y ends its fall window at 0.0378 V, not settled}
+
+# ENERGY OF TWO OUTPUTS
+# X follows an input rising over 1 to 2 ns, from 1.5 to 2.5 ns, while Z rises with it or
+# falls.  VPWR gives a triangle of 8 uA peak over 1.5 to 2.5 ns, 4 fC or 7.2 fJ at 1.8 V,
+# and each rising output's 1 fF load took 3.24 fJ of that.
+proc two_outputs {name z_rises} {
+    set z_high [expr {$z_rises ? 1.8 : 0}]
+    set z_low [expr {$z_rises ? 0 : 1.8}]
+    set rows [list 0 0 0 $z_low 0 1 0 0 $z_low 0 1.5 0.9 0 $z_low 0 2 1.8 0.9 0.9 -8e-6 \
+        2.5 1.8 1.8 $z_high 0 12 1.8 1.8 $z_high 0 13 0 1.8 $z_high 0 13.5 0 0.9 0.9 0 \
+        14 0 0 $z_low 0 21 0 0 $z_low 0]
+    set text " time v(in_A) i(vin_A) v(out0_X) v(out0_Z) i(vvpwr0) i(vvpb0)\n"
+    foreach {t vin vx vz ipwr} $rows {
+        append text " ${t}e-9 $vin 0 $vx $vz $ipwr 0\n"
+    }
+    write_file $::work/$name $text
+    set setup {copies 1 saves {v(in_A) i(vin_A) v(out0_X) v(out0_Z) i(vvpwr0) i(vvpb0)} outputs {X Z}}
+    lindex [dict get [char::transient $::work/$name $setup {run0 A X {} positive 0} 1.8 1e-15] \
+        rise rows] 0
+}
+
+test char-energy-both-rise {two rising outputs take both loads' C V^2 off the supply's energy} -body {
+    two_outputs both_rise.txt 1
+} -match near -result {0.5e-9 0.6e-9 0.72e-15}
+
+test char-energy-other-falls {an output falling beside the rising one takes nothing off} -body {
+    two_outputs other_falls.txt 0
+} -match near -result {0.5e-9 0.6e-9 3.96e-15}
 
 test char-crossing-sample {a level met exactly at a sample crosses at that sample} -body {
     char::crossing {0 1e-9 2e-9 3e-9} {0 0.6 1.2 1.8} 1.2 rise 0

@@ -5,6 +5,29 @@ proc scratch {} {
     return $path
 }
 
+# FILES
+proc write_file {path text} {
+    set file [open $path w]
+    puts -nonewline $file $text
+    close $file
+}
+
+proc read_file {path} {
+    set file [open $path]
+    set text [read $file]
+    close $file
+    return $text
+}
+
+# The message of a script that must fail, with $work and $root left off its paths.  A test
+# file may define its own failure after sourcing this one.
+proc failure {script} {
+    if {![catch {uplevel 1 $script} message]} {
+        return "no failure"
+    }
+    string map [list $::work/ "" $::root/ ""] $message
+}
+
 proc run {args} {
     close [file tempfile errors]
     set status 0
