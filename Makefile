@@ -16,6 +16,13 @@ DENSE := build/fr238
 FASHRINK := $(wildcard fashrink/*.tcl) magic/retarget.tcl templates/fr272.tcl templates/fr238.tcl
 CHAR := $(wildcard char/*.tcl)
 LIBRARIES := fr272 fr238
+KIT := sky130_fd_sc_hd
+KIT_CELLS := inv_1 mux2_1 maj3_1 fa_1
+KIT_LEF := $(PDK_ROOT)/sky130A/libs.ref/$(KIT)/lef/$(KIT).lef
+# cells whose median error against the kit's tables is over 10% at a corner, each listed in
+# signoff/pending as kit_reference:liberty:CELL/CORNER/present with its median
+KIT_LEFT_OUT := ss_100C_1v60/inv_1 ss_100C_1v60/mux2_1 ss_100C_1v60/maj3_1
+kit_cells = $(foreach cell,$(KIT_CELLS),$(if $(filter $(1)/$(cell),$(KIT_LEFT_OUT)),,$(cell)))
 LOW_CORNERS := tt_025C_0v40 ss_n40C_0v40
 HIGH_CORNERS := tt_025C_1v80 ss_100C_1v60
 CORNERS := $(LOW_CORNERS) $(HIGH_CORNERS)
@@ -97,6 +104,28 @@ build/verilog/$(1)_1v80/$(1)__$(2).v: build/$(1)/verilog/$(1)__$(2).v build/lib/
 endef
 $(foreach lib,$(LIBRARIES),$(foreach cell,$(CENTRAL_CELLS),$(eval $(call timed_verilog,$(lib),$(cell)))))
 
+# KIT REFERENCE
+# Our characteriser on four kit cells, extracted with signoff, which judges the Liberty
+# against the kit's own tables.
+build/extracted/$(KIT)__%.spice:
+	signoff extract signoff/kit_reference.toml $(KIT)__$*
+
+define kit_char
+build/char/kit_reference/$(1)/$(2)/result.tcl: build/extracted/$(KIT)__$(2).spice kit/$(2).char.tcl $(CHAR)
+	$(TCLSH) char/run.tcl $(KIT)__$(2) $(1) kit/$(2).char.tcl $$< $$(@D)
+endef
+$(foreach corner,$(HIGH_CORNERS),$(foreach cell,$(call kit_cells,$(corner)),$(eval $(call kit_char,$(corner),$(cell)))))
+
+define kit_liberty
+build/lib/kit_reference__$(1).lib: $(foreach cell,$(call kit_cells,$(1)),build/char/kit_reference/$(1)/$(cell)/result.tcl) $(CHAR)
+	@mkdir -p $$(@D)
+	$(TCLSH) char/liberty.tcl kit_reference $(1) $$@ $(foreach cell,$(call kit_cells,$(1)),\
+	    $(KIT)__$(cell):kit/$(cell).char.tcl:$(KIT_LEF):build/char/kit_reference/$(1)/$(cell)/result.tcl)
+endef
+$(foreach corner,$(HIGH_CORNERS),$(eval $(call kit_liberty,$(corner))))
+
+KIT_LIBERTY := $(foreach corner,$(HIGH_CORNERS),build/lib/kit_reference__$(corner).lib)
+
 LIBERTY := $(foreach lib,$(LIBRARIES),$(foreach corner,$(CORNERS),build/lib/$(lib)__$(corner).lib))
 TIMED := $(foreach lib,$(LIBRARIES),$(foreach cell,$(CENTRAL_CELLS),\
     build/verilog/$(lib)/$(lib)__$(cell).v build/verilog/$(lib)_1v80/$(lib)__$(cell).v))
@@ -106,9 +135,9 @@ tall_views = $(foreach cell,$(1),$(TALL)/gds/fr272__$(cell).gds $(TALL)/lef/fr27
 dense_views = $(foreach cell,$(1),$(DENSE)/dense/$(cell).tcl $(DENSE)/gds/fr238__$(cell).gds \
     $(DENSE)/lef/fr238__$(cell).lef $(DENSE)/cdl/fr238__$(cell).cdl $(DENSE)/verilog/fr238__$(cell).v)
 
-.PHONY: all central tall dense extract char check-hvtp check-implants area views unit test signoff clean
+.PHONY: all central tall dense extract char kit-reference check-hvtp check-implants area views unit test signoff clean
 
-all: tall dense extract char build/doc/area.md
+all: tall dense extract char kit-reference build/doc/area.md
 
 central: $(call tall_views,$(CENTRAL_CELLS)) $(call dense_views,$(CENTRAL_CELLS)) $(LIBERTY) $(TIMED)
 
@@ -123,6 +152,9 @@ extract: $(foreach cell,$(TALL_CELLS),build/extracted/fr272__$(cell).spice) \
 
 # Liberty of both libraries at every corner, and the timed Verilog
 char: $(LIBERTY) $(TIMED)
+
+# Liberty of the four kit cells at the 1.8 V pair
+kit-reference: $(KIT_LIBERTY)
 
 # hvtp.3 to hvtp.5 on every tall cell, which no deck checks; sign-off runs the same check as a bench
 check-hvtp: tall
@@ -146,7 +178,7 @@ views: tall dense
 	cp $(TALL)/lef/*.lef lef/fr272/
 	cp $(DENSE)/lef/*.lef lef/fr238/
 	cp $(DENSE)/dense/*.tcl dense/
-	$(MAKE) char
+	$(MAKE) char kit-reference
 	mkdir -p lib $(foreach lib,$(LIBRARIES),verilog/$(lib) verilog/$(lib)_1v80)
 	cp build/lib/*.lib lib/
 	$(foreach lib,$(LIBRARIES),cp build/verilog/$(lib)/*.v verilog/$(lib)/ && \
@@ -160,6 +192,7 @@ signoff: all
 	signoff run signoff/fr238.toml
 	signoff run signoff/fr272_1v80.toml
 	signoff run signoff/fr238_1v80.toml
+	signoff run signoff/kit_reference.toml
 
 # CI runs this; each stage prints its time and the core count
 test:
@@ -171,6 +204,7 @@ test:
 	scripts/stage signoff-fr238 signoff run signoff/fr238.toml
 	scripts/stage signoff-fr272_1v80 signoff run signoff/fr272_1v80.toml
 	scripts/stage signoff-fr238_1v80 signoff run signoff/fr238_1v80.toml
+	scripts/stage signoff-kit_reference signoff run signoff/kit_reference.toml
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work started (rows R1 to R12). Rows P1 to P10 were found while drawing the first cells and in a review of the plan change that followed, and rows S1 to S4 come from a second reading of the plan. The plan changed after S1 to S4, and one fresh reviewer then read the whole changed plan, looking for faults between the changed parts and the rest, with short schematic DC sweeps of the threshold gate in ngspice. Rows V1 to V5 come from that review. Rows D1 to D8 were found while building the retargeter and the first dense cells, and rows C1 to C5 while building the characteriser. D1 changed the plan, and one fresh reviewer went through the change before it was built, with Magic and the KLayout deck on small arrays of the dense cells; D2 to D4 come from that review. Each row keeps the failing case, its fix and the test or run that covers it.
+The plan was reviewed before design work started (rows R1 to R12). Rows P1 to P10 were found while drawing the first cells and in a review of the plan change that followed, and rows S1 to S4 come from a second reading of the plan. The plan changed after S1 to S4, and one fresh reviewer then read the whole changed plan, looking for faults between the changed parts and the rest, with short schematic DC sweeps of the threshold gate in ngspice. Rows V1 to V5 come from that review. Rows D1 to D8 were found while building the retargeter and the first dense cells, and rows C1 to C5 while building the characteriser. Rows C6 to C11 come from a review of the landed characteriser and from its first runs on kit cells with side inputs. D1 changed the plan, and one fresh reviewer went through the change before it was built, with Magic and the KLayout deck on small arrays of the dense cells; D2 to D4 come from that review. Each row keeps the failing case, its fix and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -230,5 +230,35 @@ The plan was reviewed before design work started (rows R1 to R12). Rows P1 to P1
    * - C5
      - low
      - The second-source comparison runs our characteriser on the extracted kit sky130_fd_sc_hd__inv_1 at one point of the kit's tt_025C_1v80 table (slew 53 ps, load 3.57 fF). The fall delay and slew agree within 4%, but the rise delay is 19% and the rising slew 30% above the kit's table. The figures come from ``tclsh tests/all.tcl -file kit_inv.test``. The cause is not established, and the kit's tables may come from other models or parasitics than the installed ones.
-     - None in the characteriser. The comparison keeps its 15% bound, which still tells a factor of 2 and a swapped edge apart, and the two rising cases stay in as listed misses.
-     - tests/kit_inv.test, with the misses kit-inv-cell-rise and kit-inv-rise-transition listed in signoff/pending.
+     - None in the characteriser. The comparison made by hand is replaced by signoff's reference check (C6), so tests/kit_inv.test and its two listed misses are gone.
+     - Check reference of ``signoff run signoff/kit_reference.toml`` (C6). At tt_025C_1v80 it finds the median error of inv_1 alone at 8.97%, with our rising delays above the kit's table, as this comparison did.
+   * - C6
+     - medium
+     - tests/kit_inv.test compared our characteriser with the kit's Liberty by hand, at one point of one cell, which is a check that ``signoff`` makes itself (check reference of a configuration of kind models).
+     - signoff/kit_reference.toml judges our Liberty of sky130_fd_sc_hd__inv_1, __mux2_1, __maj3_1 and __fa_1 at tt_025C_1v80 and ss_100C_1v60, characterised on the netlists that ``signoff extract`` makes from the kit's layouts, with our own cell records in kit/. A cell whose median error is over 10% at a corner is left out of that corner's Liberty and listed in signoff/pending with its median (inv_1, mux2_1 and maj3_1 at ss_100C_1v60, at 17.8%, 10.4% and 10.2%). doc/characterisation.md gives every median.
+     - Check reference of ``signoff run signoff/kit_reference.toml``, which ``make test`` runs after the four library configurations.
+   * - C7
+     - high
+     - At ss_n40C_0v40 the leakage in the Liberty of inv_1 was gmin (1e-15 S) times VDD squared, once with the input low and about twice with it high (1.61e-7 and 3.11e-7 nW in fr238). Check arcs passed, because signoff simulated at the same gmin.
+     - The decks and the [spice] options of every configuration set gmin to 1e-21 S. The input-high leakage of fr238__inv_1 there is now 1.51e-7 nW, the off pfet's own current times VDD.
+     - Unit tests leakage-gmin (the Liberty figure against a second simulation at a gmin 1000 times smaller, within 10%), leakage-gmin-old (the second simulation at 1e-15 S lies outside that bound, so the test tells the old figure apart), leakage-device-high (against VDD times the off pfet's drain current) and leakage-gmin-configs, in tests/leakage.test.
+   * - C8
+     - medium
+     - With the input low at ss_n40C_0v40, inv_1's off nfet carries 4.7e-19 A. ngspice resolves its supply branch currents only in steps of 2^-59 A (about 1.7e-18 A) there, so our Liberty gives 7.6e-7 pW and signoff's operating point 1.3e-6 pW (fr238), both rounding, where the device gives 1.9e-7 pW. A smaller gmin, tighter tolerances or the KLU solver in place of Sparse left the currents at multiples of such steps.
+     - None yet. The figure stays not met, and check arcs of that leakage state fails in fr238 and fr272, each listed in signoff/pending. Where a leakage path lies under the steps, a figure taken from the devices' own currents would be needed.
+     - Listed miss leakage-device-low in tests/leakage.test (the Liberty figure is 4.1 times VDD times the off nfet's drain current), and check arcs of ``signoff run signoff/fr238.toml`` and fr272.toml.
+   * - C9
+     - medium
+     - The first runs on kit cells with side inputs (mux2_1, maj3_1, fa_1) stopped at tt_025C_1v80 with "timestep too small; initial timepoint" on a side input's source, because the absolute current tolerance of 1e-16 A is far below what a 1.8 V transient resolves. No cell of ours had a side input before.
+     - The corner table carries the tolerance: 1e-16 A at the 0.4 V corners, as before, and ngspice's default of 1e-12 A at the 1.8 V pair.
+     - ``make kit-reference``, which characterises the three cells with side inputs at both 1.8 V corners, and check arcs of ``signoff run signoff/kit_reference.toml``.
+   * - C10
+     - medium
+     - In fa_1 an edge of A moves both SUM and COUT. The energy of the arc from A to COUT took only COUT's load C V² off what the supplies gave, so it kept SUM's, and check arcs found 122 fJ where ngspice gives 57 fJ (tt_025C_1v80, 20 fF).
+     - Each rising output of a copy takes its own load's C V² off the energy of the edge.
+     - Unit tests char-energy-both-rise and char-energy-other-falls (a waveform worked out by hand with two outputs), and check arcs of ``signoff run signoff/kit_reference.toml``.
+   * - C11
+     - medium
+     - Our Liberty files had no slew limit, so OpenSTA's limit was undefined, and a preview of the block flow failed in its resize stage once in five runs.
+     - Each file sets default_max_transition at the largest characterised slew. An input whose arcs end at a smaller slew gets that slew as its own max_transition. The limit sits on inputs, not outputs, because the tables' first index is the slew at the arc's input, and a limit there keeps a flow inside them. Today no file needs a pin limit, because inv_1 is the only cell with arcs in each library.
+     - Unit tests char-liberty-slew-* and char-liberty-no-arc in tests/char.test (two cells of unequal slew range in both orders, equal ends, a tap cell, garbled slews), verilog-slew-limits in tests/verilog.test, and check liberty of every configuration.

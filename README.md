@@ -4,14 +4,14 @@ fashrink is a Tcl package that runs inside Magic 8.3 in batch mode. It takes a s
 
 ## Status
 
-The repository holds the central cells inv_1 and tap_1 in both libraries, the retargeter fashrink, the characteriser, and four sign-off configurations (fr272 and fr238 at 0.4 V, fr272_1v80 and fr238_1v80 at 1.8 V). Each tall cell has its layout script, CDL, Verilog model and cell record. fashrink writes the dense layout script of each, which is committed in dense/, and the build makes the GDS and LEF of both libraries, extracts them, and characterises them at four corners into Liberty and timed Verilog. The fold step of the retargeter, the other cells, most benches and the routed blocks are not built yet. signoff/pending lists each of them.
+The repository holds the central cells inv_1 and tap_1 in both libraries, the retargeter fashrink, the characteriser, and four sign-off configurations of the libraries (fr272 and fr238 at 0.4 V, fr272_1v80 and fr238_1v80 at 1.8 V). A fifth, kit_reference, judges the characteriser against the kit's own tables on four kit cells. Each tall cell has its layout script, CDL, Verilog model and cell record. fashrink writes the dense layout script of each, which is committed in dense/, and the build makes the GDS and LEF of both libraries, extracts them, and characterises them at four corners into Liberty and timed Verilog. The fold step of the retargeter, the other cells, most benches and the routed blocks are not built yet. signoff/pending lists each of them.
 
 ## Getting started
 
 On a fresh machine with the tools below, two commands are needed:
 
 - `make` runs the main job. It builds every cell view from source into build/, extracts the cells and characterises them.
-- `make test` runs the tests. It runs the unit tests, then `make central` and `make`, then the implant check of the dense cells, then the four `signoff run` calls.
+- `make test` runs the tests. It runs the unit tests, then `make central` and `make`, then the implant check of the dense cells, then the four `signoff run` calls of the libraries and the one of the kit reference.
 
 `bash .ci/run` installs what CI needs and then runs `make test`. `make dense` retargets the cells and builds everything that sign-off reads of the dense library, and prints each cell's retarget time. `make char` writes the Liberty files (build/lib/) and the timed Verilog (build/verilog/). After a layout change, `make views` copies the rebuilt LEF of both libraries and the dense scripts over the committed files, and then the Liberty and timed Verilog made from them. `make area` writes doc/area.md from the committed LEF. doc/ci_budget.md keeps the stage times of a measured CI run on 8 and on 2 cores.
 
@@ -50,10 +50,11 @@ A unit test that fails for a known reason is a listed miss. It still runs, and i
 | lef/fr272/, lef/fr238/ | committed LEF of the cells of each library |
 | lef/sites/ | the hand-written site LEF of fr238 and fr238dbl |
 | char/ | the characteriser (Tcl) and the writers of Liberty and timed Verilog |
-| lib/ | committed Liberty, one file per library and corner |
+| lib/ | committed Liberty, one file per library and corner, and the kit reference's at the 1.8 V pair |
+| kit/NAME.char.tcl | our cell records of the four kit cells that the reference check judges |
 | verilog/LIB/, verilog/LIB_1v80/ | committed timed Verilog of each library, with the delays of its 0.4 V and its 1.8 V Liberty |
 | benches/ | the benches that sign-off runs |
-| signoff/ | the sign-off configurations (fr272.toml, fr238.toml, fr272_1v80.toml, fr238_1v80.toml) and the list of open items (pending) |
+| signoff/ | the sign-off configurations (fr272.toml, fr238.toml, fr272_1v80.toml, fr238_1v80.toml, kit_reference.toml) and the list of open items (pending) |
 | tests/ | unit tests, with our own inputs in cases/, files from elsewhere in fixtures/ and planted faults in faults/ |
 | doc/ | design notes and reports |
 | build/ | everything the build writes, not committed |
@@ -70,7 +71,11 @@ Cell scripts use Magic internal units of 5 nm (magscale 1 2), so the tall row is
 
 char/run.tcl simulates one cell at one corner in its own folder under build/char/, on the netlist that `signoff extract` writes. One ngspice run holds all points: the leakage of every input state, a first transient that estimates the delay, and then one transient per side state and input slew. Each deck holds one copy of the cell per output load, so one transient fills a row of the table. The loads are 0.5, 1.3, 3.2, 8 and 20 fF. The input slews are 0.25, 0.7, 2, 5 and 12 times the estimate, so the tables follow each corner's speed. Delay runs from 50% to 50%, slew is the 20 to 80% time of a straight ramp, and where several side states move an output the slowest is kept at each point. Pin capacitance is the input's charge over its swing, and internal energy is what VPWR and VPB give during an edge, less the static power and, on a rising output, the load's CV².
 
-char/liberty.tcl writes one Liberty file per library and corner into build/lib/, with the cell area from the committed LEF. char/verilog.tcl writes the timed Verilog of each cell. Its specify delays are min:typ:max triples of the middle table entry, from the typical corner for min and typ and from the slow one for max. Each library has one set for the 0.4 V pair and one for the 1.8 V pair, because a delay must lie within the tables of every corner of its configuration.
+Leakage is taken from an operating point in each input state. The decks and every sign-off configuration set gmin to 1e-21 S, because at the earlier 1e-15 S the conductance across the junctions, not the devices, gave most of the leakage at ss −40 °C 0.4 V. The absolute current tolerance is 1e-16 A at the 0.4 V corners and ngspice's default of 1e-12 A at the 1.8 V pair, where a tighter one stops the first time point of a cell with side inputs. Where a state's leakage lies under the resolution of ngspice's supply currents (about 1.7e-18 A, which at 0.4 V is about 7e-19 W), the figure is rounding and not the devices' own. signoff/pending lists the one such figure today (fr238__inv_1 and fr272__inv_1 with the input low at ss −40 °C 0.4 V).
+
+char/liberty.tcl writes one Liberty file per library and corner into build/lib/, with the cell area from the committed LEF. Each file sets `default_max_transition` at the largest input slew that it characterises, and an input pin whose arcs end at a smaller slew carries that slew as its own `max_transition`, so that a flow never reads a table beyond its last row. char/verilog.tcl writes the timed Verilog of each cell. Its specify delays are min:typ:max triples of the middle table entry, from the typical corner for min and typ and from the slow one for max. Each library has one set for the 0.4 V pair and one for the 1.8 V pair, because a delay must lie within the tables of every corner of its configuration.
+
+The characteriser itself is judged against the kit by `signoff run signoff/kit_reference.toml`. It characterises sky130_fd_sc_hd__inv_1, __mux2_1, __maj3_1 and __fa_1 at the 1.8 V pair on the netlists that `signoff extract` makes from the kit's layouts, with cell records of our own in kit/, and the reference check holds the median error of those delays and slews against the kit's own tables to 10%. `make kit-reference` writes these Liberty files, and doc/characterisation.md gives each median with the run that made it.
 
 tap_1 has no logic, so its stated bench, the well tie resistance, stands in for logic and arcs. Magic extracts no resistance for the tap, so benches/well_tie.py works each tie out from the layout with the contact and sheet resistances of the Magic technology file.
 
