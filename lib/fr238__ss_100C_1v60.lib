@@ -36,6 +36,7 @@ library ("fr238__ss_100C_1v60") {
     default_input_pin_cap : 0;
     default_output_pin_cap : 0;
     default_leakage_power_density : 0;
+    default_max_transition : 0.607266;
     lu_table_template ("delay_5x5") {
         variable_1 : input_net_transition;
         variable_2 : total_output_net_capacitance;
@@ -51,10 +52,10 @@ library ("fr238__ss_100C_1v60") {
 
     cell ("fr238__inv_1") {
         area : 3.2844;
-        cell_leakage_power : 0.951577;
+        cell_leakage_power : 0.951574;
         leakage_power () {
             when : "!A";
-            value : 0.00241536;
+            value : 0.00241279;
             related_pg_pin : "VPWR";
         }
         leakage_power () {
@@ -82,9 +83,9 @@ library ("fr238__ss_100C_1v60") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.00195678;
-            rise_capacitance : 0.0019569;
-            fall_capacitance : 0.00195665;
+            capacitance : 0.00195675;
+            rise_capacitance : 0.00195685;
+            fall_capacitance : 0.00195666;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
@@ -99,62 +100,62 @@ library ("fr238__ss_100C_1v60") {
                 timing_sense : negative_unate;
                 timing_type : combinational;
                 cell_rise ("delay_5x5") {
-                    index_1 ("0.0126513, 0.0354236, 0.10121, 0.253025, 0.60726");
+                    index_1 ("0.0126514, 0.035424, 0.101212, 0.253028, 0.607266");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("0.0276097, 0.0357301, 0.0542721, 0.100034, 0.213549", \
-                        "0.0363309, 0.044343, 0.0629889, 0.109044, 0.222814", \
-                        "0.0574567, 0.0691546, 0.0898735, 0.135776, 0.249769", \
-                        "0.0817845, 0.10197, 0.13778, 0.19861, 0.312846", \
-                        "0.106429, 0.138754, 0.197871, 0.29991, 0.459267");
+                    values ("0.0276129, 0.0357324, 0.054273, 0.100035, 0.213549", \
+                        "0.0363298, 0.0443428, 0.062989, 0.109044, 0.222814", \
+                        "0.057457, 0.0691547, 0.0898736, 0.135777, 0.24977", \
+                        "0.0817848, 0.101971, 0.137781, 0.198611, 0.312847", \
+                        "0.106429, 0.138754, 0.197872, 0.299912, 0.459269");
                 }
                 rise_transition ("delay_5x5") {
-                    index_1 ("0.0126513, 0.0354236, 0.10121, 0.253025, 0.60726");
+                    index_1 ("0.0126514, 0.035424, 0.101212, 0.253028, 0.607266");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("0.023519, 0.0347043, 0.0612583, 0.128345, 0.296047", \
-                        "0.0242613, 0.0347075, 0.0612584, 0.128345, 0.296046", \
-                        "0.040439, 0.0477882, 0.0673105, 0.128517, 0.296046", \
-                        "0.0702752, 0.0830846, 0.105879, 0.15185, 0.298276", \
-                        "0.118459, 0.140662, 0.179177, 0.243167, 0.358625");
+                    values ("0.0235228, 0.0347026, 0.0612604, 0.128345, 0.296047", \
+                        "0.0242553, 0.034707, 0.0612586, 0.128345, 0.296046", \
+                        "0.0404373, 0.0477913, 0.0673127, 0.128517, 0.296046", \
+                        "0.0702756, 0.0830851, 0.10588, 0.151851, 0.298276", \
+                        "0.118457, 0.140663, 0.179179, 0.243168, 0.358626");
                 }
                 cell_fall ("delay_5x5") {
-                    index_1 ("0.0126513, 0.0354236, 0.10121, 0.253025, 0.60726");
+                    index_1 ("0.0126514, 0.035424, 0.101212, 0.253028, 0.607266");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("0.0238916, 0.0300251, 0.0440275, 0.0786299, 0.164536", \
-                        "0.032914, 0.039124, 0.0533521, 0.0882363, 0.174334", \
-                        "0.0539639, 0.063675, 0.0812143, 0.116375, 0.20273", \
-                        "0.08322, 0.0993886, 0.128654, 0.17966, 0.268847", \
-                        "0.12579, 0.151766, 0.199075, 0.28195, 0.415288");
+                    values ("0.0238909, 0.0300245, 0.0440274, 0.0786298, 0.164536", \
+                        "0.0329143, 0.0391242, 0.0533523, 0.0882364, 0.174334", \
+                        "0.0539642, 0.0636752, 0.0812148, 0.116376, 0.202731", \
+                        "0.0832194, 0.0993881, 0.128654, 0.179661, 0.268848", \
+                        "0.125791, 0.151767, 0.199076, 0.281951, 0.415291");
                 }
                 fall_transition ("delay_5x5") {
-                    index_1 ("0.0126513, 0.0354236, 0.10121, 0.253025, 0.60726");
+                    index_1 ("0.0126514, 0.035424, 0.101212, 0.253028, 0.607266");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("0.015578, 0.02317, 0.0412206, 0.0868443, 0.200931", \
-                        "0.0163921, 0.0233002, 0.0412207, 0.0868453, 0.20093", \
-                        "0.0286779, 0.0348812, 0.0476478, 0.0876476, 0.200931", \
-                        "0.0512638, 0.0610429, 0.0788236, 0.111593, 0.205672", \
-                        "0.0914671, 0.107011, 0.134945, 0.184121, 0.267569");
+                    values ("0.0155849, 0.023173, 0.041219, 0.0868453, 0.20093", \
+                        "0.0163895, 0.0232985, 0.0412206, 0.0868456, 0.200931", \
+                        "0.0286781, 0.0348813, 0.0476481, 0.0876474, 0.200931", \
+                        "0.0512641, 0.0610447, 0.0788266, 0.111593, 0.205673", \
+                        "0.0914677, 0.107012, 0.134946, 0.184122, 0.26757");
                 }
             }
             internal_power () {
                 related_pin : "A";
                 related_pg_pin : "VPWR";
                 rise_power ("energy_5x5") {
-                    index_1 ("0.0126513, 0.0354236, 0.10121, 0.253025, 0.60726");
+                    index_1 ("0.0126514, 0.035424, 0.101212, 0.253028, 0.607266");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("0.00451102, 0.00458778, 0.00466721, 0.0047245, 0.0047543", \
-                        "0.00435643, 0.00442949, 0.00453666, 0.00464565, 0.00471683", \
-                        "0.00430299, 0.00433233, 0.00439795, 0.00451276, 0.00463244", \
-                        "0.00445117, 0.00443619, 0.00442741, 0.00445492, 0.00454304", \
-                        "0.00501037, 0.00493942, 0.00483412, 0.00470865, 0.00462457");
+                    values ("0.00451121, 0.00458794, 0.00466731, 0.00472457, 0.00475436", \
+                        "0.00435644, 0.0044295, 0.00453666, 0.00464566, 0.00471684", \
+                        "0.004303, 0.00433233, 0.00439796, 0.00451276, 0.00463244", \
+                        "0.00445117, 0.00443619, 0.00442741, 0.00445492, 0.00454303", \
+                        "0.00501042, 0.00493947, 0.00483416, 0.00470869, 0.0046246");
                 }
                 fall_power ("energy_5x5") {
-                    index_1 ("0.0126513, 0.0354236, 0.10121, 0.253025, 0.60726");
+                    index_1 ("0.0126514, 0.035424, 0.101212, 0.253028, 0.607266");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("-0.000443709, -0.000372911, -0.000303159, -0.000255649, -0.000232154", \
-                        "-0.00064515, -0.00055074, -0.000430034, -0.000324798, -0.000263809", \
-                        "-0.000815673, -0.000748315, -0.000626498, -0.000467232, -0.00034056", \
-                        "-0.000791698, -0.000780482, -0.000732351, -0.000613307, -0.000454013", \
-                        "-0.000366545, -0.000443255, -0.000528645, -0.000571013, -0.000514789");
+                    values ("-0.000443447, -0.000372655, -0.000302907, -0.000255398, -0.000231902", \
+                        "-0.000645505, -0.000551085, -0.000430361, -0.000325135, -0.000264142", \
+                        "-0.000815629, -0.000748273, -0.000626457, -0.00046719, -0.000340516", \
+                        "-0.000791717, -0.000780502, -0.000732372, -0.000613329, -0.000454033", \
+                        "-0.000366529, -0.000443242, -0.000528633, -0.000571004, -0.000514782");
                 }
             }
         }

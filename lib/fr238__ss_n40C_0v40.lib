@@ -36,6 +36,7 @@ library ("fr238__ss_n40C_0v40") {
     default_input_pin_cap : 0;
     default_output_pin_cap : 0;
     default_leakage_power_density : 0;
+    default_max_transition : 8.7378e+06;
     lu_table_template ("delay_5x5") {
         variable_1 : input_net_transition;
         variable_2 : total_output_net_capacitance;
@@ -51,15 +52,15 @@ library ("fr238__ss_n40C_0v40") {
 
     cell ("fr238__inv_1") {
         area : 3.2844;
-        cell_leakage_power : 2.36148e-07;
+        cell_leakage_power : 7.57987e-08;
         leakage_power () {
             when : "!A";
-            value : 1.61399e-07;
+            value : 7.63278e-10;
             related_pg_pin : "VPWR";
         }
         leakage_power () {
             when : "A";
-            value : 3.10897e-07;
+            value : 1.50834e-07;
             related_pg_pin : "VPWR";
         }
         pg_pin ("VPWR") {
@@ -82,9 +83,9 @@ library ("fr238__ss_n40C_0v40") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.00145707;
-            rise_capacitance : 0.00145707;
-            fall_capacitance : 0.00145708;
+            capacitance : 0.00145713;
+            rise_capacitance : 0.00145714;
+            fall_capacitance : 0.00145711;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
@@ -99,62 +100,62 @@ library ("fr238__ss_n40C_0v40") {
                 timing_sense : negative_unate;
                 timing_type : combinational;
                 cell_rise ("delay_5x5") {
-                    index_1 ("182009, 509627, 1.45607e+06, 3.64019e+06, 8.73648e+06");
+                    index_1 ("182037, 509704, 1.4563e+06, 3.64075e+06, 8.7378e+06");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("110022, 120319, 136768, 161592, 217278", \
-                        "224485, 251280, 293398, 353433, 428647", \
-                        "418602, 490727, 602194, 758455, 951461", \
-                        "587913, 761619, 1.0275e+06, 1.39439e+06, 1.83989e+06", \
-                        "413157, 814646, 1.42846e+06, 2.2691e+06, 3.27531e+06");
+                    values ("110044, 120342, 136789, 161615, 217305", \
+                        "224538, 251328, 293451, 353486, 428708", \
+                        "418807, 490900, 602369, 758592, 951608", \
+                        "588795, 762361, 1.02808e+06, 1.39484e+06, 1.84028e+06", \
+                        "416503, 817454, 1.4306e+06, 2.2706e+06, 3.2764e+06");
                 }
                 rise_transition ("delay_5x5") {
-                    index_1 ("182009, 509627, 1.45607e+06, 3.64019e+06, 8.73648e+06");
+                    index_1 ("182037, 509704, 1.4563e+06, 3.64075e+06, 8.7378e+06");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("42052.3, 44991.3, 49444.7, 69335.9, 143942", \
-                        "111802, 118076, 127098, 138827, 173743", \
-                        "309650, 322301, 340770, 365396, 395512", \
-                        "765368, 788676, 821942, 866574, 923149", \
-                        "1.80765e+06, 1.85918e+06, 1.92514e+06, 2.00542e+06, 2.10435e+06");
+                    values ("42044.9, 44986, 49445.7, 69330.1, 143943", \
+                        "111749, 118051, 127071, 138822, 173745", \
+                        "309324, 322057, 340592, 365352, 395443", \
+                        "763839, 787417, 821069, 866063, 922903", \
+                        "1.80133e+06, 1.85385e+06, 1.92119e+06, 2.00295e+06, 2.10304e+06");
                 }
                 cell_fall ("delay_5x5") {
-                    index_1 ("182009, 509627, 1.45607e+06, 3.64019e+06, 8.73648e+06");
+                    index_1 ("182037, 509704, 1.4563e+06, 3.64075e+06, 8.7378e+06");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("411507, 528307, 803754, 1.49606e+06, 3.22142e+06", \
-                        "644848, 761372, 1.03649e+06, 1.72841e+06, 3.45369e+06", \
-                        "1.32672e+06, 1.44273e+06, 1.71733e+06, 2.40876e+06, 4.13363e+06", \
-                        "2.87658e+06, 3.02024e+06, 3.29401e+06, 3.98446e+06, 5.70866e+06", \
-                        "6.05632e+06, 6.39982e+06, 6.91687e+06, 7.66731e+06, 9.3896e+06");
+                    values ("411607, 528424, 803910, 1.49631e+06, 3.22189e+06", \
+                        "645042, 761588, 1.03675e+06, 1.72877e+06, 3.45428e+06", \
+                        "1.32715e+06, 1.4432e+06, 1.71786e+06, 2.40942e+06, 4.13454e+06", \
+                        "2.87772e+06, 3.02125e+06, 3.29511e+06, 3.98574e+06, 5.71025e+06", \
+                        "6.06021e+06, 6.40319e+06, 6.91961e+06, 7.66986e+06, 9.39261e+06");
                 }
                 fall_transition ("delay_5x5") {
-                    index_1 ("182009, 509627, 1.45607e+06, 3.64019e+06, 8.73648e+06");
+                    index_1 ("182037, 509704, 1.4563e+06, 3.64075e+06, 8.7378e+06");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("375746, 550250, 964655, 2.0115e+06, 4.62862e+06", \
-                        "375746, 550268, 964643, 2.0115e+06, 4.62862e+06", \
-                        "386546, 550567, 964645, 2.01151e+06, 4.62861e+06", \
-                        "618608, 699167, 1.00594e+06, 2.01151e+06, 4.62862e+06", \
-                        "1.48358e+06, 1.51371e+06, 1.57275e+06, 2.19155e+06, 4.62862e+06");
+                    values ("375729, 550226, 964611, 2.01141e+06, 4.62841e+06", \
+                        "375727, 550243, 964600, 2.01141e+06, 4.62841e+06", \
+                        "386420, 550518, 964601, 2.01141e+06, 4.6284e+06", \
+                        "617347, 698274, 1.00552e+06, 2.01142e+06, 4.62841e+06", \
+                        "1.47795e+06, 1.509e+06, 1.56947e+06, 2.19012e+06, 4.62841e+06");
                 }
             }
             internal_power () {
                 related_pin : "A";
                 related_pg_pin : "VPWR";
                 rise_power ("energy_5x5") {
-                    index_1 ("182009, 509627, 1.45607e+06, 3.64019e+06, 8.73648e+06");
+                    index_1 ("182037, 509704, 1.4563e+06, 3.64075e+06, 8.7378e+06");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("0.00023009, 0.000229466, 0.000228572, 0.000227757, 0.000226009", \
-                        "0.000229161, 0.000229083, 0.000229408, 0.000228477, 0.000227405", \
-                        "0.000227504, 0.000228125, 0.000229136, 0.000230002, 0.000233263", \
-                        "0.000226325, 0.000226866, 0.000227676, 0.000228606, 0.000229429", \
-                        "0.000228119, 0.000227864, 0.00022761, 0.000227826, 0.000228308");
+                    values ("0.000230248, 0.000229583, 0.000228728, 0.000227876, 0.000226328", \
+                        "0.000229174, 0.000229091, 0.000229459, 0.000228585, 0.000227682", \
+                        "0.000227633, 0.000228415, 0.000229432, 0.000230187, 0.000233786", \
+                        "0.000226662, 0.000227199, 0.000228044, 0.000229136, 0.000230148", \
+                        "0.00022884, 0.000228601, 0.000228628, 0.000229029, 0.000229937");
                 }
                 fall_power ("energy_5x5") {
-                    index_1 ("182009, 509627, 1.45607e+06, 3.64019e+06, 8.73648e+06");
+                    index_1 ("182037, 509704, 1.4563e+06, 3.64075e+06, 8.7378e+06");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("-1.23025e-05, -1.09255e-05, -9.19917e-06, -6.9052e-06, -4.91865e-06", \
-                        "-1.51514e-05, -1.39362e-05, -1.22596e-05, -1.02469e-05, -8.17988e-06", \
-                        "-1.77483e-05, -1.67558e-05, -1.51475e-05, -1.34362e-05, -1.14995e-05", \
-                        "-1.96467e-05, -1.89624e-05, -1.79748e-05, -1.64278e-05, -1.49694e-05", \
-                        "-1.99541e-05, -2.0002e-05, -1.99634e-05, -1.9413e-05, -1.86528e-05");
+                    values ("-1.2145e-05, -1.07679e-05, -9.00731e-06, -6.57166e-06, -4.24884e-06", \
+                        "-1.50092e-05, -1.37989e-05, -1.21124e-05, -9.91738e-06, -7.54125e-06", \
+                        "-1.76586e-05, -1.66216e-05, -1.51841e-05, -1.30857e-05, -1.10093e-05", \
+                        "-1.92777e-05, -1.87446e-05, -1.74573e-05, -1.57627e-05, -1.38497e-05", \
+                        "-1.9115e-05, -1.92166e-05, -1.91707e-05, -1.81884e-05, -1.70752e-05");
                 }
             }
         }

@@ -36,6 +36,7 @@ library ("fr238__tt_025C_0v40") {
     default_input_pin_cap : 0;
     default_output_pin_cap : 0;
     default_leakage_power_density : 0;
+    default_max_transition : 26042.8;
     lu_table_template ("delay_5x5") {
         variable_1 : input_net_transition;
         variable_2 : total_output_net_capacitance;
@@ -51,15 +52,15 @@ library ("fr238__tt_025C_0v40") {
 
     cell ("fr238__inv_1") {
         area : 3.2844;
-        cell_leakage_power : 0.00121804;
+        cell_leakage_power : 0.00121788;
         leakage_power () {
             when : "!A";
-            value : 3.9924e-06;
+            value : 3.83308e-06;
             related_pg_pin : "VPWR";
         }
         leakage_power () {
             when : "A";
-            value : 0.00243209;
+            value : 0.00243193;
             related_pg_pin : "VPWR";
         }
         pg_pin ("VPWR") {
@@ -82,8 +83,8 @@ library ("fr238__tt_025C_0v40") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.0015013;
-            rise_capacitance : 0.00150134;
+            capacitance : 0.00150133;
+            rise_capacitance : 0.0015014;
             fall_capacitance : 0.00150126;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -101,28 +102,28 @@ library ("fr238__tt_025C_0v40") {
                 cell_rise ("delay_5x5") {
                     index_1 ("542.557, 1519.16, 4340.46, 10851.1, 26042.8");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("299.761, 350.753, 429.249, 564.526, 899.074", \
-                        "429.439, 561.604, 768.64, 1059.44, 1435.37", \
-                        "179.649, 514.349, 1045.57, 1805.04, 2743.48", \
-                        "-1433.47, -736.876, 408.186, 2098.09, 4241.1", \
-                        "-6716.09, -5456.17, -3266.73, 163.876, 4717.98");
+                    values ("299.744, 350.712, 429.25, 564.539, 899.102", \
+                        "429.439, 561.605, 768.64, 1059.44, 1435.37", \
+                        "179.651, 514.35, 1045.58, 1805.04, 2743.48", \
+                        "-1433.47, -736.87, 408.19, 2098.09, 4241.11", \
+                        "-6716.08, -5456.16, -3266.71, 163.888, 4717.99");
                 }
                 rise_transition ("delay_5x5") {
                     index_1 ("542.557, 1519.16, 4340.46, 10851.1, 26042.8");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("195.964, 208.789, 237.657, 378.925, 846.151", \
-                        "521.512, 553.077, 596.201, 645.615, 921.327", \
-                        "1359.45, 1446.55, 1567.24, 1711.35, 1850.66", \
-                        "2945.33, 3194.85, 3532, 3921.07, 4308.14", \
-                        "5737.45, 6368.8, 7294.69, 8398.34, 9455.97");
+                    values ("196.008, 208.764, 237.643, 378.936, 846.09", \
+                        "521.511, 553.077, 596.2, 645.615, 921.327", \
+                        "1359.45, 1446.55, 1567.24, 1711.35, 1850.65", \
+                        "2945.32, 3194.84, 3531.99, 3921.06, 4308.14", \
+                        "5737.43, 6368.78, 7294.67, 8398.32, 9455.95");
                 }
                 cell_fall ("delay_5x5") {
                     index_1 ("542.557, 1519.16, 4340.46, 10851.1, 26042.8");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
                     values ("1209.72, 1574.46, 2432.61, 4583.24, 9928.74", \
                         "1862.87, 2223.56, 3077.01, 5223.17, 10569.2", \
-                        "3801.45, 4153.52, 4996.17, 7131.41, 12468.9", \
-                        "8072.45, 8603.25, 9482.88, 11591.2, 16905.7", \
+                        "3801.45, 4153.52, 4996.18, 7131.41, 12468.9", \
+                        "8072.45, 8603.25, 9482.89, 11591.2, 16905.7", \
                         "16723.1, 17770.6, 19511.3, 22086.3, 27335.8");
                 }
                 fall_transition ("delay_5x5") {
@@ -131,8 +132,8 @@ library ("fr238__tt_025C_0v40") {
                     values ("1128.3, 1665.73, 2941.74, 6165.6, 14225.1", \
                         "1128.33, 1665.62, 2941.77, 6165.6, 14225.1", \
                         "1252.7, 1702.91, 2941.76, 6165.59, 14225.1", \
-                        "2277.72, 2474.64, 3286.58, 6168.89, 14225.1", \
-                        "4768.33, 5153.54, 5650.29, 7311.62, 14253.8");
+                        "2277.71, 2474.63, 3286.57, 6168.88, 14225.1", \
+                        "4768.31, 5153.52, 5650.28, 7311.61, 14253.8");
                 }
             }
             internal_power () {
@@ -141,20 +142,20 @@ library ("fr238__tt_025C_0v40") {
                 rise_power ("energy_5x5") {
                     index_1 ("542.557, 1519.16, 4340.46, 10851.1, 26042.8");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("0.000231402, 0.000230627, 0.000229787, 0.000228572, 0.0002238", \
-                        "0.00023148, 0.000231296, 0.000231356, 0.000230053, 0.000225775", \
-                        "0.00023624, 0.000235343, 0.00023435, 0.000232729, 0.000227415", \
-                        "0.000256816, 0.000253284, 0.000248254, 0.000242112, 0.000234937", \
-                        "0.000319142, 0.000310637, 0.000297377, 0.000279626, 0.000260404");
+                    values ("0.00023138, 0.00023063, 0.000229804, 0.000228607, 0.000223831", \
+                        "0.000231479, 0.000231296, 0.000231356, 0.000230052, 0.000225775", \
+                        "0.00023624, 0.000235343, 0.000234351, 0.000232729, 0.000227416", \
+                        "0.000256817, 0.000253285, 0.000248254, 0.000242112, 0.000234938", \
+                        "0.000319142, 0.000310638, 0.000297378, 0.000279627, 0.000260407");
                 }
                 fall_power ("energy_5x5") {
                     index_1 ("542.557, 1519.16, 4340.46, 10851.1, 26042.8");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("-2.62248e-05, -2.49416e-05, -2.36432e-05, -2.41204e-05, -3.19484e-05", \
-                        "-3.28179e-05, -3.22759e-05, -3.18917e-05, -3.32334e-05, -4.08897e-05", \
-                        "-4.05941e-05, -4.15836e-05, -4.32351e-05, -4.67292e-05, -5.61156e-05", \
-                        "-4.7697e-05, -5.13759e-05, -5.70406e-05, -6.5526e-05, -7.9494e-05", \
-                        "-4.9271e-05, -5.83106e-05, -7.21561e-05, -9.16123e-05, -0.000117654");
+                    values ("-2.63849e-05, -2.5096e-05, -2.37927e-05, -2.42652e-05, -3.20907e-05", \
+                        "-3.2827e-05, -3.22846e-05, -3.18999e-05, -3.32405e-05, -4.08961e-05", \
+                        "-4.05991e-05, -4.15886e-05, -4.32396e-05, -4.67326e-05, -5.61183e-05", \
+                        "-4.77011e-05, -5.13793e-05, -5.70441e-05, -6.55285e-05, -7.94954e-05", \
+                        "-4.927e-05, -5.83094e-05, -7.21547e-05, -9.16099e-05, -0.00011765");
                 }
             }
         }

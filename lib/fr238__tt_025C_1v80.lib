@@ -36,6 +36,7 @@ library ("fr238__tt_025C_1v80") {
     default_input_pin_cap : 0;
     default_output_pin_cap : 0;
     default_leakage_power_density : 0;
+    default_max_transition : 0.450468;
     lu_table_template ("delay_5x5") {
         variable_1 : input_net_transition;
         variable_2 : total_output_net_capacitance;
@@ -51,15 +52,15 @@ library ("fr238__tt_025C_1v80") {
 
     cell ("fr238__inv_1") {
         area : 3.2844;
-        cell_leakage_power : 0.150421;
+        cell_leakage_power : 0.150418;
         leakage_power () {
             when : "!A";
-            value : 9.74873e-05;
+            value : 9.42484e-05;
             related_pg_pin : "VPWR";
         }
         leakage_power () {
             when : "A";
-            value : 0.300745;
+            value : 0.300742;
             related_pg_pin : "VPWR";
         }
         pg_pin ("VPWR") {
@@ -82,9 +83,9 @@ library ("fr238__tt_025C_1v80") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.00199081;
-            rise_capacitance : 0.00199088;
-            fall_capacitance : 0.00199074;
+            capacitance : 0.00199079;
+            rise_capacitance : 0.00199083;
+            fall_capacitance : 0.00199076;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
@@ -99,62 +100,62 @@ library ("fr238__tt_025C_1v80") {
                 timing_sense : negative_unate;
                 timing_type : combinational;
                 cell_rise ("delay_5x5") {
-                    index_1 ("0.00938466, 0.0262771, 0.0750774, 0.187693, 0.450464");
+                    index_1 ("0.00938472, 0.0262773, 0.075078, 0.187695, 0.450468");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("0.0197768, 0.0260054, 0.0401698, 0.074928, 0.160908", \
-                        "0.0260623, 0.032091, 0.0462271, 0.0812034, 0.167434", \
-                        "0.0408987, 0.0497649, 0.0656098, 0.100245, 0.186571", \
-                        "0.0593366, 0.0738583, 0.100058, 0.145546, 0.231821", \
-                        "0.0843647, 0.105945, 0.146665, 0.219639, 0.337563");
+                    values ("0.0197777, 0.0260066, 0.0401708, 0.0749283, 0.160908", \
+                        "0.0260625, 0.032091, 0.0462275, 0.0812033, 0.167434", \
+                        "0.0408994, 0.0497651, 0.0656106, 0.100246, 0.186572", \
+                        "0.059337, 0.0738585, 0.100058, 0.145547, 0.231822", \
+                        "0.084365, 0.105945, 0.146665, 0.21964, 0.337564");
                 }
                 rise_transition ("delay_5x5") {
-                    index_1 ("0.00938466, 0.0262771, 0.0750774, 0.187693, 0.450464");
+                    index_1 ("0.00938472, 0.0262773, 0.075078, 0.187695, 0.450468");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("0.0170754, 0.0256246, 0.0459243, 0.0972025, 0.225383", \
-                        "0.0179374, 0.0256828, 0.045926, 0.0972034, 0.225383", \
-                        "0.0298696, 0.0359457, 0.0508844, 0.097449, 0.225383", \
-                        "0.0497152, 0.0600631, 0.0784938, 0.115009, 0.227338", \
-                        "0.080947, 0.0976374, 0.127855, 0.179223, 0.271607");
+                    values ("0.0170725, 0.0256226, 0.045926, 0.0972033, 0.225383", \
+                        "0.0179444, 0.025681, 0.0459262, 0.0972028, 0.225383", \
+                        "0.0298718, 0.0359472, 0.050886, 0.0974479, 0.225383", \
+                        "0.0497164, 0.0600623, 0.078494, 0.11501, 0.227338", \
+                        "0.0809473, 0.0976379, 0.127855, 0.179224, 0.271607");
                 }
                 cell_fall ("delay_5x5") {
-                    index_1 ("0.00938466, 0.0262771, 0.0750774, 0.187693, 0.450464");
+                    index_1 ("0.00938472, 0.0262773, 0.075078, 0.187695, 0.450468");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("0.0147834, 0.0186335, 0.0274126, 0.0490995, 0.102936", \
-                        "0.0205886, 0.0245913, 0.0334762, 0.055317, 0.109263", \
-                        "0.0302713, 0.0373972, 0.0502964, 0.0736169, 0.127641", \
-                        "0.040332, 0.0517562, 0.0726683, 0.109612, 0.170633", \
-                        "0.0488031, 0.0663254, 0.0986616, 0.15672, 0.252513");
+                    values ("0.0147841, 0.0186337, 0.0274128, 0.0490995, 0.102936", \
+                        "0.020588, 0.0245916, 0.0334761, 0.055317, 0.109263", \
+                        "0.0302712, 0.0373974, 0.0502962, 0.0736171, 0.127641", \
+                        "0.040332, 0.0517564, 0.0726685, 0.109613, 0.170633", \
+                        "0.0488032, 0.0663255, 0.0986619, 0.156721, 0.252514");
                 }
                 fall_transition ("delay_5x5") {
-                    index_1 ("0.00938466, 0.0262771, 0.0750774, 0.187693, 0.450464");
+                    index_1 ("0.00938472, 0.0262773, 0.075078, 0.187695, 0.450468");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("0.00931374, 0.0140369, 0.025259, 0.0536451, 0.124623", \
-                        "0.0109956, 0.0148497, 0.0252721, 0.0536453, 0.124623", \
-                        "0.0203159, 0.0249313, 0.0334888, 0.056158, 0.124623", \
-                        "0.0358002, 0.0430762, 0.0563233, 0.0802151, 0.13392", \
-                        "0.0638665, 0.0747987, 0.0949669, 0.131379, 0.192689");
+                    values ("0.00931255, 0.0140372, 0.0252611, 0.0536458, 0.124623", \
+                        "0.0109949, 0.0148521, 0.0252712, 0.0536457, 0.124623", \
+                        "0.0203099, 0.0249296, 0.0334875, 0.0561571, 0.124623", \
+                        "0.0358006, 0.0430765, 0.056324, 0.0802154, 0.13392", \
+                        "0.0638668, 0.0747991, 0.0949674, 0.13138, 0.19269");
                 }
             }
             internal_power () {
                 related_pin : "A";
                 related_pg_pin : "VPWR";
                 rise_power ("energy_5x5") {
-                    index_1 ("0.00938466, 0.0262771, 0.0750774, 0.187693, 0.450464");
+                    index_1 ("0.00938472, 0.0262773, 0.075078, 0.187695, 0.450468");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("0.00551648, 0.00563732, 0.00577262, 0.00587666, 0.00593291", \
-                        "0.00532466, 0.00541453, 0.00556318, 0.00573639, 0.00586181", \
-                        "0.00533024, 0.00534966, 0.00540891, 0.00554393, 0.00571957", \
-                        "0.00568512, 0.0056387, 0.00558272, 0.00555613, 0.00562244", \
-                        "0.0068188, 0.00667775, 0.00646626, 0.00619001, 0.00593711");
+                    values ("0.00551642, 0.0056373, 0.00577266, 0.00587673, 0.00593297", \
+                        "0.00532465, 0.00541451, 0.00556315, 0.00573636, 0.00586178", \
+                        "0.00533026, 0.00534968, 0.00540895, 0.00554397, 0.0057196", \
+                        "0.00568513, 0.00563871, 0.00558273, 0.00555614, 0.00562245", \
+                        "0.00681881, 0.00667777, 0.00646627, 0.00619002, 0.00593711");
                 }
                 fall_power ("energy_5x5") {
-                    index_1 ("0.00938466, 0.0262771, 0.0750774, 0.187693, 0.450464");
+                    index_1 ("0.00938472, 0.0262773, 0.075078, 0.187695, 0.450468");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("-0.000704457, -0.000615079, -0.000527589, -0.000468734, -0.000439774", \
-                        "-0.000944585, -0.000828738, -0.000680796, -0.000551706, -0.000476882", \
-                        "-0.00112972, -0.00105329, -0.000910523, -0.000720684, -0.000568461", \
-                        "-0.00100624, -0.00102431, -0.000995799, -0.000873701, -0.000693959", \
-                        "-8.01511e-05, -0.000287846, -0.00053664, -0.000704399, -0.000704364");
+                    values ("-0.000702684, -0.000613349, -0.000525883, -0.000467042, -0.000438084", \
+                        "-0.000945169, -0.00082931, -0.00068136, -0.000552254, -0.000477433", \
+                        "-0.00112966, -0.00105324, -0.00091047, -0.000720635, -0.00056841", \
+                        "-0.0010063, -0.00102436, -0.000995851, -0.00087376, -0.000694016", \
+                        "-8.01504e-05, -0.000287847, -0.000536645, -0.000704408, -0.000704376");
                 }
             }
         }

@@ -36,6 +36,7 @@ library ("fr272__ss_100C_1v60") {
     default_input_pin_cap : 0;
     default_output_pin_cap : 0;
     default_leakage_power_density : 0;
+    default_max_transition : 0.608202;
     lu_table_template ("delay_5x5") {
         variable_1 : input_net_transition;
         variable_2 : total_output_net_capacitance;
@@ -51,10 +52,10 @@ library ("fr272__ss_100C_1v60") {
 
     cell ("fr272__inv_1") {
         area : 3.7536;
-        cell_leakage_power : 0.951577;
+        cell_leakage_power : 0.951574;
         leakage_power () {
             when : "!A";
-            value : 0.00241536;
+            value : 0.00241278;
             related_pg_pin : "VPWR";
         }
         leakage_power () {
@@ -82,9 +83,9 @@ library ("fr272__ss_100C_1v60") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.00198862;
-            rise_capacitance : 0.00198867;
-            fall_capacitance : 0.00198857;
+            capacitance : 0.0019886;
+            rise_capacitance : 0.00198863;
+            fall_capacitance : 0.00198856;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
@@ -99,39 +100,39 @@ library ("fr272__ss_100C_1v60") {
                 timing_sense : negative_unate;
                 timing_type : combinational;
                 cell_rise ("delay_5x5") {
-                    index_1 ("0.0126708, 0.0354783, 0.101366, 0.253417, 0.608202");
+                    index_1 ("0.0126709, 0.0354784, 0.101367, 0.253417, 0.608202");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("0.0276616, 0.0357939, 0.0543477, 0.10012, 0.213639", \
-                        "0.0363884, 0.0444093, 0.063066, 0.109135, 0.222914", \
-                        "0.0575186, 0.0692379, 0.0899839, 0.135897, 0.249903", \
-                        "0.0818124, 0.102038, 0.137904, 0.198808, 0.313067", \
+                    values ("0.0276611, 0.0357936, 0.0543481, 0.10012, 0.213639", \
+                        "0.0363864, 0.0444082, 0.0630666, 0.109135, 0.222914", \
+                        "0.0575183, 0.0692383, 0.0899843, 0.135898, 0.249903", \
+                        "0.0818128, 0.102039, 0.137904, 0.198808, 0.313067", \
                         "0.106387, 0.138771, 0.197978, 0.300144, 0.459667");
                 }
                 rise_transition ("delay_5x5") {
-                    index_1 ("0.0126708, 0.0354783, 0.101366, 0.253417, 0.608202");
+                    index_1 ("0.0126709, 0.0354784, 0.101367, 0.253417, 0.608202");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("0.0234644, 0.0346433, 0.0612038, 0.128287, 0.295989", \
-                        "0.0242009, 0.0346447, 0.0612037, 0.128288, 0.295989", \
-                        "0.0404197, 0.0477699, 0.0672704, 0.128461, 0.295989", \
-                        "0.0702563, 0.0830885, 0.105914, 0.15187, 0.298239", \
+                    values ("0.0234631, 0.0346466, 0.0612009, 0.128288, 0.295989", \
+                        "0.0241981, 0.0346481, 0.0612026, 0.128288, 0.295989", \
+                        "0.0404118, 0.0477679, 0.0672705, 0.128459, 0.295989", \
+                        "0.0702551, 0.0830866, 0.105915, 0.151871, 0.298239", \
                         "0.118436, 0.140685, 0.179263, 0.243326, 0.358779");
                 }
                 cell_fall ("delay_5x5") {
-                    index_1 ("0.0126708, 0.0354783, 0.101366, 0.253417, 0.608202");
+                    index_1 ("0.0126709, 0.0354784, 0.101367, 0.253417, 0.608202");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("0.0239421, 0.030084, 0.0440947, 0.0787024, 0.164612", \
-                        "0.0329699, 0.0391871, 0.0534257, 0.0883194, 0.174422", \
-                        "0.0540189, 0.0637506, 0.0813183, 0.116493, 0.202858", \
-                        "0.0832624, 0.099463, 0.128774, 0.179844, 0.26907", \
+                    values ("0.0239424, 0.0300842, 0.0440947, 0.0787025, 0.164612", \
+                        "0.032969, 0.039187, 0.0534258, 0.0883195, 0.174422", \
+                        "0.0540195, 0.0637505, 0.0813189, 0.116494, 0.202858", \
+                        "0.0832617, 0.0994624, 0.128774, 0.179844, 0.26907", \
                         "0.125811, 0.151836, 0.199217, 0.282192, 0.415668");
                 }
                 fall_transition ("delay_5x5") {
-                    index_1 ("0.0126708, 0.0354783, 0.101366, 0.253417, 0.608202");
+                    index_1 ("0.0126709, 0.0354784, 0.101367, 0.253417, 0.608202");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("0.0155388, 0.0231307, 0.0411818, 0.0868047, 0.200892", \
-                        "0.016346, 0.023251, 0.0411812, 0.0868065, 0.200891", \
-                        "0.0286515, 0.0348658, 0.0476257, 0.0876118, 0.200892", \
-                        "0.0512382, 0.0610344, 0.078839, 0.111626, 0.205661", \
+                    values ("0.0155361, 0.0231284, 0.0411818, 0.0868054, 0.200892", \
+                        "0.0163517, 0.023262, 0.041181, 0.0868046, 0.200892", \
+                        "0.0286485, 0.0348653, 0.0476241, 0.0876111, 0.200892", \
+                        "0.0512381, 0.0610369, 0.0788414, 0.111624, 0.205661", \
                         "0.0914528, 0.107025, 0.135001, 0.184228, 0.267729");
                 }
             }
@@ -139,22 +140,22 @@ library ("fr272__ss_100C_1v60") {
                 related_pin : "A";
                 related_pg_pin : "VPWR";
                 rise_power ("energy_5x5") {
-                    index_1 ("0.0126708, 0.0354783, 0.101366, 0.253417, 0.608202");
+                    index_1 ("0.0126709, 0.0354784, 0.101367, 0.253417, 0.608202");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("0.00453085, 0.00460933, 0.00469046, 0.00474887, 0.0047792", \
-                        "0.00437445, 0.00444873, 0.00455775, 0.00466865, 0.00474104", \
+                    values ("0.00453079, 0.00460928, 0.00469041, 0.00474883, 0.00477917", \
+                        "0.00437446, 0.00444873, 0.00455775, 0.00466865, 0.00474104", \
                         "0.00432053, 0.00435034, 0.00441699, 0.00453361, 0.00465525", \
-                        "0.00446901, 0.00445416, 0.00444574, 0.00447418, 0.00456403", \
+                        "0.00446902, 0.00445418, 0.00444575, 0.00447419, 0.00456404", \
                         "0.00502934, 0.00495829, 0.00485295, 0.00472766, 0.0046443");
                 }
                 fall_power ("energy_5x5") {
-                    index_1 ("0.0126708, 0.0354783, 0.101366, 0.253417, 0.608202");
+                    index_1 ("0.0126709, 0.0354784, 0.101367, 0.253417, 0.608202");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("-0.00046642, -0.000394129, -0.000322996, -0.000274662, -0.00025081", \
-                        "-0.000669001, -0.000573143, -0.000450518, -0.000343651, -0.000281775", \
-                        "-0.000840721, -0.000772569, -0.000649197, -0.000487792, -0.000359371", \
-                        "-0.000816969, -0.000805483, -0.000756622, -0.000636, -0.000474551", \
-                        "-0.000390754, -0.000467633, -0.000553032, -0.000594854, -0.000537148");
+                    values ("-0.000464901, -0.000392649, -0.000321535, -0.000273222, -0.000249367", \
+                        "-0.00066889, -0.000573033, -0.000450405, -0.000343545, -0.000281658", \
+                        "-0.000840679, -0.000772528, -0.000649157, -0.000487749, -0.000359334", \
+                        "-0.00081701, -0.000805523, -0.000756662, -0.000636036, -0.000474583", \
+                        "-0.000390747, -0.000467626, -0.000553026, -0.000594847, -0.000537141");
                 }
             }
         }

@@ -36,6 +36,7 @@ library ("fr272__ss_n40C_0v40") {
     default_input_pin_cap : 0;
     default_output_pin_cap : 0;
     default_leakage_power_density : 0;
+    default_max_transition : 8.75118e+06;
     lu_table_template ("delay_5x5") {
         variable_1 : input_net_transition;
         variable_2 : total_output_net_capacitance;
@@ -51,15 +52,15 @@ library ("fr272__ss_n40C_0v40") {
 
     cell ("fr272__inv_1") {
         area : 3.7536;
-        cell_leakage_power : 2.362e-07;
+        cell_leakage_power : 7.57727e-08;
         leakage_power () {
             when : "!A";
-            value : 1.61329e-07;
+            value : 7.11237e-10;
             related_pg_pin : "VPWR";
         }
         leakage_power () {
             when : "A";
-            value : 3.11071e-07;
+            value : 1.50834e-07;
             related_pg_pin : "VPWR";
         }
         pg_pin ("VPWR") {
@@ -83,8 +84,8 @@ library ("fr272__ss_n40C_0v40") {
         pin ("A") {
             direction : input;
             capacitance : 0.0014889;
-            rise_capacitance : 0.00148896;
-            fall_capacitance : 0.00148883;
+            rise_capacitance : 0.00148895;
+            fall_capacitance : 0.00148884;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
@@ -99,62 +100,62 @@ library ("fr272__ss_n40C_0v40") {
                 timing_sense : negative_unate;
                 timing_type : combinational;
                 cell_rise ("delay_5x5") {
-                    index_1 ("182288, 510407, 1.45831e+06, 3.64576e+06, 8.74986e+06");
+                    index_1 ("182316, 510485, 1.45853e+06, 3.64633e+06, 8.75118e+06");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("110056, 120340, 136990, 161826, 217518", \
-                        "225017, 251678, 293819, 353907, 429191", \
-                        "419151, 491365, 602980, 759407, 952625", \
-                        "588302, 762310, 1.02857e+06, 1.39592e+06, 1.84198e+06", \
-                        "411992, 814321, 1.42918e+06, 2.27104e+06, 3.27861e+06");
+                    values ("110068, 120350, 137010, 161847, 217542", \
+                        "225052, 251713, 293872, 353962, 429252", \
+                        "419374, 491561, 603148, 759561, 952780", \
+                        "589183, 763052, 1.02915e+06, 1.39638e+06, 1.84237e+06", \
+                        "415347, 817129, 1.43132e+06, 2.27255e+06, 3.27971e+06");
                 }
                 rise_transition ("delay_5x5") {
-                    index_1 ("182288, 510407, 1.45831e+06, 3.64576e+06, 8.74986e+06");
+                    index_1 ("182316, 510485, 1.45853e+06, 3.64633e+06, 8.75118e+06");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("41848, 44808.9, 49433.5, 69176.7, 143913", \
-                        "111594, 117650, 127093, 138655, 173794", \
-                        "309095, 321938, 340671, 365568, 395889", \
-                        "764590, 788248, 821994, 867104, 924064", \
-                        "1.80707e+06, 1.85921e+06, 1.92594e+06, 2.00704e+06, 2.10663e+06");
+                    values ("41863.9, 44827.6, 49422.9, 69178.7, 143913", \
+                        "111547, 117657, 127069, 138642, 173791", \
+                        "308794, 321698, 340512, 365484, 395858", \
+                        "763073, 786990, 821120, 866596, 923821", \
+                        "1.80075e+06, 1.85387e+06, 1.92198e+06, 2.00456e+06, 2.10531e+06");
                 }
                 cell_fall ("delay_5x5") {
-                    index_1 ("182288, 510407, 1.45831e+06, 3.64576e+06, 8.74986e+06");
+                    index_1 ("182316, 510485, 1.45853e+06, 3.64633e+06, 8.75118e+06");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("412193, 529076, 804636, 1.49707e+06, 3.22257e+06", \
-                        "645722, 762323, 1.03755e+06, 1.72959e+06, 3.45501e+06", \
-                        "1.32858e+06, 1.44464e+06, 1.71931e+06, 2.41086e+06, 4.13584e+06", \
-                        "2.88057e+06, 3.02448e+06, 3.29832e+06, 3.98886e+06, 5.71316e+06", \
-                        "6.06403e+06, 6.40827e+06, 6.92623e+06, 7.67727e+06, 9.39964e+06");
+                    values ("412293, 529195, 804793, 1.49732e+06, 3.22304e+06", \
+                        "645913, 762537, 1.03781e+06, 1.72995e+06, 3.4556e+06", \
+                        "1.32901e+06, 1.44511e+06, 1.71984e+06, 2.41152e+06, 4.13676e+06", \
+                        "2.8817e+06, 3.0255e+06, 3.29942e+06, 3.99015e+06, 5.71476e+06", \
+                        "6.06793e+06, 6.41165e+06, 6.92898e+06, 7.67983e+06, 9.40266e+06");
                 }
                 fall_transition ("delay_5x5") {
-                    index_1 ("182288, 510407, 1.45831e+06, 3.64576e+06, 8.74986e+06");
+                    index_1 ("182316, 510485, 1.45853e+06, 3.64633e+06, 8.75118e+06");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("374848, 549342, 963753, 2.01061e+06, 4.62772e+06", \
-                        "374901, 549378, 963748, 2.01061e+06, 4.62772e+06", \
-                        "385540, 549603, 963752, 2.01061e+06, 4.62772e+06", \
-                        "617691, 698218, 1.00502e+06, 2.01061e+06, 4.62772e+06", \
-                        "1.48292e+06, 1.5136e+06, 1.57289e+06, 2.19119e+06, 4.62772e+06");
+                    values ("374831, 549318, 963709, 2.01052e+06, 4.62751e+06", \
+                        "374887, 549356, 963705, 2.01052e+06, 4.62751e+06", \
+                        "385412, 549567, 963709, 2.01052e+06, 4.62751e+06", \
+                        "616419, 697316, 1.00459e+06, 2.01052e+06, 4.62751e+06", \
+                        "1.47728e+06, 1.50887e+06, 1.5696e+06, 2.18975e+06, 4.62751e+06");
                 }
             }
             internal_power () {
                 related_pin : "A";
                 related_pg_pin : "VPWR";
                 rise_power ("energy_5x5") {
-                    index_1 ("182288, 510407, 1.45831e+06, 3.64576e+06, 8.74986e+06");
+                    index_1 ("182316, 510485, 1.45853e+06, 3.64633e+06, 8.75118e+06");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("0.000231381, 0.000230915, 0.000230078, 0.000229592, 0.00022785", \
-                        "0.000230372, 0.000230416, 0.000230684, 0.000229798, 0.000228982", \
-                        "0.000228616, 0.000229503, 0.000230284, 0.00023131, 0.00023473", \
-                        "0.000227788, 0.00022828, 0.000229233, 0.000230202, 0.000230975", \
-                        "0.000229522, 0.00022922, 0.000229019, 0.000229372, 0.000229866");
+                    values ("0.000231573, 0.000230992, 0.000230346, 0.000229509, 0.000227994", \
+                        "0.000230616, 0.000230497, 0.000230802, 0.000229901, 0.000229202", \
+                        "0.000228989, 0.000229548, 0.000230719, 0.000231608, 0.000234976", \
+                        "0.000228123, 0.00022861, 0.000229536, 0.000230776, 0.000231661", \
+                        "0.000230131, 0.000229871, 0.000229885, 0.000230348, 0.000231219");
                 }
                 fall_power ("energy_5x5") {
-                    index_1 ("182288, 510407, 1.45831e+06, 3.64576e+06, 8.74986e+06");
+                    index_1 ("182316, 510485, 1.45853e+06, 3.64633e+06, 8.75118e+06");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("-1.36909e-05, -1.23554e-05, -1.03991e-05, -8.19241e-06, -6.03937e-06", \
-                        "-1.67193e-05, -1.5491e-05, -1.36871e-05, -1.16348e-05, -9.52035e-06", \
-                        "-1.93932e-05, -1.8359e-05, -1.6767e-05, -1.48462e-05, -1.30292e-05", \
-                        "-2.1415e-05, -2.07008e-05, -1.95096e-05, -1.81361e-05, -1.64148e-05", \
-                        "-2.15625e-05, -2.17139e-05, -2.14751e-05, -2.08762e-05, -2.01286e-05");
+                    values ("-1.36458e-05, -1.22573e-05, -1.04174e-05, -7.91122e-06, -5.45761e-06", \
+                        "-1.64686e-05, -1.51829e-05, -1.34417e-05, -1.11575e-05, -8.70541e-06", \
+                        "-1.91269e-05, -1.81229e-05, -1.65695e-05, -1.44474e-05, -1.22436e-05", \
+                        "-2.09787e-05, -2.0246e-05, -1.90505e-05, -1.71164e-05, -1.53032e-05", \
+                        "-2.0889e-05, -2.08586e-05, -2.06227e-05, -1.97501e-05, -1.83618e-05");
                 }
             }
         }

@@ -36,6 +36,7 @@ library ("fr272__tt_025C_0v40") {
     default_input_pin_cap : 0;
     default_output_pin_cap : 0;
     default_leakage_power_density : 0;
+    default_max_transition : 26073.1;
     lu_table_template ("delay_5x5") {
         variable_1 : input_net_transition;
         variable_2 : total_output_net_capacitance;
@@ -51,15 +52,15 @@ library ("fr272__tt_025C_0v40") {
 
     cell ("fr272__inv_1") {
         area : 3.7536;
-        cell_leakage_power : 0.00121804;
+        cell_leakage_power : 0.00121788;
         leakage_power () {
             when : "!A";
-            value : 3.99234e-06;
+            value : 3.83331e-06;
             related_pg_pin : "VPWR";
         }
         leakage_power () {
             when : "A";
-            value : 0.00243209;
+            value : 0.00243193;
             related_pg_pin : "VPWR";
         }
         pg_pin ("VPWR") {
@@ -82,8 +83,8 @@ library ("fr272__tt_025C_0v40") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.00153325;
-            rise_capacitance : 0.00153332;
+            capacitance : 0.00153345;
+            rise_capacitance : 0.0015337;
             fall_capacitance : 0.00153319;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -101,26 +102,26 @@ library ("fr272__tt_025C_0v40") {
                 cell_rise ("delay_5x5") {
                     index_1 ("543.19, 1520.93, 4345.52, 10863.8, 26073.1");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("300.417, 351.109, 429.761, 565.041, 899.583", \
-                        "430.347, 562.582, 769.559, 1060.51, 1436.57", \
-                        "179.358, 514.447, 1046.22, 1806.4, 2745.66", \
-                        "-1437.75, -739.941, 406.666, 2098.39, 4243.46", \
-                        "-6730.49, -5468.41, -3275.91, 158.624, 4717.38");
+                    values ("300.416, 351.113, 429.76, 565.04, 899.579", \
+                        "430.349, 562.584, 769.559, 1060.51, 1436.57", \
+                        "179.36, 514.449, 1046.22, 1806.4, 2745.66", \
+                        "-1437.75, -739.936, 406.671, 2098.39, 4243.46", \
+                        "-6730.47, -5468.4, -3275.89, 158.635, 4717.39");
                 }
                 rise_transition ("delay_5x5") {
                     index_1 ("543.19, 1520.93, 4345.52, 10863.8, 26073.1");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("195.516, 208.393, 237.34, 378.731, 845.92", \
-                        "520.315, 552.319, 595.91, 645.446, 921.352", \
-                        "1357.98, 1445.84, 1566.96, 1711.71, 1851.87", \
-                        "2944.52, 3194.74, 3532.81, 3923.01, 4311.27", \
-                        "5737.27, 6370.11, 7297.91, 8403.72, 9463.52");
+                    values ("195.512, 208.392, 237.34, 378.725, 845.933", \
+                        "520.316, 552.318, 595.909, 645.445, 921.352", \
+                        "1357.98, 1445.83, 1566.96, 1711.71, 1851.87", \
+                        "2944.51, 3194.74, 3532.81, 3923, 4311.27", \
+                        "5737.25, 6370.09, 7297.89, 8403.71, 9463.51");
                 }
                 cell_fall ("delay_5x5") {
                     index_1 ("543.19, 1520.93, 4345.52, 10863.8, 26073.1");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
                     values ("1210.65, 1575.7, 2434.33, 4585.59, 9931.69", \
-                        "1864.35, 2225.41, 3079.17, 5225.93, 10572.5", \
+                        "1864.35, 2225.41, 3079.18, 5225.93, 10572.5", \
                         "3805.02, 4157.22, 5000.01, 7135.62, 12473.6", \
                         "8079.62, 8611.37, 9491.79, 11600.3, 16915.1", \
                         "16736.8, 17786.3, 19529.6, 22107.5, 27357.1");
@@ -131,8 +132,8 @@ library ("fr272__tt_025C_0v40") {
                     values ("1125.58, 1662.96, 2938.99, 6162.83, 14222.4", \
                         "1125.59, 1662.96, 2939.03, 6162.84, 14222.3", \
                         "1249.77, 1700.16, 2939.04, 6162.83, 14222.4", \
-                        "2277.06, 2473.36, 3284.6, 6166.21, 14222.3", \
-                        "4768.36, 5154.78, 5653.02, 7311.91, 14251.4");
+                        "2277.05, 2473.36, 3284.59, 6166.21, 14222.3", \
+                        "4768.34, 5154.76, 5653, 7311.89, 14251.4");
                 }
             }
             internal_power () {
@@ -141,20 +142,20 @@ library ("fr272__tt_025C_0v40") {
                 rise_power ("energy_5x5") {
                     index_1 ("543.19, 1520.93, 4345.52, 10863.8, 26073.1");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("0.000232985, 0.000232136, 0.000231277, 0.000230033, 0.000225228", \
-                        "0.000232934, 0.000232801, 0.000232922, 0.000231582, 0.000227432", \
-                        "0.000237682, 0.000236813, 0.000235835, 0.000234258, 0.000228914", \
-                        "0.000258263, 0.000254737, 0.000249722, 0.00024361, 0.000236467", \
-                        "0.000320689, 0.000312173, 0.000298904, 0.000281153, 0.000261948");
+                    values ("0.000232987, 0.000232135, 0.000231276, 0.000230027, 0.000225227", \
+                        "0.000232934, 0.000232802, 0.000232923, 0.000231583, 0.000227433", \
+                        "0.000237682, 0.000236813, 0.000235835, 0.000234259, 0.000228915", \
+                        "0.000258263, 0.000254737, 0.000249723, 0.000243611, 0.000236469", \
+                        "0.00032069, 0.000312174, 0.000298905, 0.000281156, 0.000261952");
                 }
                 fall_power ("energy_5x5") {
                     index_1 ("543.19, 1520.93, 4345.52, 10863.8, 26073.1");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("-2.77965e-05, -2.64477e-05, -2.50509e-05, -2.54013e-05, -3.31049e-05", \
-                        "-3.45564e-05, -3.39667e-05, -3.35052e-05, -3.47367e-05, -4.22602e-05", \
-                        "-4.24518e-05, -4.34126e-05, -4.50104e-05, -4.84178e-05, -5.76902e-05", \
-                        "-4.95774e-05, -5.3247e-05, -5.88879e-05, -6.73198e-05, -8.12021e-05", \
-                        "-5.11319e-05, -6.01844e-05, -7.40374e-05, -9.34817e-05, -0.000119482");
+                    values ("-2.81623e-05, -2.68e-05, -2.53909e-05, -2.5732e-05, -3.34299e-05", \
+                        "-3.46369e-05, -3.4044e-05, -3.35796e-05, -3.48088e-05, -4.23302e-05", \
+                        "-4.24811e-05, -4.34404e-05, -4.50373e-05, -4.84435e-05, -5.77141e-05", \
+                        "-4.95772e-05, -5.32467e-05, -5.88873e-05, -6.73187e-05, -8.11997e-05", \
+                        "-5.11316e-05, -6.01836e-05, -7.40364e-05, -9.34798e-05, -0.000119478");
                 }
             }
         }

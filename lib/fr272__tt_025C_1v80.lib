@@ -36,6 +36,7 @@ library ("fr272__tt_025C_1v80") {
     default_input_pin_cap : 0;
     default_output_pin_cap : 0;
     default_leakage_power_density : 0;
+    default_max_transition : 0.451156;
     lu_table_template ("delay_5x5") {
         variable_1 : input_net_transition;
         variable_2 : total_output_net_capacitance;
@@ -51,15 +52,15 @@ library ("fr272__tt_025C_1v80") {
 
     cell ("fr272__inv_1") {
         area : 3.7536;
-        cell_leakage_power : 0.150421;
+        cell_leakage_power : 0.150418;
         leakage_power () {
             when : "!A";
-            value : 9.74792e-05;
+            value : 9.4248e-05;
             related_pg_pin : "VPWR";
         }
         leakage_power () {
             when : "A";
-            value : 0.300745;
+            value : 0.300742;
             related_pg_pin : "VPWR";
         }
         pg_pin ("VPWR") {
@@ -82,9 +83,9 @@ library ("fr272__tt_025C_1v80") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.00202273;
-            rise_capacitance : 0.0020228;
-            fall_capacitance : 0.00202267;
+            capacitance : 0.0020227;
+            rise_capacitance : 0.00202273;
+            fall_capacitance : 0.00202266;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
@@ -99,62 +100,62 @@ library ("fr272__tt_025C_1v80") {
                 timing_sense : negative_unate;
                 timing_type : combinational;
                 cell_rise ("delay_5x5") {
-                    index_1 ("0.00939882, 0.0263168, 0.0751908, 0.187977, 0.451145");
+                    index_1 ("0.00939906, 0.0263174, 0.0751926, 0.187981, 0.451156");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("0.0198046, 0.0260462, 0.0402216, 0.0749888, 0.160973", \
-                        "0.0260979, 0.0321317, 0.046278, 0.0812656, 0.167504", \
-                        "0.0409349, 0.0498183, 0.0656855, 0.100327, 0.186663", \
-                        "0.0593499, 0.0739002, 0.100139, 0.145681, 0.231974", \
-                        "0.0843516, 0.105967, 0.146743, 0.219801, 0.33784");
+                    values ("0.0198053, 0.026046, 0.0402215, 0.0749889, 0.160973", \
+                        "0.0260975, 0.0321318, 0.046278, 0.0812659, 0.167505", \
+                        "0.0409354, 0.0498188, 0.0656862, 0.100327, 0.186664", \
+                        "0.0593504, 0.0739006, 0.10014, 0.145683, 0.231975", \
+                        "0.0843524, 0.105968, 0.146744, 0.219804, 0.337844");
                 }
                 rise_transition ("delay_5x5") {
-                    index_1 ("0.00939882, 0.0263168, 0.0751908, 0.187977, 0.451145");
+                    index_1 ("0.00939906, 0.0263174, 0.0751926, 0.187981, 0.451156");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("0.0170313, 0.0255806, 0.0458813, 0.0971586, 0.225339", \
-                        "0.0178951, 0.0256325, 0.045882, 0.0971589, 0.225339", \
-                        "0.0298587, 0.03594, 0.0508602, 0.0974052, 0.225339", \
-                        "0.0496994, 0.0600691, 0.0785225, 0.115028, 0.227312", \
-                        "0.0809293, 0.0976478, 0.127909, 0.179336, 0.271719");
+                    values ("0.0170319, 0.0255807, 0.0458809, 0.0971588, 0.225339", \
+                        "0.017898, 0.025633, 0.0458816, 0.0971586, 0.225339", \
+                        "0.029859, 0.0359406, 0.0508606, 0.0974053, 0.225339", \
+                        "0.049702, 0.0600703, 0.0785231, 0.115029, 0.227312", \
+                        "0.0809304, 0.0976491, 0.127911, 0.179338, 0.271721");
                 }
                 cell_fall ("delay_5x5") {
-                    index_1 ("0.00939882, 0.0263168, 0.0751908, 0.187977, 0.451145");
+                    index_1 ("0.00939906, 0.0263174, 0.0751926, 0.187981, 0.451156");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("0.0148149, 0.0186695, 0.027455, 0.0491451, 0.102983", \
-                        "0.0206223, 0.0246326, 0.0335226, 0.0553693, 0.109318", \
-                        "0.0302916, 0.0374334, 0.0503538, 0.073692, 0.127721", \
-                        "0.0403288, 0.0517747, 0.0727192, 0.109708, 0.170775", \
-                        "0.0487564, 0.0663105, 0.098693, 0.156818, 0.252703");
+                    values ("0.0148149, 0.0186696, 0.0274551, 0.0491452, 0.102983", \
+                        "0.0206236, 0.0246321, 0.0335231, 0.0553695, 0.109318", \
+                        "0.0302922, 0.0374336, 0.0503537, 0.073693, 0.127722", \
+                        "0.0403287, 0.0517754, 0.0727199, 0.109709, 0.170776", \
+                        "0.0487565, 0.0663109, 0.0986937, 0.156819, 0.252706");
                 }
                 fall_transition ("delay_5x5") {
-                    index_1 ("0.00939882, 0.0263168, 0.0751908, 0.187977, 0.451145");
+                    index_1 ("0.00939906, 0.0263174, 0.0751926, 0.187981, 0.451156");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("0.00929649, 0.0140077, 0.0252367, 0.0536207, 0.124598", \
-                        "0.0109716, 0.0148299, 0.025246, 0.0536215, 0.124599", \
-                        "0.0203007, 0.0249216, 0.0334857, 0.0561446, 0.124599", \
-                        "0.0357829, 0.0430717, 0.0563345, 0.0802514, 0.133933", \
-                        "0.0638608, 0.0748117, 0.0950062, 0.131455, 0.192815");
+                    values ("0.00929642, 0.0140078, 0.0252366, 0.0536207, 0.124598", \
+                        "0.0109756, 0.0148253, 0.0252461, 0.0536205, 0.124599", \
+                        "0.0202927, 0.0249203, 0.0334872, 0.0561438, 0.124599", \
+                        "0.0357834, 0.0430716, 0.0563359, 0.0802526, 0.133934", \
+                        "0.0638618, 0.0748129, 0.0950076, 0.131456, 0.192818");
                 }
             }
             internal_power () {
                 related_pin : "A";
                 related_pg_pin : "VPWR";
                 rise_power ("energy_5x5") {
-                    index_1 ("0.00939882, 0.0263168, 0.0751908, 0.187977, 0.451145");
+                    index_1 ("0.00939906, 0.0263174, 0.0751926, 0.187981, 0.451156");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
                     values ("0.00553962, 0.00566291, 0.00580093, 0.00590693, 0.00596415", \
-                        "0.00534618, 0.00543737, 0.00558833, 0.00576437, 0.00589184", \
-                        "0.00535171, 0.00537156, 0.00543181, 0.00556891, 0.00574733", \
-                        "0.00570737, 0.00566099, 0.00560524, 0.00557945, 0.00564765", \
-                        "0.00684342, 0.00670206, 0.0064903, 0.00621395, 0.00596146");
+                        "0.00534618, 0.00543736, 0.00558832, 0.00576436, 0.00589184", \
+                        "0.00535172, 0.00537155, 0.00543179, 0.00556889, 0.0057473", \
+                        "0.00570742, 0.00566104, 0.00560528, 0.00557948, 0.00564768", \
+                        "0.00684347, 0.00670211, 0.00649034, 0.00621398, 0.00596148");
                 }
                 fall_power ("energy_5x5") {
-                    index_1 ("0.00939882, 0.0263168, 0.0751908, 0.187977, 0.451145");
+                    index_1 ("0.00939906, 0.0263174, 0.0751926, 0.187981, 0.451156");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("-0.000732523, -0.00064131, -0.00055214, -0.000492266, -0.000462862", \
-                        "-0.000974911, -0.000857328, -0.000707056, -0.000576018, -0.000500133", \
-                        "-0.0011608, -0.0010835, -0.00093896, -0.000746588, -0.000592308", \
-                        "-0.00103707, -0.00105501, -0.00102581, -0.000901937, -0.00071969", \
-                        "-0.000108359, -0.000316674, -0.000566038, -0.000733625, -0.000732059");
+                    values ("-0.000729726, -0.000638586, -0.000549455, -0.000489598, -0.000460203", \
+                        "-0.000974247, -0.000856677, -0.000706453, -0.0005754, -0.000499509", \
+                        "-0.00116074, -0.00108345, -0.0009389, -0.000746546, -0.00059225", \
+                        "-0.00103709, -0.00105503, -0.00102584, -0.000901961, -0.00071972", \
+                        "-0.000108304, -0.000316625, -0.000566001, -0.0007336, -0.000732044");
                 }
             }
         }

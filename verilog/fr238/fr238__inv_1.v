@@ -14,7 +14,7 @@ module fr238__inv_1 (
 );
     assign Y = ~A;
     specify
-        (A => Y) = (1045.57:1045.57:602194, 4996.17:4996.17:1.71733e+06);
+        (A => Y) = (1045.58:1045.58:602369, 4996.18:4996.18:1.71786e+06);
     endspecify
 endmodule
 `endcelldefine
