@@ -244,9 +244,9 @@ The plan was reviewed before design work started (rows R1 to R12). Rows P1 to P1
      - Unit tests leakage-gmin (the Liberty figure against a second simulation at a gmin 1000 times smaller, within 10%), leakage-gmin-old (the second simulation at 1e-15 S lies outside that bound, so the test tells the old figure apart), leakage-device-high (against VDD times the off pfet's drain current) and leakage-gmin-configs, in tests/leakage.test.
    * - C8
      - medium
-     - With the input low at ss_n40C_0v40, inv_1's off nfet carries 4.7e-19 A. ngspice resolves its supply branch currents only in steps of 2^-59 A (about 1.7e-18 A) there, so our Liberty gives 7.6e-7 pW and signoff's operating point 1.3e-6 pW (fr238), both rounding, where the device gives 1.9e-7 pW. A smaller gmin, tighter tolerances or the KLU solver in place of Sparse left the currents at multiples of such steps.
-     - None yet. The figure stays not met, and check arcs of that leakage state fails in fr238 and fr272, each listed in signoff/pending. Where a leakage path lies under the steps, a figure taken from the devices' own currents would be needed.
-     - Listed miss leakage-device-low in tests/leakage.test (the Liberty figure is 4.1 times VDD times the off nfet's drain current), and check arcs of ``signoff run signoff/fr238.toml`` and fr272.toml.
+     - With the input low at ss_n40C_0v40, inv_1's off nfet carries 4.7e-19 A. ngspice rounds its supply branch currents there to about 1e-18 A (the printed currents were multiples of 2^-59 A, or of 2^-62 A with KLU), so our Liberty gives 7.6e-7 pW and signoff's operating point 1.3e-6 pW (fr238), both rounding, where the device gives 1.9e-7 pW. In scratch runs of the characteriser's deck, a gmin down to 1e-24 S, tolerances down to reltol 1e-9 and abstol 1e-22 A, the KLU solver in place of Sparse and a multiplier m on the cell's instances (which ngspice ignored) left the currents at such multiples. The on device's own drain current is rounded as much, so only the off device's current is exact.
+     - None yet. The figure stays not met, and check arcs of that leakage state fails in fr238 and fr272, each listed in signoff/pending. A figure under the rounding would need the currents of the off devices, found for each input state, in place of the supply branches.
+     - Listed miss leakage-device-low in tests/leakage.test (the Liberty figure is 4.1 times VDD times the off nfet's drain current), with leakage-device-low-read, which must pass, so that a failed simulation is no listed miss, and check arcs of ``signoff run signoff/fr238.toml`` and fr272.toml.
    * - C9
      - medium
      - The first runs on kit cells with side inputs (mux2_1, maj3_1, fa_1) stopped at tt_025C_1v80 with "timestep too small; initial timepoint" on a side input's source, because the absolute current tolerance of 1e-16 A is far below what a 1.8 V transient resolves. No cell of ours had a side input before.
@@ -254,11 +254,11 @@ The plan was reviewed before design work started (rows R1 to R12). Rows P1 to P1
      - ``make kit-reference``, which characterises the three cells with side inputs at both 1.8 V corners, and check arcs of ``signoff run signoff/kit_reference.toml``.
    * - C10
      - medium
-     - In fa_1 an edge of A moves both SUM and COUT. The energy of the arc from A to COUT took only COUT's load C V² off what the supplies gave, so it kept SUM's, and check arcs found 122 fJ where ngspice gives 57 fJ (tt_025C_1v80, 20 fF).
+     - In fa_1 an edge of A moves both SUM and COUT. The energy of the arc from A to COUT took only COUT's load C V² off what the supplies gave, so it kept SUM's, and check arcs of the first run of ``signoff run signoff/kit_reference.toml`` found 122 fJ where ngspice gives 57 fJ (tt_025C_1v80, 20 fF).
      - Each rising output of a copy takes its own load's C V² off the energy of the edge.
      - Unit tests char-energy-both-rise and char-energy-other-falls (a waveform worked out by hand with two outputs), and check arcs of ``signoff run signoff/kit_reference.toml``.
    * - C11
      - medium
-     - Our Liberty files had no slew limit, so OpenSTA's limit was undefined, and a preview of the block flow failed in its resize stage once in five runs.
-     - Each file sets default_max_transition at the largest characterised slew. An input whose arcs end at a smaller slew gets that slew as its own max_transition. The limit sits on inputs, not outputs, because the tables' first index is the slew at the arc's input, and a limit there keeps a flow inside them. Today no file needs a pin limit, because inv_1 is the only cell with arcs in each library.
-     - Unit tests char-liberty-slew-* and char-liberty-no-arc in tests/char.test (two cells of unequal slew range in both orders, equal ends, a tap cell, garbled slews), verilog-slew-limits in tests/verilog.test, and check liberty of every configuration.
+     - Our Liberty files had no slew limit, so OpenSTA's limit was undefined. The plan (fashrink architecture, section Routed blocks) reports that a preview of the block flow then failed in its resize stage once in five runs.
+     - Each file sets default_max_transition at the largest characterised slew. An input whose arcs end at a smaller slew gets that slew as its own max_transition. The limit sits on inputs, not outputs, because the tables' first index is the slew at the arc's input, and a limit there keeps a flow inside them. Our own libraries need no pin limit yet, because inv_1 is their only cell with arcs, while the kit reference's tt_025C_1v80 file puts one on the inputs of inv_1, mux2_1 and maj3_1.
+     - Unit tests char-liberty-slew-* and char-liberty-no-arc in tests/char.test (two cells of unequal slew range in both orders, equal ends, a tap cell, garbled slews), char-liberty-committed-limits (every committed file's limit is its largest table slew), verilog-slew-limits in tests/verilog.test, and check liberty of every configuration.

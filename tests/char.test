@@ -466,6 +466,31 @@ test char-liberty-no-arc {a library of only a tap cell has no slew limit, fails 
     written no_arc $tap
 } -result {1 {char: no cell of fr272 has an arc at tt_025C_1v80, so nothing sets its slew limit} {}}
 
+# the committed files, each at the largest index_1 of its tables
+test char-liberty-committed-limits {every committed Liberty file limits slews at its largest table slew} -body {
+    set count 0
+    set found {}
+    foreach path [lsort [glob [file join $root lib *.lib]]] {
+        set text [read_file $path]
+        set largest ""
+        foreach {- list} [regexp -all -inline -line {^ {12,}index_1 \("([^"]*)"\)} $text] {
+            foreach value [split $list ,] {
+                if {$largest eq "" || [string trim $value] > $largest} {
+                    set largest [string trim $value]
+                }
+            }
+        }
+        if {![regexp -line {^    default_max_transition : (\S+);$} $text -> limit]} {
+            set limit none
+        }
+        incr count
+        if {$limit ne $largest} {
+            lappend found "[file tail $path] $limit $largest"
+        }
+    }
+    list $count $found
+} -result {10 {}}
+
 test char-liberty-slew-missing {an arc without slews fails and writes nothing} -body {
     liberty no_slews [arc_with no_slews fr272__inv_1 remove slews]
 } -result {1 {char: fr272__inv_1 arc A to Y has no slews} {}}

@@ -186,6 +186,12 @@ test leakage-device-high {the input-high leakage is VDD times the off pfet's cur
         [expr {$vdd * [off_current [simulation smaller] sky130_fd_pr__pfet_01v8]}]
 } -match within -result $bound
 
+# This one must pass, so that a failed simulation can't pass as the listed miss below.
+test leakage-device-low-read {the input-low simulation gives the off nfet's current} -body {
+    set current [off_current [simulation smaller_low] sky130_fd_pr__nfet_01v8]
+    expr {$current > 1e-21 && $current < 1e-15}
+} -result 1
+
 listed_miss leakage-device-low {the input-low leakage is VDD times the off nfet's current} -body {
     ratio [liberty_leakage $liberty $cell !A] \
         [expr {$vdd * [off_current [simulation smaller_low] sky130_fd_pr__nfet_01v8]}]

@@ -110,13 +110,14 @@ test verilog-tap {a cell with no arc gets no specify block} -setup {
 {    inout VPWR,} {    inout VGND} `endif {);} endmodule `endcelldefine {}} {}}
 
 # The default is that of a wider cell that the file does not hold; the inverter's
-# tables end at 0.2 ns, as its own limit says.
+# tables end at 0.2 ns, as the limit on its input says.
 test verilog-slew-limits {the slew limits that the Liberty writer adds are read past} -setup {
     set folder [scratch]
     set text [string map [list \
-        "time_unit : \"1ns\";" "time_unit : \"1ns\";\n    default_max_transition : 0.4;" \
-        "function : \"!A\";" "function : \"!A\";\n            max_transition : 0.2;"] \
+        "time_unit : \"1ns\";" "time_unit : \"1ns\";\n    default_max_transition : 0.4;"] \
         [contents [case typical.lib]]]
+    # the first input pin is the inverter's
+    regsub {capacitance : 0.0015;} $text "&\n            max_transition : 0.2;" text
     set file [open $folder/limits.lib w]
     puts -nonewline $file $text
     close $file

@@ -13,14 +13,14 @@ Our characteriser (char/) is judged by `signoff`'s reference check. signoff/kit_
 | the corner, as judged | 6.91 | 8.07 |
 | the corner, with all four cells | 6.91 | 9.50 |
 
-Each figure is the median that check reference of `signoff run signoff/kit_reference.toml --only reference -v` prints. A cell's own median comes from a run on Liberty files that hold that cell alone, written by `tclsh char/liberty.tcl` from the results of `make kit-reference`. The corner figures come from runs on the files that `make kit-reference` writes, with and without the cells left out.
+Each figure is the median that check reference of `signoff run signoff/kit_reference.toml --only reference -v` prints. A cell's own median comes from a run on Liberty files that hold that cell alone, each written from the results of `make kit-reference` by `tclsh char/liberty.tcl kit_reference CORNER lib/kit_reference__CORNER.lib sky130_fd_sc_hd__CELL:kit/CELL.char.tcl:LEF:build/char/kit_reference/CORNER/CELL/result.tcl`, with the kit's LEF. The corner figures come from runs on the files that `make kit-reference` writes, with and without the cells left out.
 
 ## What the figures show
 
-Check arcs holds every delay and slew table of these cells within 5% of signoff's own ngspice runs on the same netlists, so our tables follow the installed models and signoff's extraction. The differences lie between those and the kit's tables, and their cause is not established. They change sign from corner to corner, so no single fault of the characteriser's measurement explains them. In signoff's models/reference.CORNER.csv of the same runs, our inv_1 rises 18 to 46% slower than the kit's table at tt_025C_1v80, while its falls are 0 to 29% faster with a median of 4%. At ss_100C_1v60 its falls run 15 to 46% faster than the kit's and its rises 11 to 45% slower. The falling delays of mux2_1 there are 8 to 19% faster than the kit's.
+Check arcs of `signoff run signoff/kit_reference.toml` holds every delay and slew table of the configuration within 5% of signoff's own ngspice runs on the same netlists, and a first run with all four cells at both corners found the same for the three cells left out at ss_100C_1v60. So our tables follow the installed models and signoff's extraction, and the differences lie between those and the kit's tables. Their cause is not established. In signoff's models/reference.CORNER.csv of the same runs, our inv_1 rises 18 to 46% slower than the kit's table at tt_025C_1v80, while its falls are 0 to 29% faster with a median of 4%. At ss_100C_1v60 its falls run 15 to 46% faster than the kit's and its rises 11 to 45% slower. The falling delays of mux2_1 there are 8 to 19% faster than the kit's.
 
 ## Simulator settings
 
 Every deck of the characteriser and every sign-off configuration sets gmin to 1e-21 S. At the earlier 1e-15 S, gmin times VDD squared was most of the leakage at ss_n40C_0v40. The absolute current tolerance is 1e-16 A at the 0.4 V corners and ngspice's default of 1e-12 A at the 1.8 V pair, where 1e-16 A stops the first time point of a cell with side inputs.
 
-ngspice resolves a supply branch current at ss_n40C_0v40 only in steps of about 1.7e-18 A (2^-59 A). A leakage path under that is rounding in our figure and in signoff's. inv_1 with its input low is such a case, with 4.7e-19 A in its off nfet, and signoff/pending lists it for both libraries. tests/leakage.test compares the input-high figure of fr238__inv_1 with a second simulation at a gmin 1000 times smaller and with the off pfet's own current, and lists the input-low figure as a miss.
+ngspice rounds a supply branch current at ss_n40C_0v40 to about 1e-18 A. A leakage path under that is rounding in our figure and in signoff's. inv_1 with its input low is such a case, with 4.7e-19 A in its off nfet, and signoff/pending lists it for both libraries. tests/leakage.test compares the input-high figure of fr238__inv_1 with a second simulation at a gmin 1000 times smaller and with the off pfet's own current, and lists the input-low figure as a miss.
