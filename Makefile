@@ -19,9 +19,10 @@ LIBRARIES := fr272 fr238
 KIT := sky130_fd_sc_hd
 KIT_CELLS := inv_1 mux2_1 maj3_1 fa_1
 KIT_LEF := $(PDK_ROOT)/sky130A/libs.ref/$(KIT)/lef/$(KIT).lef
-# cells whose median error against the kit's tables is over 10% at a corner, each listed in
-# signoff/pending as kit_reference:liberty:CELL/CORNER/present with its median
-KIT_LEFT_OUT := ss_100C_1v60/inv_1 ss_100C_1v60/mux2_1 ss_100C_1v60/maj3_1
+# A cell whose median error against the kit's tables is over 10% at a corner is left out of
+# that corner's Liberty, and its row kit_reference:liberty:CELL/CORNER/present in
+# signoff/pending, with its median, is what leaves it out.
+KIT_LEFT_OUT := $(shell sed -nE 's|^kit_reference:liberty:$(KIT)__([a-z0-9_]+)/([A-Za-z0-9_]+)/present .*|\2/\1|p' signoff/pending)
 kit_cells = $(foreach cell,$(KIT_CELLS),$(if $(filter $(1)/$(cell),$(KIT_LEFT_OUT)),,$(cell)))
 LOW_CORNERS := tt_025C_0v40 ss_n40C_0v40
 HIGH_CORNERS := tt_025C_1v80 ss_100C_1v60
@@ -117,7 +118,7 @@ endef
 $(foreach corner,$(HIGH_CORNERS),$(foreach cell,$(call kit_cells,$(corner)),$(eval $(call kit_char,$(corner),$(cell)))))
 
 define kit_liberty
-build/lib/kit_reference__$(1).lib: $(foreach cell,$(call kit_cells,$(1)),build/char/kit_reference/$(1)/$(cell)/result.tcl) $(CHAR)
+build/lib/kit_reference__$(1).lib: $(foreach cell,$(call kit_cells,$(1)),build/char/kit_reference/$(1)/$(cell)/result.tcl) $(CHAR) signoff/pending
 	@mkdir -p $$(@D)
 	$(TCLSH) char/liberty.tcl kit_reference $(1) $$@ $(foreach cell,$(call kit_cells,$(1)),\
 	    $(KIT)__$(cell):kit/$(cell).char.tcl:$(KIT_LEF):build/char/kit_reference/$(1)/$(cell)/result.tcl)

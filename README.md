@@ -75,7 +75,7 @@ Leakage is taken from an operating point in each input state. The decks and ever
 
 char/liberty.tcl writes one Liberty file per library and corner into build/lib/, with the cell area from the committed LEF. Each file sets `default_max_transition` at the largest input slew that it characterises, and an input pin whose arcs end at a smaller slew carries that slew as its own `max_transition`, so that a flow never reads a table beyond its last row. char/verilog.tcl writes the timed Verilog of each cell. Its specify delays are min:typ:max triples of the middle table entry, from the typical corner for min and typ and from the slow one for max. Each library has one set for the 0.4 V pair and one for the 1.8 V pair, because a delay must lie within the tables of every corner of its configuration.
 
-The characteriser itself is judged against the kit by `signoff run signoff/kit_reference.toml`. It characterises sky130_fd_sc_hd__inv_1, __mux2_1, __maj3_1 and __fa_1 at the 1.8 V pair on the netlists that `signoff extract` makes from the kit's layouts, with cell records of our own in kit/, and the reference check holds the median error of those delays and slews against the kit's own tables to 10%. `make kit-reference` writes these Liberty files, and doc/characterisation.md gives each median with the run that made it.
+The characteriser itself is judged against the kit by `signoff run signoff/kit_reference.toml`. It characterises sky130_fd_sc_hd__inv_1, __mux2_1, __maj3_1 and __fa_1 at the 1.8 V pair on the netlists that `signoff extract` makes from the kit's layouts, with cell records of our own in kit/, and the reference check holds the median error of those delays and slews against the kit's own tables to 10%. `make kit-reference` writes these Liberty files. A cell whose own median is over 10% at a corner is left out of that corner's file, and its row in signoff/pending, which the Makefile reads, is what leaves it out. doc/characterisation.md gives each median with the run that made it.
 
 tap_1 has no logic, so its stated bench, the well tie resistance, stands in for logic and arcs. Magic extracts no resistance for the tap, so benches/well_tie.py works each tie out from the layout with the contact and sheet resistances of the Magic technology file.
 
