@@ -15,6 +15,8 @@ TALL := build/fr272
 DENSE := build/fr238
 FASHRINK := $(wildcard fashrink/*.tcl) magic/retarget.tcl templates/fr272.tcl templates/fr238.tcl
 CHAR := $(wildcard char/*.tcl)
+# what a characterisation run reads; the writers of Liberty and Verilog rerun no simulation
+CHAR_RUN := $(filter-out char/liberty.tcl char/verilog.tcl,$(CHAR))
 LIBRARIES := fr272 fr238
 KIT := sky130_fd_sc_hd
 KIT_CELLS := inv_1 mux2_1 maj3_1 fa_1
@@ -77,7 +79,7 @@ build/extracted/fr238__%.spice: $(DENSE)/gds/fr238__%.gds $(DENSE)/cdl/fr238__%.
 	signoff extract signoff/fr238.toml fr238__$*
 
 define char_cell
-build/char/$(1)/$(2)/$(3)/result.tcl: build/extracted/$(1)__$(3).spice cells/$(3)/$(3).char.tcl $(CHAR)
+build/char/$(1)/$(2)/$(3)/result.tcl: build/extracted/$(1)__$(3).spice cells/$(3)/$(3).char.tcl $(CHAR_RUN)
 	$(TCLSH) char/run.tcl $(1)__$(3) $(2) cells/$(3)/$(3).char.tcl $$< $$(@D)
 endef
 $(foreach lib,$(LIBRARIES),$(foreach corner,$(CORNERS),$(foreach cell,$(CENTRAL_CELLS),\
@@ -112,7 +114,7 @@ build/extracted/$(KIT)__%.spice:
 	signoff extract signoff/kit_reference.toml $(KIT)__$*
 
 define kit_char
-build/char/kit_reference/$(1)/$(2)/result.tcl: build/extracted/$(KIT)__$(2).spice kit/$(2).char.tcl $(CHAR)
+build/char/kit_reference/$(1)/$(2)/result.tcl: build/extracted/$(KIT)__$(2).spice kit/$(2).char.tcl $(CHAR_RUN)
 	$(TCLSH) char/run.tcl $(KIT)__$(2) $(1) kit/$(2).char.tcl $$< $$(@D)
 endef
 $(foreach corner,$(HIGH_CORNERS),$(foreach cell,$(call kit_cells,$(corner)),$(eval $(call kit_char,$(corner),$(cell)))))

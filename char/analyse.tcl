@@ -87,8 +87,8 @@ proc char::read_op {path names} {
 # ONE TRANSIENT
 # The input rises at lead and falls half a period later.  For each copy and each edge:
 # delay, output slew, and internal energy (from VPWR and VPB, less the static power at
-# the end of the window and the C V^2 of each output load that rises in it).  The input's charge
-# over its swing gives the pin capacitance.
+# the end of the window and the C V^2 of each output load that rises in it).  The input's
+# charge over its swing gives the pin capacitance.
 proc char::transient {path setup run vdd loads} {
     variable settled
     lassign $run name input output side sense
@@ -137,7 +137,8 @@ proc char::transient {path setup run vdd loads} {
             # every output of the copy that rises took its load's charge from the supply
             foreach pin [dict get $setup outputs] {
                 set wave [dict get $data [string tolower v(out${k}_$pin)]]
-                if {[value_at $times $wave $t0] < 0.5 * $vdd && [value_at $times $wave $t1] > 0.5 * $vdd} {
+                if {[value_at $times $wave $t0] < 0.5 * $vdd
+                        && [value_at $times $wave $t1] > 0.5 * $vdd} {
                     set energy [expr {$energy - [lindex $loads $k] * $vdd * $vdd}]
                 }
             }
