@@ -13,6 +13,8 @@ On a fresh machine with the tools below, two commands are needed:
 - `make` runs the main job. It builds every cell view from source into build/, extracts the cells and characterises them.
 - `make test` runs the tests. It runs the unit tests, then `make central` and `make`, then the implant check of the dense cells, then the four `signoff run` calls of the libraries and the one of the kit reference.
 
+The characterisation of the kit's full adder for the kit reference takes most of the time, about 26 minutes of `make` on 8 cores (doc/ci_budget.md).
+
 `bash .ci/run` installs what CI needs and then runs `make test`. `make dense` retargets the cells and builds everything that sign-off reads of the dense library, and prints each cell's retarget time. `make char` writes the Liberty files (build/lib/) and the timed Verilog (build/verilog/). After a layout change, `make views` copies the rebuilt LEF of both libraries and the dense scripts over the committed files, and then the Liberty and timed Verilog made from them. `make area` writes doc/area.md from the committed LEF. doc/ci_budget.md keeps the stage times of a measured CI run on 8 and on 2 cores.
 
 A unit test that fails for a known reason is a listed miss. It still runs, and its failure is printed apart and does not fail CI. Each one has a row miss:NAME in signoff/pending with what was seen, and one that starts to pass fails the suite until it comes off the list.
@@ -73,7 +75,7 @@ char/run.tcl simulates one cell at one corner in its own folder under build/char
 
 Leakage is taken from an operating point in each input state. The decks and every sign-off configuration set gmin to 1e-21 S, because at the earlier 1e-15 S the conductance across the junctions, not the devices, gave most of the leakage at ss −40 °C 0.4 V. The absolute current tolerance is 1e-16 A at the 0.4 V corners and ngspice's default of 1e-12 A at the 1.8 V pair, where a tighter one stops the first time point of a cell with side inputs. Where a state's leakage lies under the resolution of ngspice's supply currents (it rounds them to about 1e-18 A, which at 0.4 V is about 4e-19 W), the figure is rounding and not the devices' own. signoff/pending lists the one such state today, inv_1 with its input low at ss −40 °C 0.4 V, in both libraries.
 
-char/liberty.tcl writes one Liberty file per library and corner into build/lib/, with the cell area from the committed LEF. Each file sets `default_max_transition` at the largest input slew that it characterises, and an input pin whose arcs end at a smaller slew carries that slew as its own `max_transition`, so that a flow never reads a table beyond its last row. char/verilog.tcl writes the timed Verilog of each cell. Its specify delays are min:typ:max triples of the middle table entry, from the typical corner for min and typ and from the slow one for max. Each library has one set for the 0.4 V pair and one for the 1.8 V pair, because a delay must lie within the tables of every corner of its configuration.
+char/liberty.tcl writes one Liberty file per library and corner into build/lib/, with the cell area from the committed LEF. Each file sets `default_max_transition` at the largest input slew that it characterises, and an input pin whose arcs end at a smaller slew carries that slew as its own `max_transition`, so that a flow that keeps to the limits reads no table beyond its last row. char/verilog.tcl writes the timed Verilog of each cell. Its specify delays are min:typ:max triples of the middle table entry, from the typical corner for min and typ and from the slow one for max. Each library has one set for the 0.4 V pair and one for the 1.8 V pair, because a delay must lie within the tables of every corner of its configuration.
 
 The characteriser itself is judged against the kit by `signoff run signoff/kit_reference.toml`. It characterises sky130_fd_sc_hd__inv_1, __mux2_1, __maj3_1 and __fa_1 at the 1.8 V pair on the netlists that `signoff extract` makes from the kit's layouts, with cell records of our own in kit/, and the reference check holds the median error of those delays and slews against the kit's own tables to 10%. `make kit-reference` writes these Liberty files. A cell whose own median is over 10% at a corner is left out of that corner's file, and its row in signoff/pending, which the Makefile reads, is what leaves it out. doc/characterisation.md gives each median with the run that made it.
 
