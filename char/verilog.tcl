@@ -214,8 +214,8 @@ proc char::verilog::centre {timing name where} {
     lindex $values 2 2
 }
 
-# dict of {INPUT OUTPUT} to {RISE FALL}, in the order of the Liberty file
-proc char::verilog::arcs {library cell} {
+# the one group of a cell
+proc char::verilog::cell {library cell} {
     variable path
     set found [lmap group [members $library group cell] {
         if {[lindex $group 2] ne [list $cell]} {
@@ -229,7 +229,13 @@ proc char::verilog::arcs {library cell} {
     if {[llength $found] > 1} {
         error "$path: more than one cell $cell"
     }
-    set group [lindex $found 0]
+    lindex $found 0
+}
+
+# dict of {INPUT OUTPUT} to {RISE FALL}, in the order of the Liberty file
+proc char::verilog::arcs {library cell} {
+    variable path
+    set group [cell $library $cell]
 
     # refuse what could hold arcs that this reader would miss
     set arcs {}

@@ -18,18 +18,9 @@ set bound 0.10
 # LIBERTY FIGURE
 # the committed leakage of one input state, in W
 proc liberty_leakage {path cell when} {
-    set library [char::verilog::library $path]
-    set groups [lmap group [char::verilog::members $library group cell] {
-        if {[lindex $group 2] ne [list $cell]} {
-            continue
-        }
-        set group
-    }]
-    if {[llength $groups] != 1} {
-        error "$path holds [llength $groups] cells $cell"
-    }
+    set found [char::verilog::cell [char::verilog::library $path] $cell]
     set values {}
-    foreach group [char::verilog::members [lindex $groups 0] group leakage_power] {
+    foreach group [char::verilog::members $found group leakage_power] {
         if {[char::verilog::single $group attribute when "leakage of $cell"] eq $when} {
             lappend values [char::verilog::single $group attribute value "leakage of $cell"]
         }
@@ -45,7 +36,7 @@ proc liberty_leakage {path cell when} {
 }
 
 # SECOND SIMULATION
-# One copy of the cell in one input state, an operating point, and the printed supply
+# One copy of the cell in one input state, an operating point, and the written supply
 # currents and drain currents of its devices.
 proc devices {netlist} {
     set found {}
@@ -81,32 +72,16 @@ proc second {folder gmin level} {
     dict for {name model} [devices $::netlist] {
         lappend names [device_current $name $model]
     }
-    lappend lines .control op "print $names" quit .endc .end
+    lappend lines .control "set wr_singlescale" "set wr_vecnames" "option numdgt=10" op \
+        "wrdata op.txt $names" quit .endc .end
     char::simulate $folder [join $lines \n]\n
-    set log [file join $folder ngspice.log]
-    set result [dict create power [expr {-$vdd * ([printed $log i(vvpwr)] + [printed $log i(vvpb)])}]]
+    set data [char::read_op [file join $folder op.txt] $names]
+    set result [dict create power \
+        [expr {-$vdd * ([lindex [dict get $data i(vvpwr)] 0] + [lindex [dict get $data i(vvpb)] 0])}]]
     foreach name [lrange $names 2 end] {
-        dict set result $name [printed $log $name]
+        dict set result $name [lindex [dict get $data [string tolower $name]] 0]
     }
     return $result
-}
-
-# the value that ngspice prints as 'name = value', exactly once
-proc printed {log name} {
-    set found {}
-    foreach line [split [char::read_text $log "ngspice log"] \n] {
-        if {[string first "$name = " [string trim $line]] == 0} {
-            lappend found [string trim [string range [string trim $line] [string length "$name = "] end]]
-        }
-    }
-    if {[llength $found] != 1} {
-        error "$log prints $name [llength $found] times"
-    }
-    set value [lindex $found 0]
-    if {![string is double -strict $value] || [string match -nocase *nan* $value]} {
-        error "$log prints '$value' for $name"
-    }
-    return $value
 }
 
 proc ratio {ours theirs} {
@@ -198,21 +173,6 @@ listed_miss leakage-device-low {the input-low leakage is VDD times the off nfet'
 } -match within -result $bound
 
 # BROKEN INPUTS
-test leakage-printed-missing {a log that never prints the current fails} -body {
-    write_file $work/missing.log "i(vvpb) = 1e-18\nngspice-45 done\n"
-    failure {printed $work/missing.log i(vvpwr)}
-} -result {missing.log prints i(vvpwr) 0 times}
-
-test leakage-printed-twice {a log that prints the current twice fails} -body {
-    write_file $work/twice.log "i(vvpwr) = 1e-18\ni(vvpwr) = 2e-18\n"
-    failure {printed $work/twice.log i(vvpwr)}
-} -result {twice.log prints i(vvpwr) 2 times}
-
-test leakage-printed-garbled {a printed value that is no number fails} -body {
-    write_file $work/garbled.log "i(vvpwr) = -nan\n"
-    failure {printed $work/garbled.log i(vvpwr)}
-} -result {garbled.log prints '-nan' for i(vvpwr)}
-
 test leakage-liberty-no-state {a Liberty file without the state's figure fails} -body {
     failure {liberty_leakage $liberty $cell B}
 } -result {lib/fr238__ss_n40C_0v40.lib gives fr238__inv_1 0 leakage figures when B}
