@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work started (rows R1 to R12). Rows P1 to P10 were found while drawing the first cells and in a review of the plan change that followed, and rows S1 to S4 come from a second reading of the plan. The plan changed after S1 to S4, and one fresh reviewer then read the whole changed plan, looking for faults between the changed parts and the rest, with short schematic DC sweeps of the threshold gate in ngspice. Rows V1 to V5 come from that review. Rows D1 to D8 were found while building the retargeter and the first dense cells, and rows C1 to C5 while building the characteriser. Rows C6 to C11 come from a review of the landed characteriser and from its first runs on kit cells with side inputs. D1 changed the plan, and one fresh reviewer went through the change before it was built, with Magic and the KLayout deck on small arrays of the dense cells; D2 to D4 come from that review. Each row keeps the failing case, its fix and the test or run that covers it.
+The plan was reviewed before design work started (rows R1 to R12). Rows P1 to P10 were found while drawing the first cells and in a review of the plan change that followed, and rows S1 to S4 come from a second reading of the plan. The plan changed after S1 to S4, and one fresh reviewer then read the whole changed plan, looking for faults between the changed parts and the rest, with short schematic DC sweeps of the threshold gate in ngspice. Rows V1 to V5 come from that review. Rows D1 to D8 were found while building the retargeter and the first dense cells, and rows C1 to C5 while building the characteriser. Row D9 comes from retargeting tall cells new to the project, rows X1 to X4 from the review of the plan change that followed it, and rows D10 to D14 from building that change. One fresh reviewer then went through the placement step that D10 added, and rows T1 to T8 come from that review. Rows C6 to C11 come from a review of the landed characteriser and from its first runs on kit cells with side inputs. D1 changed the plan, and one fresh reviewer went through the change before it was built, with Magic and the KLayout deck on small arrays of the dense cells; D2 to D4 come from that review. Each row keeps the failing case, its fix and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -196,7 +196,7 @@ The plan was reviewed before design work started (rows R1 to R12). Rows P1 to P1
      - low
      - Magic names a label after the type under it, so a port over a poly contact reads as polycont, and it moves a label with nothing of its own layer under it to space when it saves the cell. The first input check refused the first and named space as the layer of the second.
      - A port on a contact of li1 counts as on li1, and a port on space is reported as not on li1 at its place.
-     - Unit tests compact-far-pair, retarget-pin-on-metal1 and retarget-pin-off-li.
+     - Unit tests compact-far-pair-port-check, retarget-pin-on-metal1 and retarget-pin-off-li.
    * - D7
      - low
      - A pin stub grows straight from a grid point until its whole far end lies inside the net, so that it adds no jog. A li1 pad that covers no pin grid column and no 0.34 um band around a pin row therefore gets no stub, and the run stops with a message, although an L-shaped stub might serve.
@@ -207,6 +207,101 @@ The plan was reviewed before design work started (rows R1 to R12). Rows P1 to P1
      - The first rule table kept, for every width and enclosure, no more than the source had in y. A source short of an enclosure that must hold on every side (licon.8, 0.05 um of poly around a poly contact) then kept its fault in the dense cell. It was found by building the dense output of the synthetic test cells in a scratch copy and running check drc of ``signoff run`` on it, which also showed that those cells broke poly.7 in x.
      - Widths and the enclosures that must hold on every side (poly.8, licon.5a, licon.8, ct.4, met1.4, the well and implant enclosures) are enforced in y. Only licon.5c, licon.7, licon.8a, li.5 and met1.5, which may be met in either direction, keep what the source had. The synthetic cells were redrawn to meet poly.7 and licon.8.
      - Unit test compact-enclosure-all. The scratch run of check drc and abutment on the dense far_pair, pfet_high, contact_nfet (0.535 um) and finger (0.615 and 0.775 um) cells with fr238__tap_1 passed after the fix. That run is not part of CI.
+   * - D9
+     - high
+     - The compactor kept the source's order of every y coordinate over the whole cell, which no design rule asks for. Of five legal tall cells new to the project, retargeted with ``make dense`` on f71cf18, two were refused, each on a chain through an order step, although each had a dense form with fashrink's own x placement that passed every fr238 check. A cell with 0.75 um pfets whose li1 strap ends 0.02 um under the p diffusion was refused 0.07 um over, and one whose strap ends 0.03 um under the li1 of two stacked VPWR contacts 0.22 um away in x was refused 0.04 um over.
+     - The order of two edges is kept only where the shapes are related (X1 to X4). Each shape's edges have their own variables.
+     - Unit tests compact-case-strap-over-pdiff and compact-case-strap-beside-column in tests/compact_cases.test, each retargeted, built and judged by check drc, lvs and abutment of one scratch ``signoff run --only drc,abutment,lvs`` over all the cases (compact-cases-signoff). With the compactor of ae818fa, before this change, the two were refused 0.070 and 0.040 um over on chains through order, and level_strap 0.010 um over. The tall forms of the cases passed check drc, lvs and abutment in a scratch fr272 configuration, which is not part of CI. compact-far-pair and compact-pfet-high were worked out again by hand.
+   * - X1
+     - high
+     - Relating two layers that a rule or a contact joins still relates li1 to diffusion through licon, so the strap over the p diffusion stays refused.
+     - Layers are related only where a spacing or enclosure rule of the table joins them. A contact is a shape of each layer it joins and relates none of them to another.
+     - Unit tests relation-strap-diffusion, relation-contact and relation-largest, and compact-case-strap-over-pdiff.
+   * - X2
+     - high
+     - A label's y was held only by the global order. Without it inv_1's port A falls onto the VGND li1 rail, and a VNB label on pwell falls below the pwell, where Magic writes it on space, so the body becomes VSUBS and LVS fails.
+     - A label is a shape of the layer it names and keeps its order with the edges of that layer's shapes under it, wells included, and keeps 5 nm from an edge it did not lie on, because Magic moves a label on the edge of its layer to whatever lies beyond.
+     - Unit tests compact-case-labels and compact-labels-nets (port A drawn 0.01 um inside its pad over the VGND li1, VNB 0.015 um inside the pwell; A stays on its own net and VNB on the pwell), compact-well-label and compact-case-vpb-low, and check lvs of ``signoff run signoff/fr238.toml`` on every dense cell.
+   * - X3
+     - medium
+     - One variable for each distinct source y ties unrelated shapes. A strap ending exactly level with the bottom of an unrelated p diffusion stays refused, with both edges one node.
+     - Each shape's edges have their own variables. Equal y's are tied only within one shape (tiles of one mask that touch, a paint's edge along its tiles) or where related shapes touch. The write step maps each paint through the variables of the shape it draws.
+     - Unit test compact-case-level-strap, and the XOR tests write-inv_1 and write-tap_1.
+   * - X4
+     - medium
+     - An overlap of at least the larger of the source's and the rule's would hold every li1 overlap at its source value, and inv_1 was refused 0.245 um over on a cycle that this creates.
+     - Connected shapes keep the smaller of the source's overlap and the rule's width or enclosure, as before.
+     - Unit tests compact-case-strap-contact and compact-strap-contact-overlap (a strap over the top 0.12 um of its contact keeps an overlap), and inv_1 and tap_1, which retarget and pass check drc, lvs and abutment of ``signoff run signoff/fr238.toml``.
+   * - D10
+     - medium
+     - With order kept only between related shapes, an n side shape's bottom, placed at its lowest legal place, reached down to whatever rule stopped it, and a p side shape's top reached up. far_pair's li1 over its poly contact, 0.25 um tall in the source, came out 0.81 um tall, down to li.3 above the VGND li1 rail, over the nfet.
+     - After the placement, the edges that are only bottoms on the n side, and only tops on the p side, move back as far as the placed shapes allow, with the labels. far_pair's li1 keeps its source height. Its port then has no pin grid point and no straight stub (D7), so far_pair with its port is refused at the pin step, and is listed as a miss.
+     - Unit tests compact-far-pair (the li1 from 0.815 to 1.065 um, worked out by hand), compact-pfet-high, compact-far-pair-port-check and the listed miss compact-far-pair-port, with its row in signoff/pending. A fresh review of this step, with Magic and check drc and lvs of scratch ``signoff run`` configurations on small cells of its own, found T1 to T7.
+   * - D11
+     - medium
+     - The dense script was Magic's tile split of the compacted cell, grouped by layer. For a four-site NAND2 drawn in the style of inv_1 it held 131 paints against 41 in the source, without the source's section labels and loops, and the VGND rail came out in three pieces around its contacts. A designer could not find the source's own statements in it.
+     - Each paint of the source becomes one box and paint, in the source's order and under its section comments, with its y coordinates mapped and its loops unrolled. Pin stubs and mask hints come in sections of their own, and the first line names fashrink, the source and the template in words that hold outside the repository.
+     - Unit tests write-shape-inv_1 and write-shape-tap_1 (the order of paints and labels and the section comments against the source run with its loops), write-inv_1 and write-tap_1 (both forms give the same GDS in a KLayout XOR), write-planted (a paint 5 nm off gives 0.00105 um2 of li1) and the xor-* tests of tests/gds_xor.py. Check rebuilt of ``signoff run signoff/fr238.toml`` holds the committed dense scripts to the rebuilt ones.
+   * - D12
+     - medium
+     - The tile-form dense script wrote the labels in port order. In inv_1 VPB's point (1.19, 2.38 um) lay inside the box of VPWR's label, written after it, and ``port use`` and ``port class`` after VPWR's label went to VPB, so the committed LEF of fr238__inv_1 had no DIRECTION on VPWR. Check lef passed it. It was found while building both forms of each dense cell for the XOR test.
+     - Labels are written where the source writes them, in its order, with their port lines.
+     - Unit tests write-ports-inv_1 and write-ports-tap_1 (every pin of the LEF built from each dense script has its DIRECTION and USE). The rebuilt LEF of fr238__inv_1 has DIRECTION INOUT on VPWR.
+   * - D13
+     - low
+     - The binding chain of the report could run to 244 lines for a cell with a 0.42 um pfet, turning between that device's two W edges, because a fixed width is tight in both directions.
+     - The walk back along tight constraints visits no node twice, and the chain holds no edge twice.
+     - Unit tests chain-fixed-width (a synthetic graph that turned for ever before) and chain-report-no-repeat (the report of a cell with a 0.42 um pfet).
+   * - D14
+     - low
+     - The report's "pins moved" lines gave the place after compaction. A label drawn at (0.415, 1.050) um was reported as moving from 0.415 0.905.
+     - A pin's move is given from its place in the source, and a pin that compaction moved is listed even where the pin step kept it.
+     - Unit tests pin-moves-from-source and compact-pin-source.
+   * - D15
+     - medium
+     - Once shapes move back (D10), no built dense cell has poly at its lowest legal height over a diffusion. inv_1's poly pad keeps the 0.08 um (licon.8a) under its contact that its source has, 0.11 um over the n diffusion, so the poly_diff_spacing fault (poly.4 5 nm short in the rule table) changes no cell, and check faults of ``signoff run signoff/fr238.toml`` found no drc item going from pass to fail.
+     - None. The plan makes the fault a listed miss where no cell binds the rule, and no cell is changed to catch it. A poly jog or a fold strap at its lowest legal height over a diffusion will bind it.
+     - Check faults of ``signoff run signoff/fr238.toml``, whose open item is listed in signoff/pending (fr238:faults:poly_diff_spacing).
+   * - T1
+     - high
+     - A box edge of the source that lies inside a tile Magic merged (a shape drawn as two abutting or overlapping boxes) was moved by the trim to the far side of that tile. inv_1 with its input pad drawn as two boxes kept li1 only at 0.825 to 0.905 and 1.075 to 1.155 um in the dense script, which failed li.1 in check drc, while the tiles held the whole pad. A strap drawn as two abutting boxes came out as two boxes of no height.
+     - Box edges that meet no tile edge take no part in the trim. They keep their order with the tiles of their layer in the box's x range, and are then placed so that each box covers all it can.
+     - Unit tests write-case-abut_li, write-case-overlap_li and write-case-inv_variant (both forms give the same GDS), and compact-case-split-pad (drc, lvs and abutment of the dense cell).
+   * - T2
+     - medium
+     - Roles were read from tiles, so a pad's bottom that Magic made the top of another tile was never moved back. far_pair without its port, with a li1 tail under the pad's left end, still had a pad 0.81 um tall, and inv_1's poly pad kept 0.79 um where licon.8a allowed 0.825 um.
+     - A coordinate bounds shapes from below or above by the merged intervals of each mask in each column, where it is a bottom or a top. Inside an interval it counts as neither.
+     - Unit tests compact-tail (the pad from 0.815 to 1.065 um with the tail as without it) and compact-far-pair (the poly pad's bottom at 0.765 um).
+   * - T3
+     - low
+     - The edges of an erase counted as paint edges, so the hole's edges were both bottoms and tops and never moved, and a bar cut by an erase differed from the same pieces drawn as two paints. An erase through a shape's whole height was refused, because its edges met no tile.
+     - Roles come from the tiles only, and an edge of an erase that meets no tile keeps its order with the tiles of its layer in its x range.
+     - Unit tests write-case-erase_li, write-case-noerase_li and write-case-erase_split (both forms give the same GDS).
+   * - T4
+     - medium
+     - inv_1 with a 0.51 um nfet put its poly pad one unit under the pin row at 0.85 um. A straight stub existed, but the pin step's test for a notch took the gap between the stub's square and the poly contact, which meet corner to corner, as a rectangle of no height, which subtracting the net never removes, so the run was refused.
+     - A gap of no height or width is taken one unit deep on each side.
+     - Unit tests compact-stub-corner and compact-case-stub-corner (the dense cell passes drc, lvs and abutment).
+   * - T5
+     - low
+     - A label on a well took the template's key for its y, which the trim and the order with its well did not move. inv_1 with VPB drawn at 2.0 um wrote it at 2.565 um, above the 2.38 um cell.
+     - A label on a well has a variable of its own, ordered with the well under it.
+     - Unit tests compact-well-label and compact-case-vpb-low.
+   * - T6
+     - low
+     - No constraint kept a label box's bottom under its top. A power label drawn as a line across the nwell edge came out as ``box 46 424 46 360``. The rise and then the fall also move a lone shape that crosses the nwell line to the p side whole (a li1 strap from 0.75 to 1.75 um ends at 1.795 to 2.125 um).
+     - A label box keeps its bottom under its top. A lone shape across the nwell line stays as the two steps leave it, which is legal and is written down here and in the README.
+     - Unit test compact-label-box.
+   * - T7
+     - low
+     - A label that the trim moved freely ended one unit under the nearest edge above it, and the pin step took the grid point nearest to that. poly_diff's output pin, drawn at 1.25 um, went to 1.53 um.
+     - A label is placed last, at its source place mapped into the tile of its layer under it, within the range that the placed shapes leave it.
+     - Unit test compact-pin-near-source (poly_diff's output pin ends at 1.19 um).
+   * - T8
+     - low
+     - A cell of li1 only, with a label on a fixed line that no constraint named, stopped with ``key "=476" not known``, because the fixed key was not in the solved graph.
+     - A fixed key maps to its own value, and every key of the cell is in the graph.
+     - Unit tests compact-case-li-pair and compact-case-li-pair-wide.
    * - C1
      - medium
      - At 0.4 V the inverter's switching point lies away from VDD/2, so under the slowest input slews its output passes 50% before its input does. A delay search that looked for the output crossing only after the input's stopped at the window's end and failed the run.

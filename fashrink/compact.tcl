@@ -4,6 +4,13 @@ namespace eval fashrink::compact {
     variable target {}
     variable line_map {}
     variable constraints {}
+    variable relations {}
+    variable parent {}
+    variable tile_keys {}
+    variable command_keys {}
+    variable label_keys {}
+    variable loose {}
+    variable roles {}
 }
 
 # TEMPLATE LINES
@@ -157,14 +164,16 @@ proc fashrink::compact::columns {tiles} {
     return $slabs
 }
 
-proc fashrink::compact::intervals {tiles types x1 x2} {
+proc fashrink::compact::intervals {indices x1 x2} {
+    variable tiles
+    variable tile_keys
     set pieces {}
-    foreach tile $tiles {
-        lassign $tile type tx1 ty1 tx2 ty2
-        if {$type ni $types || $tx1 > $x1 || $tx2 < $x2 || $ty2 <= $ty1} {
+    foreach index $indices {
+        lassign [lindex $tiles $index] type tx1 ty1 tx2 ty2
+        if {$tx1 > $x1 || $tx2 < $x2 || $ty2 <= $ty1} {
             continue
         }
-        lappend pieces [list $ty1 $ty2 [key $type $ty1] [key $type $ty2]]
+        lappend pieces [list $ty1 $ty2 {*}[lindex $tile_keys $index]]
     }
     set merged {}
     foreach piece [lsort -integer -index 0 $pieces] {
@@ -200,23 +209,327 @@ proc fashrink::compact::root {value} {
     return $r
 }
 
-proc fashrink::compact::generate {tiles labels} {
+# LAYERS
+# Masks of the rule table that hold a type; a type of no mask is a layer of its own.
+proc fashrink::compact::masks_holding {type} {
+    set found {}
+    dict for {mask types} $::fashrink::rules::masks {
+        if {$type in $types} {
+            lappend found $mask
+        }
+    }
+    if {[llength $found] == 0} {
+        lappend found =$type
+    }
+    return $found
+}
+
+proc fashrink::compact::shares {a b} {
+    foreach mask [masks_holding $a] {
+        if {$mask in [masks_holding $b]} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# The largest spacing or enclosure rule between masks that hold two types, 0 where they share a
+# mask that no such rule covers, and -1 where they are unrelated. Each type is taken on its own,
+# so a contact relates to each of its layers but does not relate those layers to each other.
+proc fashrink::compact::relation {a b} {
+    variable relations
+    if {[dict exists $relations $a $b]} {
+        return [dict get $relations $a $b]
+    }
+    set best [expr {[shares $a $b] ? 0 : -1}]
+    set of_a [masks_holding $a]
+    set of_b [masks_holding $b]
+    foreach rule [concat $::fashrink::rules::spacing $::fashrink::rules::enclosure] {
+        lassign $rule - value m1 m2
+        if {($m1 in $of_a && $m2 in $of_b) || ($m2 in $of_a && $m1 in $of_b)} {
+            set best [expr {max($best, $value)}]
+        }
+    }
+    dict set relations $a $b $best
+    return $best
+}
+
+proc fashrink::compact::touch {a b} {
+    lassign $a - ax1 ay1 ax2 ay2
+    lassign $b - bx1 by1 bx2 by2
+    set w [expr {min($ax2, $bx2) - max($ax1, $bx1)}]
+    set h [expr {min($ay2, $by2) - max($ay1, $by1)}]
+    expr {$w >= 0 && $h >= 0 && ($w > 0 || $h > 0)}
+}
+
+# SHAPE VARIABLES
+# Every edge of the cell's own tiles, paints and labels is a node. Equal y's share one variable
+# where tiles of one mask touch, where a paint's edge runs along tiles of its own mask, and
+# where a label is a point. Fixed and template edges keep their keys from key.
+proc fashrink::compact::find {node} {
+    variable parent
+    set root $node
+    while {[dict get $parent $root] ne $root} {
+        set root [dict get $parent $root]
+    }
+    while {$node ne $root} {
+        set next [dict get $parent $node]
+        dict set parent $node $root
+        set node $next
+    }
+    return $root
+}
+
+proc fashrink::compact::unite {a b} {
+    set ra [find $a]
+    set rb [find $b]
+    if {$ra ne $rb} {
+        variable parent
+        dict set parent $ra $rb
+    }
+}
+
+proc fashrink::compact::node {name type y {well 0}} {
+    variable parent
+    variable base
+    set fixed [key $type $y]
+    if {[string match k:* $fixed] || ($well && [string match t:* $fixed])} {
+        dict set parent $name $name
+        set fixed ""
+    }
+    dict set base $name $fixed
+}
+
+# two nodes of equal y become one variable, or an equality where one of them is fixed
+proc fashrink::compact::link {a b} {
+    variable base
+    variable ties
+    if {[dict get $base $a] eq "" && [dict get $base $b] eq ""} {
+        unite $a $b
+    } else {
+        lappend ties $a $b
+    }
+}
+
+proc fashrink::compact::assign {tiles commands labels} {
+    variable parent {}
+    variable base {}
+    variable ties {}
+    variable tile_keys {}
+    variable command_keys {}
+    variable label_keys {}
+    set count [llength $tiles]
+    set own {}
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $tiles $i] type x1 y1 x2 y2
+        node t$i:0 $type $y1
+        node t$i:1 $type $y2
+        if {[type_class $type] ne "template"} {
+            lappend own $i
+        }
+    }
+
+    # tiles of one shape
+    foreach i $own {
+        set a [lindex $tiles $i]
+        foreach j $own {
+            if {$j <= $i} {
+                continue
+            }
+            set b [lindex $tiles $j]
+            if {![shares [lindex $a 0] [lindex $b 0]] || ![touch $a $b]} {
+                continue
+            }
+            foreach ea {0 1} ya [list [lindex $a 2] [lindex $a 4]] {
+                foreach eb {0 1} yb [list [lindex $b 2] [lindex $b 4]] {
+                    if {$ya == $yb} {
+                        link t$i:$ea t$j:$eb
+                    }
+                }
+            }
+        }
+    }
+
+    # paints and erases along the tiles they drew; an edge that meets none is kept in order with
+    # the tiles of its layer in its x range
+    set along {}
+    set heights {}
+    set index 0
+    foreach command $commands {
+        if {[dict get $command kind] eq "label"} {
+            incr index
+            continue
+        }
+        set layer [dict get $command layer]
+        lassign [dict get $command box] x1 y1 x2 y2
+        foreach e {0 1} y [list $y1 $y2] {
+            set name c$index:$e
+            node $name $layer $y
+            if {[dict get $base $name] ne ""} {
+                continue
+            }
+            set tiles_along {}
+            foreach i $own {
+                lassign [lindex $tiles $i] type tx1 ty1 tx2 ty2
+                if {min($x2, $tx2) <= max($x1, $tx1) || ![shares $layer $type]} {
+                    continue
+                }
+                if {$ty1 == $y} {
+                    link $name t$i:0
+                } elseif {$ty2 == $y} {
+                    link $name t$i:1
+                }
+                lappend tiles_along $i
+            }
+            lappend along $name $y $tiles_along
+        }
+        if {[dict get $base c$index:0] eq "" || [dict get $base c$index:1] eq ""} {
+            lappend heights c$index:0 c$index:1
+        }
+        incr index
+    }
+
+    # labels
+    set index 0
+    foreach label $labels {
+        set layer [dict get $label layer]
+        node l$index:0 $layer [dict get $label y1] 1
+        node l$index:1 $layer [dict get $label y2] 1
+        if {[dict get $label y1] == [dict get $label y2]} {
+            link l$index:0 l$index:1
+        } else {
+            lappend heights l$index:0 l$index:1
+        }
+        incr index
+    }
+
+    # each variable is named after its source y and the first node of its class
+    set names {}
+    dict for {name fixed} $base {
+        if {$fixed ne ""} {
+            continue
+        }
+        set root [find $name]
+        if {![dict exists $names $root]} {
+            regexp {^([a-z])(\d+):(\d)$} $name -> kind number end
+            switch $kind {
+                t { set y [lindex $tiles $number [expr {$end ? 4 : 2}]] }
+                c { set y [lindex [dict get [lindex $commands $number] box] [expr {$end ? 3 : 1}]] }
+                l { set y [dict get [lindex $labels $number] [expr {$end ? "y2" : "y1"}]] }
+            }
+            dict set names $root "k:$y:$kind$number"
+        }
+    }
+    set keys {}
+    dict for {name fixed} $base {
+        dict set keys $name [expr {$fixed ne "" ? $fixed : [dict get $names [find $name]]}]
+    }
+    for {set i 0} {$i < $count} {incr i} {
+        lappend tile_keys [list [dict get $keys t$i:0] [dict get $keys t$i:1]]
+    }
+    for {set c 0} {$c < [llength $commands]} {incr c} {
+        if {[dict exists $keys c$c:0]} {
+            lappend command_keys [list [dict get $keys c$c:0] [dict get $keys c$c:1]]
+        } else {
+            lappend command_keys {}
+        }
+    }
+    for {set l 0} {$l < [llength $labels]} {incr l} {
+        lappend label_keys [list [dict get $keys l$l:0] [dict get $keys l$l:1]]
+    }
+    foreach {a b} $ties {
+        equal [dict get $keys $a] [dict get $keys $b] join "y of [describe [dict get $keys $a]]"
+    }
+    foreach {bottom top} $heights {
+        need [dict get $keys $bottom] [dict get $keys $top] 0 height "a box of the source"
+    }
+    foreach key [lsort -unique [dict values $keys]] {
+        if {[string match k:* $key]} {
+            need =0 $key -1000000 row "inside the row"
+        }
+    }
+    variable loose {}
+    foreach {name y indices} $along {
+        set key [dict get $keys $name]
+        if {![string match k:*:c* $key]} {
+            continue
+        }
+        dict set loose $key [string index $name end]
+        foreach i $indices {
+            lassign [lindex $tiles $i] type x1 y1 x2 y2
+            foreach tkey [lindex $tile_keys $i] ty [list $y1 $y2] {
+                order $key $y $tkey $ty "(a box edge of the source along $type at x [um $x1])"
+            }
+        }
+    }
+}
+
+# the tiles of a label's own layer that lie under it in x
+proc fashrink::compact::under {label} {
+    variable tiles
+    set layer [dict get $label layer]
+    set lx1 [dict get $label x1]
+    set lx2 [dict get $label x2]
+    set found {}
+    for {set i 0} {$i < [llength $tiles]} {incr i} {
+        lassign [lindex $tiles $i] type x1 y1 x2 y2
+        if {$x1 <= $lx2 && $x2 >= $lx1 && ($type eq $layer || [shares $type $layer])} {
+            lappend found $i
+        }
+    }
+    return $found
+}
+
+# two edges of related shapes keep their source order; a label keeps a gap it had, because
+# Magic may move a label that lies on the edge of its layer to the other side
+proc fashrink::compact::order {ka ya kb yb where {gap 0}} {
+    if {$ka eq $kb || ([string index $ka 0] eq "=" && [string index $kb 0] eq "=")} {
+        return
+    }
+    if {$ya < $yb} {
+        need $ka $kb $gap order "y [um $ya] below y [um $yb] $where"
+    } elseif {$ya > $yb} {
+        need $kb $ka $gap order "y [um $yb] below y [um $ya] $where"
+    } else {
+        equal $ka $kb order "y [um $ya] $where"
+    }
+}
+
+proc fashrink::compact::generate {cell_tiles labels commands} {
     variable source
     variable target
+    variable tiles $cell_tiles
+    variable tile_keys
+    variable label_keys
+    assign $tiles $commands $labels
     set height [dict get $target height]
     set slabs [columns $tiles]
     set nslabs [llength $slabs]
 
     # intervals of every mask in every column
     set masks {}
+    set members {}
     dict for {name types} $::fashrink::rules::masks {
         lappend masks $name
+        set indices {}
+        for {set i 0} {$i < [llength $tiles]} {incr i} {
+            if {[lindex $tiles $i 0] in $types} {
+                lappend indices $i
+            }
+        }
+        dict set members $name $indices
     }
     set column {}
+    variable roles {}
     for {set i 0} {$i < $nslabs} {incr i} {
         lassign [lindex $slabs $i] x1 x2
         foreach name $masks {
-            dict set column $i $name [intervals $tiles [mask_of $name] $x1 $x2]
+            set found [intervals [dict get $members $name] $x1 $x2]
+            dict set column $i $name $found
+            foreach interval $found {
+                dict set roles [lindex $interval 2] bottom 1
+                dict set roles [lindex $interval 3] top 1
+            }
         }
     }
     set widths {}
@@ -322,11 +635,10 @@ proc fashrink::compact::generate {tiles labels} {
     # fixed heights
     foreach rule $::fashrink::rules::fixed {
         lassign $rule name types
-        foreach tile $tiles {
-            lassign $tile type x1 y1 x2 y2
+        for {set i 0} {$i < [llength $tiles]} {incr i} {
+            lassign [lindex $tiles $i] type x1 y1 x2 y2
             if {$type in $types} {
-                set bkey [key $type $y1]
-                set tkey [key $type $y2]
+                lassign [lindex $tile_keys $i] bkey tkey
                 set where "$type at x [um $x1]"
                 need $bkey $tkey [expr {$y2 - $y1}] $name $where
                 need $tkey $bkey [expr {$y1 - $y2}] $name $where
@@ -337,19 +649,13 @@ proc fashrink::compact::generate {tiles labels} {
     # area of lone rectangles
     foreach rule $::fashrink::rules::area {
         lassign $rule name value mask
-        set types [mask_of $mask]
-        set own {}
-        foreach tile $tiles {
-            if {[lindex $tile 0] in $types} {
-                lappend own $tile
-            }
-        }
-        foreach tile $own {
-            lassign $tile type x1 y1 x2 y2
+        set own [dict get $members $mask]
+        foreach i $own {
+            lassign [lindex $tiles $i] type x1 y1 x2 y2
             set alone 1
-            foreach other $own {
-                lassign $other - ox1 oy1 ox2 oy2
-                if {$other eq $tile} {
+            foreach j $own {
+                lassign [lindex $tiles $j] - ox1 oy1 ox2 oy2
+                if {$j == $i} {
                     continue
                 }
                 if {$ox1 <= $x2 && $ox2 >= $x1 && $oy1 <= $y2 && $oy2 >= $y1} {
@@ -359,7 +665,8 @@ proc fashrink::compact::generate {tiles labels} {
             }
             if {$alone} {
                 set least [expr {($value + $x2 - $x1 - 1) / ($x2 - $x1)}]
-                need [key $type $y1] [key $type $y2] [expr {min($y2 - $y1, $least)}] $name "$type at x [um $x1]"
+                lassign [lindex $tile_keys $i] bkey tkey
+                need $bkey $tkey [expr {min($y2 - $y1, $least)}] $name "$type at x [um $x1]"
             }
         }
     }
@@ -381,29 +688,56 @@ proc fashrink::compact::generate {tiles labels} {
         }
     }
 
-    # the cell's own coordinates keep their order
+    # related shapes keep their order: on one layer or two that a rule joins, with x extents
+    # that overlap or lie closer than the largest rule between them
     set own {}
-    foreach tile $tiles {
-        lassign $tile type x1 y1 x2 y2
+    for {set i 0} {$i < [llength $tiles]} {incr i} {
+        lassign [lindex $tiles $i] type x1 y1 x2 y2
         if {[type_class $type] ne "template" && ![rail $type $y1 $y2]} {
-            lappend own [list $y1 [key $type $y1]] [list $y2 [key $type $y2]]
+            lappend own $i
         }
     }
+    foreach i $own {
+        lassign [lindex $tiles $i] ta ax1 ay1 ax2 ay2
+        lassign [lindex $tile_keys $i] ak1 ak2
+        foreach j $own {
+            if {$j <= $i} {
+                continue
+            }
+            lassign [lindex $tiles $j] tb bx1 by1 bx2 by2
+            set distance [relation $ta $tb]
+            if {$distance < 0} {
+                continue
+            }
+            set gap [expr {max($bx1 - $ax2, $ax1 - $bx2)}]
+            if {$gap > 0 && $gap >= $distance} {
+                continue
+            }
+            lassign [lindex $tile_keys $j] bk1 bk2
+            set where "($ta at x [um $ax1], $tb at x [um $bx1])"
+            foreach ka [list $ak1 $ak2] ya [list $ay1 $ay2] {
+                foreach kb [list $bk1 $bk2] yb [list $by1 $by2] {
+                    order $ka $ya $kb $yb $where
+                }
+            }
+        }
+    }
+
+    # a label keeps its order with the shapes of its own layer under it, wells included
+    set index 0
     foreach label $labels {
-        foreach y [list [dict get $label y1] [dict get $label y2]] {
-            lappend own [list $y [label_key $label $y]]
+        set where "(label [dict get $label text] on [dict get $label layer])"
+        lassign [lindex $label_keys $index] lk1 lk2
+        foreach i [under $label] {
+            lassign [lindex $tiles $i] type x1 y1 x2 y2
+            lassign [lindex $tile_keys $i] bkey tkey
+            foreach ka [list $lk1 $lk2] ya [list [dict get $label y1] [dict get $label y2]] {
+                foreach kb [list $bkey $tkey] yb [list $y1 $y2] {
+                    order $ka $ya $kb $yb $where 1
+                }
+            }
         }
-    }
-    set own [lsort -unique -index 1 $own]
-    set own [lsort -integer -index 0 [lsort -index 1 $own]]
-    for {set i 1} {$i < [llength $own]} {incr i} {
-        lassign [lindex $own [expr {$i - 1}]] ya ka
-        lassign [lindex $own $i] yb kb
-        if {$ya == $yb} {
-            equal $ka $kb order "y [um $ya]"
-        } else {
-            need $ka $kb 0 order "y [um $ya] below y [um $yb]"
-        }
+        incr index
     }
 }
 
@@ -418,16 +752,6 @@ proc fashrink::compact::rail {type y1 y2} {
     }
     set height [dict get $source height]
     expr {($y1 >= -$half && $y2 <= $half) || ($y1 >= $height - $half && $y2 <= $height + $half)}
-}
-
-proc fashrink::compact::label_key {label y} {
-    set layer [dict get $label layer]
-    set key [key $layer $y]
-    if {[string match t:* $key]} {
-        # a label on a well keeps its place among the cell's own shapes
-        return "k:$y"
-    }
-    return $key
 }
 
 # LONGEST PATHS
@@ -529,7 +853,10 @@ proc fashrink::compact::cycle {node via count reverse} {
 proc fashrink::compact::describe {key} {
     switch -glob -- $key {
         =* { return "fixed y [um [string range $key 1 end]]" }
-        k:* { return "y [um [string range $key 2 end]] of the source" }
+        k:* {
+            lassign [split $key :] - y
+            return "y [um $y] of the source"
+        }
         t:* {
             lassign [split $key :] - type y
             return "$type edge at y [um $y] of the source"
@@ -552,12 +879,12 @@ proc fashrink::compact::chain_text {chain} {
 # SOLVE
 # Returns a dict from key to its y in the target row. The p side (source y at or above the
 # source nwell edge) is placed high, everything else at its lowest legal place.
-proc fashrink::compact::solve {source_template target_template tiles labels} {
+proc fashrink::compact::solve {source_template target_template tiles labels commands} {
     variable source $source_template
     variable target $target_template
     variable line_map [line_map $source_template $target_template]
     variable constraints {}
-    generate $tiles $labels
+    generate $tiles $labels $commands
 
     lassign [graph {}] nodes edges
     set low [longest $nodes $edges]
@@ -569,12 +896,17 @@ proc fashrink::compact::solve {source_template target_template tiles labels} {
         set lower [dict get $low $node]
         set upper [expr {-[dict get $high $node]}]
         dict set slack $node [expr {$upper - $lower}]
-        if {[regexp {^(?:k|t:[a-z]+):(-?\d+)$} $node -> y] && $y >= $nwell} {
+        if {[regexp {^(?:k|t:[a-z]+):(-?\d+)(?::|$)} $node -> y] && $y >= $nwell} {
             lappend pside $node $upper
         }
     }
     lassign [graph $pside] nodes edges
     set placed [longest $nodes $edges]
+    lassign [trimmed $nwell] rise fall
+    set placed [trim $placed $rise 1]
+    set placed [trim $placed $fall 0]
+    set placed [cover $placed]
+    set placed [place_labels $placed $labels]
 
     # the binding chain ends at the cell's own key with the least slack
     set binding ""
@@ -586,28 +918,166 @@ proc fashrink::compact::solve {source_template target_template tiles labels} {
     list $placed [binding_chain $binding [lindex [graph {}] 1] $low $high]
 }
 
+# FINISHING
+# Placed low, the bottom of an n side shape would reach down to whatever stops it, and placed
+# high, the top of a p side shape would reach up. So a key that bounds shapes only from below
+# on the n side, or only from above on the p side, in the columns of any mask, moves back as far
+# as the placed shapes allow. Labels and box edges that meet no tile move freely meanwhile and
+# are placed last.
+proc fashrink::compact::trimmed {nwell} {
+    variable roles
+    variable loose
+    set free [dict merge $loose [label_free]]
+    set rise $free
+    set fall $free
+    dict for {key kinds} $roles {
+        if {![regexp {^k:(-?\d+):t} $key -> y]} {
+            continue
+        }
+        set kinds [dict keys $kinds]
+        if {$y < $nwell && $kinds eq "bottom"} {
+            dict set rise $key 1
+        } elseif {$y >= $nwell && $kinds eq "top"} {
+            dict set fall $key 1
+        }
+    }
+    list $rise $fall
+}
+
+# the labels' own keys, which are not fixed
+proc fashrink::compact::label_free {} {
+    variable label_keys
+    set free {}
+    foreach keys $label_keys {
+        foreach key $keys {
+            if {[string match k:* $key]} {
+                dict set free $key 1
+            }
+        }
+    }
+    return $free
+}
+
+# the free keys at their highest (up) or lowest legal place, with every other key held
+proc fashrink::compact::trim {placed free up} {
+    set pins {}
+    dict for {node value} $placed {
+        if {[string index $node 0] ne "=" && ![dict exists $free $node]} {
+            lappend pins $node $value
+        }
+    }
+    lassign [graph $pins] nodes edges
+    set dist [longest $nodes $edges $up]
+    dict for {node -} $free {
+        if {[dict exists $dist $node]} {
+            dict set placed $node [expr {$up ? -[dict get $dist $node] : [dict get $dist $node]}]
+        }
+    }
+    return $placed
+}
+
+# A box edge that meets no tile covers as much as it can, so that the boxes draw the tiles.
+proc fashrink::compact::cover {placed} {
+    variable loose
+    set bottoms {}
+    set tops {}
+    dict for {key end} $loose {
+        if {$end == 0} {
+            dict set bottoms $key 1
+        } else {
+            dict set tops $key 1
+        }
+    }
+    set placed [trim $placed $bottoms 0]
+    trim $placed $tops 1
+}
+
+# A label goes to its place in the source mapped into the tile of its layer under it, within the
+# range that the placed shapes leave it.
+proc fashrink::compact::place_labels {placed labels} {
+    variable tiles
+    variable tile_keys
+    variable label_keys
+    set free [label_free]
+    if {[dict size $free] == 0} {
+        return $placed
+    }
+    set low [trim $placed $free 0]
+    set high [trim $placed $free 1]
+    set index 0
+    foreach label $labels {
+        set previous ""
+        foreach key [lindex $label_keys $index] y [list [dict get $label y1] [dict get $label y2]] {
+            if {![dict exists $free $key]} {
+                continue
+            }
+            set target [dict get $low $key]
+            foreach i [under $label] {
+                lassign [lindex $tiles $i] type x1 y1 x2 y2
+                if {$y < $y1 || $y > $y2 || $y2 == $y1} {
+                    continue
+                }
+                lassign [lindex $tile_keys $i] bkey tkey
+                set ny1 [dict get $placed $bkey]
+                set ny2 [dict get $placed $tkey]
+                set target [expr {$ny1 + round(double($y - $y1) * ($ny2 - $ny1) / ($y2 - $y1))}]
+                break
+            }
+            set value [clamp $target [dict get $low $key] [dict get $high $key]]
+            if {$previous ne "" && $value < $previous} {
+                set value $previous
+            }
+            dict set placed $key $value
+            set previous $value
+        }
+        incr index
+    }
+    return $placed
+}
+
 proc fashrink::compact::binding_chain {node edges low high} {
     if {$node eq ""} {
         return {}
     }
-    concat [tight $node $edges $low 1] [tight $node $edges $high 0]
+    set chain {}
+    foreach edge [concat [tight $node $edges $low 1] [tight $node $edges $high 0]] {
+        if {$edge ni $chain} {
+            lappend chain $edge
+        }
+    }
+    return $chain
+}
+
+# the mapped y of an edge of a tile, command or label, by its index and end (0 bottom, 1 top)
+proc fashrink::compact::mapped {placed kind index end} {
+    variable tile_keys
+    variable command_keys
+    variable label_keys
+    set key [lindex [set ${kind}_keys] $index $end]
+    if {[string index $key 0] eq "="} {
+        return [string range $key 1 end]
+    }
+    dict get $placed $key
 }
 
 # the tight edges from =0 to the node (toward 1) or from the node back to =0, by the longest
-# path distances of that direction
+# path distances of that direction; a fixed height is tight both ways, so no node is visited twice
 proc fashrink::compact::tight {node edges dist toward} {
     set chain {}
     set at $node
-    while {$at ne "=0" && [llength $chain] <= [llength $edges]} {
+    set visited [list $node]
+    while {$at ne "=0"} {
         set found ""
         foreach edge $edges {
             lassign $edge from to weight
             if {!$toward} {
                 lassign [list $to $from] from to
             }
-            if {$to eq $at && [dict exists $dist $from] && [dict get $dist $from] + $weight == [dict get $dist $at]} {
+            if {$to eq $at && $from ni $visited && [dict exists $dist $from]
+                    && [dict get $dist $from] + $weight == [dict get $dist $at]} {
                 set found $edge
                 set at $from
+                lappend visited $from
                 break
             }
         }

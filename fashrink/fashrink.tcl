@@ -1,5 +1,6 @@
 namespace eval fashrink {
     variable home [file dirname [file normalize [info script]]]
+    variable version 1.0
 }
 
 source [file join $fashrink::home draw.tcl]
@@ -28,6 +29,8 @@ proc fashrink::template {name folder} {
 # The source script runs into a scratch cell with the checked drawing commands of draw.tcl.
 proc fashrink::read_source {script cell folder} {
     set fashrink::draw::properties {}
+    set fashrink::draw::commands {}
+    set fashrink::draw::script [file normalize $script]
     if {![file readable $script]} {
         error "cannot read $script"
     }
@@ -51,6 +54,10 @@ proc fashrink::read_source {script cell folder} {
     }
     set mag [parse_mag [file join $folder $cell.mag]]
     dict set mag properties $fashrink::draw::properties
+    dict set mag commands $fashrink::draw::commands
+    set handle [open $script]
+    dict set mag text [read $handle]
+    close $handle
     return $mag
 }
 
@@ -353,7 +360,8 @@ proc fashrink::retarget {source args} {
     if {[catch {run $source $cell $options} result]} {
         error "fashrink: $cell: $result"
     }
-    lassign $result text summary
+    set text [dict get $result script]
+    set summary [dict get $result report]
     set temporary $out.tmp
     file mkdir [file dirname [file normalize $out]]
     set handle [open $temporary w]
@@ -393,9 +401,14 @@ proc fashrink::run {source cell options} {
             lappend hints $tile
         }
     }
-    set labels [dict get $mag labels]
+    set labels {}
+    foreach label [dict get $mag labels] {
+        dict set label source [list [dict get $label x1] [dict get $label y1]]
+        lappend labels $label
+    }
+    set commands [dict get $mag commands]
     set neighbours [neighbours $from $width]
-    if {[catch {fashrink::compact::solve $from $to [concat $tiles $hints $neighbours] $labels} solved]} {
+    if {[catch {fashrink::compact::solve $from $to [concat $tiles $hints $neighbours] $labels $commands} solved]} {
         if {[lindex $solved 0] eq "overflow"} {
             lassign [fashrink::compact::chain_text [lindex $solved 1]] total text
             error "does not fit the [dict get $to name] row, [um $total] um over along this chain:\n$text"
@@ -403,13 +416,18 @@ proc fashrink::run {source cell options} {
         error $solved
     }
     lassign $solved placed binding
-    set mapped [map_tiles $tiles $placed]
-    set hints [map_tiles $hints $placed]
+    set mapped [map_tiles $tiles $placed 0]
+    set hints [map_tiles $hints $placed [llength $tiles]]
     set labels [map_labels $labels $placed]
+    set commands [map_commands $commands $placed]
 
     # PINS
     lassign [fashrink::pins::place $mapped $labels $to $width] labels stubs moves
-    write $source $cell $to $width $mapped $hints $labels $stubs $moves $binding [dict get $mag properties]
+    set properties [dict get $mag properties]
+    dict create \
+        script [write $source $to $width $commands [dict get $mag text] $hints $labels $stubs $properties] \
+        tiles [tile_script $source $to $width $mapped $hints $labels $stubs $properties] \
+        report [report $source $cell $to $moves $binding]
 }
 
 # the wells and implants of a row cell on each side, which the compactor keeps the rules against
@@ -427,36 +445,142 @@ proc fashrink::neighbours {source width} {
     return $tiles
 }
 
-proc fashrink::map_tiles {tiles placed} {
+proc fashrink::map_tiles {tiles placed first} {
     set out {}
+    set index $first
     foreach tile $tiles {
         lassign $tile type x1 y1 x2 y2
-        set ny1 [dict get $placed [fashrink::compact::key $type $y1]]
-        set ny2 [dict get $placed [fashrink::compact::key $type $y2]]
+        set ny1 [fashrink::compact::mapped $placed tile $index 0]
+        set ny2 [fashrink::compact::mapped $placed tile $index 1]
         if {$ny2 > $ny1} {
             lappend out [list $type $x1 $ny1 $x2 $ny2]
         }
+        incr index
     }
     return $out
 }
 
 proc fashrink::map_labels {labels placed} {
     set out {}
+    set index 0
     foreach label $labels {
-        foreach end {y1 y2} {
-            set key [fashrink::compact::label_key $label [dict get $label $end]]
-            dict set label $end [dict get $placed $key]
-        }
+        dict set label y1 [fashrink::compact::mapped $placed label $index 0]
+        dict set label y2 [fashrink::compact::mapped $placed label $index 1]
         lappend out $label
+        incr index
+    }
+    return $out
+}
+
+proc fashrink::map_commands {commands placed} {
+    set out {}
+    set index 0
+    foreach command $commands {
+        if {[dict get $command kind] ne "label"} {
+            lassign [dict get $command box] x1 y1 x2 y2
+            set ny1 [fashrink::compact::mapped $placed command $index 0]
+            set ny2 [fashrink::compact::mapped $placed command $index 1]
+            dict set command box [list $x1 $ny1 $x2 $ny2]
+        }
+        lappend out $command
+        incr index
     }
     return $out
 }
 
 # WRITE
-proc fashrink::write {source cell target width tiles hints labels stubs moves binding properties} {
-    set height [dict get $target height]
-    set lines {}
-    lappend lines "# Generated by fashrink from [file tail $source] for the [dict get $target name] row; do not edit, rebuild with make dense."
+# Section labels of the source are its comments in capitals.
+proc fashrink::sections {text} {
+    set sections {}
+    set number 0
+    set current ""
+    foreach line [split $text \n] {
+        incr number
+        if {[regexp {^\s*#\s*([A-Z][A-Z0-9 ,./()+_-]*)$} $line -> name]} {
+            set current [string trim $name]
+        }
+        lappend sections $current
+    }
+    return $sections
+}
+
+proc fashrink::header {source target} {
+    return "# Generated by fashrink $fashrink::version from [file tail $source] for template [dict get $target name]; retarget the source rather than edit this file."
+}
+
+proc fashrink::label_lines {label} {
+    dict with label {
+        list "box $x1 $y1 $x2 $y2" "label $text c $layer" "port make $port" "port use $use" \
+            "port class $class"
+    }
+}
+
+proc fashrink::property_lines {width target hints properties} {
+    set lines [list "" "property FIXED_BBOX {0 0 $width [dict get $target height]}"]
+    set groups {}
+    foreach tile $hints {
+        lassign $tile type x1 y1 x2 y2
+        dict lappend groups MASKHINTS_[string toupper $type] $x1 $y1 $x2 $y2
+    }
+    foreach name [lsort [dict keys $groups]] {
+        lappend lines "property $name {[dict get $groups $name]}"
+    }
+    dict for {name value} $properties {
+        if {$name ne "FIXED_BBOX" && ![string match MASKHINTS_* $name]} {
+            lappend lines "property $name [list $value]"
+        }
+    }
+    return $lines
+}
+
+# each paint and label of the source in its order and section, with its mapped coordinates
+proc fashrink::write {source target width commands text hints labels stubs properties} {
+    set sections [sections $text]
+    set lines [list [header $source $target]]
+    set by_text {}
+    foreach label $labels {
+        dict set by_text [dict get $label text] $label
+    }
+    set current -
+    foreach command $commands {
+        set kind [dict get $command kind]
+        set line [dict get $command line]
+        set section [expr {$line > 0 ? [lindex $sections [expr {$line - 1}]] : ""}]
+        if {$section ne $current} {
+            lappend lines ""
+            if {$section ne ""} {
+                lappend lines "# $section"
+            }
+            set current $section
+        }
+        if {$kind eq "label"} {
+            set name [dict get $command text]
+            lappend lines {*}[label_lines [dict get $by_text $name]]
+            dict unset by_text $name
+            continue
+        }
+        lassign [dict get $command box] x1 y1 x2 y2
+        if {$y2 < $y1} {
+            error "the $kind of [dict get $command layer] on line $line maps to a box upside down"
+        }
+        lappend lines "box $x1 $y1 $x2 $y2" "$kind [dict get $command layer]"
+    }
+    if {[llength $stubs] > 0} {
+        lappend lines "" "# PIN STUBS"
+        foreach stub $stubs {
+            lappend lines "box $stub" "paint locali"
+        }
+    }
+    if {[dict size $by_text] > 0} {
+        error "labels [dict keys $by_text] were not drawn by the source's label command"
+    }
+    lappend lines {*}[property_lines $width $target $hints $properties]
+    return [join $lines \n]\n
+}
+
+# the compacted tiles, one box and paint each, grouped by type
+proc fashrink::tile_script {source target width tiles hints labels stubs properties} {
+    set lines [list [header $source $target]]
     set order {}
     foreach tile $tiles {
         dict lappend order [lindex $tile 0] $tile
@@ -471,34 +595,18 @@ proc fashrink::write {source cell target width tiles hints labels stubs moves bi
     if {[llength $stubs] > 0} {
         lappend lines "" "# PIN STUBS"
         foreach stub $stubs {
-            lassign $stub x1 y1 x2 y2
-            lappend lines "box $x1 $y1 $x2 $y2" "paint locali"
+            lappend lines "box $stub" "paint locali"
         }
     }
     lappend lines "" "# PORTS"
     foreach label [lsort -integer -index 1 [lmap label $labels {list $label [dict get $label port]}]] {
-        set label [lindex $label 0]
-        dict with label {
-            lappend lines "box $x1 $y1 $x2 $y2" "label $text c $layer" "port make $port" \
-                "port use $use" "port class $class"
-        }
+        lappend lines {*}[label_lines [lindex $label 0]]
     }
-    lappend lines "" "property FIXED_BBOX {0 0 $width $height}"
-    set groups {}
-    foreach tile $hints {
-        lassign $tile type x1 y1 x2 y2
-        dict lappend groups MASKHINTS_[string toupper $type] $x1 $y1 $x2 $y2
-    }
-    foreach name [lsort [dict keys $groups]] {
-        lappend lines "property $name {[dict get $groups $name]}"
-    }
-    dict for {name value} $properties {
-        if {$name ne "FIXED_BBOX" && ![string match MASKHINTS_* $name]} {
-            lappend lines "property $name [list $value]"
-        }
-    }
-    set script [join $lines \n]\n
+    lappend lines {*}[property_lines $width $target $hints $properties]
+    return [join $lines \n]\n
+}
 
+proc fashrink::report {source cell target moves binding} {
     set summary "fashrink report for $cell ([file tail $source] to the [dict get $target name] row)\n"
     append summary "folds: none\n"
     if {[llength $binding] > 0} {
@@ -513,7 +621,7 @@ proc fashrink::write {source cell target width tiles hints labels stubs moves bi
             append summary "  $move\n"
         }
     }
-    list $script $summary
+    return $summary
 }
 
-package provide fashrink 1.0
+package provide fashrink $fashrink::version

@@ -142,6 +142,21 @@ proc fashrink::pins::gap {a b} {
     list $x1 $y1 $x2 $y2
 }
 
+# Pieces that meet corner to corner leave a gap of no height or width, which no rectangle
+# covers in subtract, so it is taken one unit deep on each side.
+proc fashrink::pins::thick {rect} {
+    lassign $rect x1 y1 x2 y2
+    if {$x1 == $x2} {
+        incr x1 -1
+        incr x2
+    }
+    if {$y1 == $y2} {
+        incr y1 -1
+        incr y2
+    }
+    list $x1 $y1 $x2 $y2
+}
+
 # a grid point is inside the net where the net covers the four unit squares around it
 proc fashrink::pins::holds {net x y} {
     foreach {dx dy} {-1 -1 0 -1 -1 0 0 0} {
@@ -231,7 +246,7 @@ proc fashrink::pins::place {tiles labels target width} {
                     # unless the net fills the gap between them
                     foreach own $net {
                         if {![touch $shape $own] && [distance $shape $own] < $spacing
-                                && [llength [subtract [gap $shape $own] [concat $net [list $shape]]]] > 0} {
+                                && [llength [subtract [thick [gap $shape $own]] [concat $net [list $shape]]]] > 0} {
                             set clear 0
                         }
                     }
@@ -250,8 +265,10 @@ proc fashrink::pins::place {tiles labels target width} {
         }
         lassign $chosen x y
         lappend stubs {*}$added
-        if {$x != $lx || $y != $ly || [llength $added] > 0} {
-            set move "$text: [fashrink::um $lx] [fashrink::um $ly] um to [fashrink::um $x] [fashrink::um $y] um"
+        # a move is told from the place drawn in the source, where the label has one
+        lassign [expr {[dict exists $label source] ? [dict get $label source] : [list $lx $ly]}] sx sy
+        if {$x != $sx || $y != $sy || [llength $added] > 0} {
+            set move "$text: [fashrink::um $sx] [fashrink::um $sy] um to [fashrink::um $x] [fashrink::um $y] um"
             if {[llength $added] > 0} {
                 append move ", with a li1 stub"
             }

@@ -36,7 +36,7 @@ library ("fr238__ss_100C_1v60") {
     default_input_pin_cap : 0;
     default_output_pin_cap : 0;
     default_leakage_power_density : 0;
-    default_max_transition : 0.607266;
+    default_max_transition : 0.606084;
     lu_table_template ("delay_5x5") {
         variable_1 : input_net_transition;
         variable_2 : total_output_net_capacitance;
@@ -83,9 +83,9 @@ library ("fr238__ss_100C_1v60") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.00195675;
-            rise_capacitance : 0.00195685;
-            fall_capacitance : 0.00195666;
+            capacitance : 0.00194304;
+            rise_capacitance : 0.00194311;
+            fall_capacitance : 0.00194297;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
@@ -100,62 +100,62 @@ library ("fr238__ss_100C_1v60") {
                 timing_sense : negative_unate;
                 timing_type : combinational;
                 cell_rise ("delay_5x5") {
-                    index_1 ("0.0126514, 0.035424, 0.101212, 0.253028, 0.607266");
+                    index_1 ("0.0126268, 0.0353551, 0.101014, 0.252536, 0.606084");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("0.0276129, 0.0357324, 0.054273, 0.100035, 0.213549", \
-                        "0.0363298, 0.0443428, 0.062989, 0.109044, 0.222814", \
-                        "0.057457, 0.0691547, 0.0898736, 0.135777, 0.24977", \
-                        "0.0817848, 0.101971, 0.137781, 0.198611, 0.312847", \
-                        "0.106429, 0.138754, 0.197872, 0.299912, 0.459269");
+                    values ("0.0275204, 0.0356352, 0.0541703, 0.099927, 0.213439", \
+                        "0.0362276, 0.0442368, 0.0628747, 0.108923, 0.222688", \
+                        "0.0573061, 0.069001, 0.0897118, 0.13561, 0.249595", \
+                        "0.081585, 0.101767, 0.137557, 0.198336, 0.312555", \
+                        "0.106184, 0.138502, 0.197587, 0.299541, 0.458739");
                 }
                 rise_transition ("delay_5x5") {
-                    index_1 ("0.0126514, 0.035424, 0.101212, 0.253028, 0.607266");
+                    index_1 ("0.0126268, 0.0353551, 0.101014, 0.252536, 0.606084");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("0.0235228, 0.0347026, 0.0612604, 0.128345, 0.296047", \
-                        "0.0242553, 0.034707, 0.0612586, 0.128345, 0.296046", \
-                        "0.0404373, 0.0477913, 0.0673127, 0.128517, 0.296046", \
-                        "0.0702756, 0.0830851, 0.10588, 0.151851, 0.298276", \
-                        "0.118457, 0.140663, 0.179179, 0.243168, 0.358626");
+                    values ("0.0234784, 0.034663, 0.0612182, 0.128304, 0.296005", \
+                        "0.0242317, 0.0346629, 0.0612195, 0.128304, 0.296006", \
+                        "0.0403636, 0.0477253, 0.0672543, 0.128473, 0.296006", \
+                        "0.0701433, 0.0829528, 0.10574, 0.151722, 0.298209", \
+                        "0.118229, 0.140431, 0.178927, 0.242866, 0.358333");
                 }
                 cell_fall ("delay_5x5") {
-                    index_1 ("0.0126514, 0.035424, 0.101212, 0.253028, 0.607266");
+                    index_1 ("0.0126268, 0.0353551, 0.101014, 0.252536, 0.606084");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("0.0238909, 0.0300245, 0.0440274, 0.0786298, 0.164536", \
-                        "0.0329143, 0.0391242, 0.0533523, 0.0882364, 0.174334", \
-                        "0.0539642, 0.0636752, 0.0812148, 0.116376, 0.202731", \
-                        "0.0832194, 0.0993881, 0.128654, 0.179661, 0.268848", \
-                        "0.125791, 0.151767, 0.199076, 0.281951, 0.415291");
+                    values ("0.0238139, 0.0299441, 0.0439423, 0.0785419, 0.164447", \
+                        "0.0328225, 0.0390288, 0.0532521, 0.0881323, 0.174226", \
+                        "0.0538311, 0.0635394, 0.0810673, 0.116221, 0.20257", \
+                        "0.0830319, 0.0991959, 0.128444, 0.179408, 0.268563", \
+                        "0.125522, 0.151491, 0.198774, 0.281581, 0.414793");
                 }
                 fall_transition ("delay_5x5") {
-                    index_1 ("0.0126514, 0.035424, 0.101212, 0.253028, 0.607266");
+                    index_1 ("0.0126268, 0.0353551, 0.101014, 0.252536, 0.606084");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("0.0155849, 0.023173, 0.041219, 0.0868453, 0.20093", \
-                        "0.0163895, 0.0232985, 0.0412206, 0.0868456, 0.200931", \
-                        "0.0286781, 0.0348813, 0.0476481, 0.0876474, 0.200931", \
-                        "0.0512641, 0.0610447, 0.0788266, 0.111593, 0.205673", \
-                        "0.0914677, 0.107012, 0.134946, 0.184122, 0.26757");
+                    values ("0.0155527, 0.0231382, 0.0411927, 0.086816, 0.200902", \
+                        "0.0163635, 0.0232762, 0.041189, 0.0868163, 0.200902", \
+                        "0.0286284, 0.034832, 0.0476005, 0.0876132, 0.200903", \
+                        "0.0511701, 0.0609498, 0.0787223, 0.111481, 0.205608", \
+                        "0.0912957, 0.106837, 0.134758, 0.183899, 0.267301");
                 }
             }
             internal_power () {
                 related_pin : "A";
                 related_pg_pin : "VPWR";
                 rise_power ("energy_5x5") {
-                    index_1 ("0.0126514, 0.035424, 0.101212, 0.253028, 0.607266");
+                    index_1 ("0.0126268, 0.0353551, 0.101014, 0.252536, 0.606084");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("0.00451121, 0.00458794, 0.00466731, 0.00472457, 0.00475436", \
-                        "0.00435644, 0.0044295, 0.00453666, 0.00464566, 0.00471684", \
-                        "0.004303, 0.00433233, 0.00439796, 0.00451276, 0.00463244", \
-                        "0.00445117, 0.00443619, 0.00442741, 0.00445492, 0.00454303", \
-                        "0.00501042, 0.00493947, 0.00483416, 0.00470869, 0.0046246");
+                    values ("0.00450205, 0.00457804, 0.00465658, 0.00471322, 0.00474268", \
+                        "0.00434844, 0.00442094, 0.0045272, 0.00463515, 0.0047056", \
+                        "0.0042955, 0.00432459, 0.0043897, 0.00450352, 0.00462206", \
+                        "0.00444356, 0.00442849, 0.0044195, 0.00444655, 0.00453374", \
+                        "0.00500175, 0.00493077, 0.00482545, 0.00469995, 0.00461564");
                 }
                 fall_power ("energy_5x5") {
-                    index_1 ("0.0126514, 0.035424, 0.101212, 0.253028, 0.607266");
+                    index_1 ("0.0126268, 0.0353551, 0.101014, 0.252536, 0.606084");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("-0.000443447, -0.000372655, -0.000302907, -0.000255398, -0.000231902", \
-                        "-0.000645505, -0.000551085, -0.000430361, -0.000325135, -0.000264142", \
-                        "-0.000815629, -0.000748273, -0.000626457, -0.00046719, -0.000340516", \
-                        "-0.000791717, -0.000780502, -0.000732372, -0.000613329, -0.000454033", \
-                        "-0.000366529, -0.000443242, -0.000528633, -0.000571004, -0.000514782");
+                    values ("-0.000449725, -0.000379502, -0.000310359, -0.000263291, -0.000240008", \
+                        "-0.00064913, -0.000555323, -0.000435505, -0.000331168, -0.000270704", \
+                        "-0.000817984, -0.000750997, -0.000629932, -0.000471815, -0.000346172", \
+                        "-0.000793867, -0.000782841, -0.000735071, -0.000616839, -0.000458737", \
+                        "-0.00036938, -0.000446134, -0.000531575, -0.000574143, -0.000518606");
                 }
             }
         }

@@ -36,7 +36,7 @@ library ("fr238__ss_n40C_0v40") {
     default_input_pin_cap : 0;
     default_output_pin_cap : 0;
     default_leakage_power_density : 0;
-    default_max_transition : 8.7378e+06;
+    default_max_transition : 8.72592e+06;
     lu_table_template ("delay_5x5") {
         variable_1 : input_net_transition;
         variable_2 : total_output_net_capacitance;
@@ -83,9 +83,9 @@ library ("fr238__ss_n40C_0v40") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.00145713;
-            rise_capacitance : 0.00145714;
-            fall_capacitance : 0.00145711;
+            capacitance : 0.00144332;
+            rise_capacitance : 0.00144333;
+            fall_capacitance : 0.00144331;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
@@ -100,62 +100,62 @@ library ("fr238__ss_n40C_0v40") {
                 timing_sense : negative_unate;
                 timing_type : combinational;
                 cell_rise ("delay_5x5") {
-                    index_1 ("182037, 509704, 1.4563e+06, 3.64075e+06, 8.7378e+06");
+                    index_1 ("181789, 509011, 1.45432e+06, 3.63579e+06, 8.72592e+06");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("110044, 120342, 136789, 161615, 217305", \
-                        "224538, 251328, 293451, 353486, 428708", \
-                        "418807, 490900, 602369, 758592, 951608", \
-                        "588795, 762361, 1.02808e+06, 1.39484e+06, 1.84028e+06", \
-                        "416503, 817454, 1.4306e+06, 2.2706e+06, 3.2764e+06");
+                    values ("109620, 119918, 136592, 161422, 217118", \
+                        "224091, 250810, 293010, 353040, 428216", \
+                        "417748, 489934, 601466, 757653, 950563", \
+                        "587098, 760828, 1.02661e+06, 1.39323e+06, 1.83832e+06", \
+                        "414249, 815482, 1.42868e+06, 2.26827e+06, 3.27321e+06");
                 }
                 rise_transition ("delay_5x5") {
-                    index_1 ("182037, 509704, 1.4563e+06, 3.64075e+06, 8.7378e+06");
+                    index_1 ("181789, 509011, 1.45432e+06, 3.63579e+06, 8.72592e+06");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("42044.9, 44986, 49445.7, 69330.1, 143943", \
-                        "111749, 118051, 127071, 138822, 173745", \
-                        "309324, 322057, 340592, 365352, 395443", \
-                        "763839, 787417, 821069, 866063, 922903", \
-                        "1.80133e+06, 1.85385e+06, 1.92119e+06, 2.00295e+06, 2.10304e+06");
+                    values ("42065.1, 44975.5, 49469.5, 69193.3, 143923", \
+                        "111833, 118035, 127076, 138635, 173653", \
+                        "309481, 321989, 340434, 365141, 395124", \
+                        "763778, 787211, 820616, 865346, 921955", \
+                        "1.80047e+06, 1.85279e+06, 1.91976e+06, 2.00108e+06, 2.10075e+06");
                 }
                 cell_fall ("delay_5x5") {
-                    index_1 ("182037, 509704, 1.4563e+06, 3.64075e+06, 8.7378e+06");
+                    index_1 ("181789, 509011, 1.45432e+06, 3.63579e+06, 8.72592e+06");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("411607, 528424, 803910, 1.49631e+06, 3.22189e+06", \
-                        "645042, 761588, 1.03675e+06, 1.72877e+06, 3.45428e+06", \
-                        "1.32715e+06, 1.4432e+06, 1.71786e+06, 2.40942e+06, 4.13454e+06", \
-                        "2.87772e+06, 3.02125e+06, 3.29511e+06, 3.98574e+06, 5.71025e+06", \
-                        "6.06021e+06, 6.40319e+06, 6.91961e+06, 7.66986e+06, 9.39261e+06");
+                    values ("410317, 527099, 802532, 1.49486e+06, 3.22036e+06", \
+                        "643568, 760073, 1.03518e+06, 1.72713e+06, 3.45257e+06", \
+                        "1.32478e+06, 1.4408e+06, 1.71542e+06, 2.40693e+06, 4.13197e+06", \
+                        "2.87306e+06, 3.01673e+06, 3.29057e+06, 3.98115e+06, 5.70561e+06", \
+                        "6.05054e+06, 6.39376e+06, 6.91022e+06, 7.66032e+06, 9.38302e+06");
                 }
                 fall_transition ("delay_5x5") {
-                    index_1 ("182037, 509704, 1.4563e+06, 3.64075e+06, 8.7378e+06");
+                    index_1 ("181789, 509011, 1.45432e+06, 3.63579e+06, 8.72592e+06");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("375729, 550226, 964611, 2.01141e+06, 4.62841e+06", \
-                        "375727, 550243, 964600, 2.01141e+06, 4.62841e+06", \
-                        "386420, 550518, 964601, 2.01141e+06, 4.6284e+06", \
-                        "617347, 698274, 1.00552e+06, 2.01142e+06, 4.62841e+06", \
-                        "1.47795e+06, 1.509e+06, 1.56947e+06, 2.19012e+06, 4.62841e+06");
+                    values ("375139, 549615, 963948, 2.01077e+06, 4.62777e+06", \
+                        "375082, 549595, 963965, 2.01077e+06, 4.62777e+06", \
+                        "385939, 549927, 963952, 2.01077e+06, 4.62777e+06", \
+                        "617297, 697971, 1.00498e+06, 2.01078e+06, 4.62777e+06", \
+                        "1.47741e+06, 1.50826e+06, 1.56845e+06, 2.18914e+06, 4.62777e+06");
                 }
             }
             internal_power () {
                 related_pin : "A";
                 related_pg_pin : "VPWR";
                 rise_power ("energy_5x5") {
-                    index_1 ("182037, 509704, 1.4563e+06, 3.64075e+06, 8.7378e+06");
+                    index_1 ("181789, 509011, 1.45432e+06, 3.63579e+06, 8.72592e+06");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("0.000230248, 0.000229583, 0.000228728, 0.000227876, 0.000226328", \
-                        "0.000229174, 0.000229091, 0.000229459, 0.000228585, 0.000227682", \
-                        "0.000227633, 0.000228415, 0.000229432, 0.000230187, 0.000233786", \
-                        "0.000226662, 0.000227199, 0.000228044, 0.000229136, 0.000230148", \
-                        "0.00022884, 0.000228601, 0.000228628, 0.000229029, 0.000229937");
+                    values ("0.000229574, 0.000229036, 0.000228486, 0.000227672, 0.000226066", \
+                        "0.000228635, 0.000228511, 0.000228904, 0.000227949, 0.00022691", \
+                        "0.000226874, 0.000227503, 0.000228575, 0.000229436, 0.000232889", \
+                        "0.000226373, 0.000226933, 0.000227818, 0.000228891, 0.000229765", \
+                        "0.000228424, 0.000228216, 0.000228189, 0.000228581, 0.000229347");
                 }
                 fall_power ("energy_5x5") {
-                    index_1 ("182037, 509704, 1.4563e+06, 3.64075e+06, 8.7378e+06");
+                    index_1 ("181789, 509011, 1.45432e+06, 3.63579e+06, 8.72592e+06");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("-1.2145e-05, -1.07679e-05, -9.00731e-06, -6.57166e-06, -4.24884e-06", \
-                        "-1.50092e-05, -1.37989e-05, -1.21124e-05, -9.91738e-06, -7.54125e-06", \
-                        "-1.76586e-05, -1.66216e-05, -1.51841e-05, -1.30857e-05, -1.10093e-05", \
-                        "-1.92777e-05, -1.87446e-05, -1.74573e-05, -1.57627e-05, -1.38497e-05", \
-                        "-1.9115e-05, -1.92166e-05, -1.91707e-05, -1.81884e-05, -1.70752e-05");
+                    values ("-1.23519e-05, -1.09621e-05, -9.14767e-06, -6.96389e-06, -4.47753e-06", \
+                        "-1.51359e-05, -1.40646e-05, -1.22594e-05, -1.00873e-05, -7.78048e-06", \
+                        "-1.76431e-05, -1.65963e-05, -1.50455e-05, -1.30609e-05, -1.09556e-05", \
+                        "-1.92967e-05, -1.86041e-05, -1.74992e-05, -1.58089e-05, -1.39735e-05", \
+                        "-1.90919e-05, -1.9132e-05, -1.88858e-05, -1.80878e-05, -1.68653e-05");
                 }
             }
         }

@@ -36,7 +36,7 @@ library ("fr238__tt_025C_0v40") {
     default_input_pin_cap : 0;
     default_output_pin_cap : 0;
     default_leakage_power_density : 0;
-    default_max_transition : 26042.8;
+    default_max_transition : 25995;
     lu_table_template ("delay_5x5") {
         variable_1 : input_net_transition;
         variable_2 : total_output_net_capacitance;
@@ -83,9 +83,9 @@ library ("fr238__tt_025C_0v40") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.00150133;
-            rise_capacitance : 0.0015014;
-            fall_capacitance : 0.00150126;
+            capacitance : 0.0014876;
+            rise_capacitance : 0.00148766;
+            fall_capacitance : 0.00148755;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
@@ -100,62 +100,62 @@ library ("fr238__tt_025C_0v40") {
                 timing_sense : negative_unate;
                 timing_type : combinational;
                 cell_rise ("delay_5x5") {
-                    index_1 ("542.557, 1519.16, 4340.46, 10851.1, 26042.8");
+                    index_1 ("541.562, 1516.37, 4332.5, 10831.3, 25995");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("299.744, 350.712, 429.25, 564.539, 899.102", \
-                        "429.439, 561.605, 768.64, 1059.44, 1435.37", \
-                        "179.651, 514.35, 1045.58, 1805.04, 2743.48", \
-                        "-1433.47, -736.87, 408.19, 2098.09, 4241.11", \
-                        "-6716.08, -5456.16, -3266.71, 163.888, 4717.99");
+                    values ("299.434, 349.277, 428.423, 563.716, 898.287", \
+                        "427.893, 560.159, 767.215, 1057.82, 1433.55", \
+                        "178.046, 512.866, 1043.87, 1802.82, 2740.07", \
+                        "-1432.69, -736.07, 408.51, 2096.91, 4237.29", \
+                        "-6705.91, -5446.14, -3257.8, 169.695, 4718.17");
                 }
                 rise_transition ("delay_5x5") {
-                    index_1 ("542.557, 1519.16, 4340.46, 10851.1, 26042.8");
+                    index_1 ("541.562, 1516.37, 4332.5, 10831.3, 25995");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("196.008, 208.764, 237.643, 378.936, 846.09", \
-                        "521.511, 553.077, 596.2, 645.615, 921.327", \
-                        "1359.45, 1446.55, 1567.24, 1711.35, 1850.65", \
-                        "2945.32, 3194.84, 3531.99, 3921.06, 4308.14", \
-                        "5737.43, 6368.78, 7294.67, 8398.32, 9455.95");
+                    values ("196.606, 208.778, 237.451, 378.822, 846.078", \
+                        "521.343, 552.82, 595.733, 644.911, 920.823", \
+                        "1358.1, 1445.24, 1565.46, 1709.19, 1847.93", \
+                        "2941.03, 3190.58, 3527.39, 3915.68, 4301.72", \
+                        "5727.69, 6359.01, 7284.23, 8386.23, 9441.64");
                 }
                 cell_fall ("delay_5x5") {
-                    index_1 ("542.557, 1519.16, 4340.46, 10851.1, 26042.8");
+                    index_1 ("541.562, 1516.37, 4332.5, 10831.3, 25995");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("1209.72, 1574.46, 2432.61, 4583.24, 9928.74", \
-                        "1862.87, 2223.56, 3077.01, 5223.17, 10569.2", \
-                        "3801.45, 4153.52, 4996.18, 7131.41, 12468.9", \
-                        "8072.45, 8603.25, 9482.89, 11591.2, 16905.7", \
-                        "16723.1, 17770.6, 19511.3, 22086.3, 27335.8");
+                    values ("1206.3, 1570.78, 2428.69, 4578.94, 9924.1", \
+                        "1858.38, 2218.96, 3072.18, 5218.04, 10563.7", \
+                        "3793.51, 4145.57, 4988.09, 7123.1, 12460.3", \
+                        "8056.38, 8587.25, 9466.72, 11574.9, 16889.2", \
+                        "16690.8, 17738.2, 19477.9, 22050.7, 27300.3");
                 }
                 fall_transition ("delay_5x5") {
-                    index_1 ("542.557, 1519.16, 4340.46, 10851.1, 26042.8");
+                    index_1 ("541.562, 1516.37, 4332.5, 10831.3, 25995");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("1128.3, 1665.73, 2941.74, 6165.6, 14225.1", \
-                        "1128.33, 1665.62, 2941.77, 6165.6, 14225.1", \
-                        "1252.7, 1702.91, 2941.76, 6165.59, 14225.1", \
-                        "2277.71, 2474.63, 3286.57, 6168.88, 14225.1", \
-                        "4768.31, 5153.52, 5650.28, 7311.61, 14253.8");
+                    values ("1126.33, 1663.69, 2939.8, 6163.62, 14223.1", \
+                        "1126.35, 1663.68, 2939.79, 6163.63, 14223.1", \
+                        "1251.05, 1701.08, 2939.8, 6163.63, 14223.1", \
+                        "2274.74, 2471.68, 3283.84, 6166.83, 14223.1", \
+                        "4760.67, 5145.84, 5642.08, 7305.38, 14251.1");
                 }
             }
             internal_power () {
                 related_pin : "A";
                 related_pg_pin : "VPWR";
                 rise_power ("energy_5x5") {
-                    index_1 ("542.557, 1519.16, 4340.46, 10851.1, 26042.8");
+                    index_1 ("541.562, 1516.37, 4332.5, 10831.3, 25995");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("0.00023138, 0.00023063, 0.000229804, 0.000228607, 0.000223831", \
-                        "0.000231479, 0.000231296, 0.000231356, 0.000230052, 0.000225775", \
-                        "0.00023624, 0.000235343, 0.000234351, 0.000232729, 0.000227416", \
-                        "0.000256817, 0.000253285, 0.000248254, 0.000242112, 0.000234938", \
-                        "0.000319142, 0.000310638, 0.000297378, 0.000279627, 0.000260407");
+                    values ("0.000230588, 0.000229893, 0.000229078, 0.000227909, 0.000223137", \
+                        "0.000230786, 0.00023059, 0.000230626, 0.000229329, 0.000225036", \
+                        "0.000235571, 0.00023465, 0.000233644, 0.000232004, 0.000226609", \
+                        "0.000256126, 0.000252587, 0.000247544, 0.000241388, 0.0002342", \
+                        "0.00031835, 0.000309843, 0.000296584, 0.000278838, 0.000259625");
                 }
                 fall_power ("energy_5x5") {
-                    index_1 ("542.557, 1519.16, 4340.46, 10851.1, 26042.8");
+                    index_1 ("541.562, 1516.37, 4332.5, 10831.3, 25995");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("-2.63849e-05, -2.5096e-05, -2.37927e-05, -2.42652e-05, -3.20907e-05", \
-                        "-3.2827e-05, -3.22846e-05, -3.18999e-05, -3.32405e-05, -4.08961e-05", \
-                        "-4.05991e-05, -4.15886e-05, -4.32396e-05, -4.67326e-05, -5.61183e-05", \
-                        "-4.77011e-05, -5.13793e-05, -5.70441e-05, -6.55285e-05, -7.94954e-05", \
-                        "-4.927e-05, -5.83094e-05, -7.21547e-05, -9.16099e-05, -0.00011765");
+                    values ("-2.62209e-05, -2.4977e-05, -2.37363e-05, -2.42881e-05, -3.2191e-05", \
+                        "-3.28314e-05, -3.23168e-05, -3.19767e-05, -3.33817e-05, -4.11154e-05", \
+                        "-4.05309e-05, -4.15381e-05, -4.32198e-05, -4.67619e-05, -5.62129e-05", \
+                        "-4.75955e-05, -5.12835e-05, -5.69643e-05, -6.54762e-05, -7.94885e-05", \
+                        "-4.91518e-05, -5.81948e-05, -7.20409e-05, -9.14973e-05, -0.000117547");
                 }
             }
         }

@@ -36,7 +36,7 @@ library ("fr238__tt_025C_1v80") {
     default_input_pin_cap : 0;
     default_output_pin_cap : 0;
     default_leakage_power_density : 0;
-    default_max_transition : 0.450468;
+    default_max_transition : 0.449579;
     lu_table_template ("delay_5x5") {
         variable_1 : input_net_transition;
         variable_2 : total_output_net_capacitance;
@@ -83,9 +83,9 @@ library ("fr238__tt_025C_1v80") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.00199079;
-            rise_capacitance : 0.00199083;
-            fall_capacitance : 0.00199076;
+            capacitance : 0.0019771;
+            rise_capacitance : 0.00197712;
+            fall_capacitance : 0.00197707;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
@@ -100,62 +100,62 @@ library ("fr238__tt_025C_1v80") {
                 timing_sense : negative_unate;
                 timing_type : combinational;
                 cell_rise ("delay_5x5") {
-                    index_1 ("0.00938472, 0.0262773, 0.075078, 0.187695, 0.450468");
+                    index_1 ("0.00936624, 0.0262254, 0.0749298, 0.187324, 0.449579");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("0.0197777, 0.0260066, 0.0401708, 0.0749283, 0.160908", \
-                        "0.0260625, 0.032091, 0.0462275, 0.0812033, 0.167434", \
-                        "0.0408994, 0.0497651, 0.0656106, 0.100246, 0.186572", \
-                        "0.059337, 0.0738585, 0.100058, 0.145547, 0.231822", \
-                        "0.084365, 0.105945, 0.146665, 0.21964, 0.337564");
+                    values ("0.0197128, 0.025937, 0.0400961, 0.0748495, 0.160826", \
+                        "0.0259882, 0.0320145, 0.0461463, 0.0811159, 0.167341", \
+                        "0.0407912, 0.0496554, 0.0654936, 0.100125, 0.186446", \
+                        "0.0591937, 0.0737116, 0.0998966, 0.145349, 0.23161", \
+                        "0.084175, 0.10575, 0.14645, 0.219367, 0.337178");
                 }
                 rise_transition ("delay_5x5") {
-                    index_1 ("0.00938472, 0.0262773, 0.075078, 0.187695, 0.450468");
+                    index_1 ("0.00936624, 0.0262254, 0.0749298, 0.187324, 0.449579");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("0.0170725, 0.0256226, 0.045926, 0.0972033, 0.225383", \
-                        "0.0179444, 0.025681, 0.0459262, 0.0972028, 0.225383", \
-                        "0.0298718, 0.0359472, 0.050886, 0.0974479, 0.225383", \
-                        "0.0497164, 0.0600623, 0.078494, 0.11501, 0.227338", \
-                        "0.0809473, 0.0976379, 0.127855, 0.179224, 0.271607");
+                    values ("0.0170438, 0.0255932, 0.0458931, 0.0971713, 0.225351", \
+                        "0.0179128, 0.0256519, 0.0458949, 0.097171, 0.225352", \
+                        "0.0298097, 0.0358914, 0.050839, 0.097415, 0.225351", \
+                        "0.0496172, 0.0599624, 0.0783853, 0.11491, 0.227284", \
+                        "0.0807851, 0.0974704, 0.127673, 0.179002, 0.271386");
                 }
                 cell_fall ("delay_5x5") {
-                    index_1 ("0.00938472, 0.0262773, 0.075078, 0.187695, 0.450468");
+                    index_1 ("0.00936624, 0.0262254, 0.0749298, 0.187324, 0.449579");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("0.0147841, 0.0186337, 0.0274128, 0.0490995, 0.102936", \
-                        "0.020588, 0.0245916, 0.0334761, 0.055317, 0.109263", \
-                        "0.0302712, 0.0373974, 0.0502962, 0.0736171, 0.127641", \
-                        "0.040332, 0.0517564, 0.0726685, 0.109613, 0.170633", \
-                        "0.0488032, 0.0663255, 0.0986619, 0.156721, 0.252514");
+                    values ("0.014735, 0.0185824, 0.0273594, 0.0490442, 0.10288", \
+                        "0.0205275, 0.0245309, 0.0334127, 0.0552507, 0.109195", \
+                        "0.0301927, 0.0373177, 0.050208, 0.0735168, 0.127538", \
+                        "0.040236, 0.0516577, 0.072557, 0.109471, 0.170446", \
+                        "0.048692, 0.0662102, 0.0985292, 0.156543, 0.252246");
                 }
                 fall_transition ("delay_5x5") {
-                    index_1 ("0.00938472, 0.0262773, 0.075078, 0.187695, 0.450468");
+                    index_1 ("0.00936624, 0.0262254, 0.0749298, 0.187324, 0.449579");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("0.00931255, 0.0140372, 0.0252611, 0.0536458, 0.124623", \
-                        "0.0109949, 0.0148521, 0.0252712, 0.0536457, 0.124623", \
-                        "0.0203099, 0.0249296, 0.0334875, 0.0561571, 0.124623", \
-                        "0.0358006, 0.0430765, 0.056324, 0.0802154, 0.13392", \
-                        "0.0638668, 0.0747991, 0.0949674, 0.13138, 0.19269");
+                    values ("0.00929999, 0.0140187, 0.0252447, 0.0536283, 0.124606", \
+                        "0.010978, 0.0148346, 0.0252552, 0.0536284, 0.124606", \
+                        "0.0202797, 0.0248907, 0.0334493, 0.0561281, 0.124606", \
+                        "0.03573, 0.0430055, 0.0562482, 0.0801262, 0.133852", \
+                        "0.0637406, 0.0746718, 0.0948315, 0.131218, 0.19248");
                 }
             }
             internal_power () {
                 related_pin : "A";
                 related_pg_pin : "VPWR";
                 rise_power ("energy_5x5") {
-                    index_1 ("0.00938472, 0.0262773, 0.075078, 0.187695, 0.450468");
+                    index_1 ("0.00936624, 0.0262254, 0.0749298, 0.187324, 0.449579");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("0.00551642, 0.0056373, 0.00577266, 0.00587673, 0.00593297", \
-                        "0.00532465, 0.00541451, 0.00556315, 0.00573636, 0.00586178", \
-                        "0.00533026, 0.00534968, 0.00540895, 0.00554397, 0.0057196", \
-                        "0.00568513, 0.00563871, 0.00558273, 0.00555614, 0.00562245", \
-                        "0.00681881, 0.00667777, 0.00646627, 0.00619002, 0.00593711");
+                    values ("0.00550584, 0.00562569, 0.00575975, 0.00586275, 0.0059184", \
+                        "0.00531529, 0.00540456, 0.00555207, 0.00572375, 0.00584794", \
+                        "0.00532122, 0.00534041, 0.00539918, 0.00553311, 0.00570716", \
+                        "0.00567553, 0.00562902, 0.0055729, 0.00554597, 0.00561136", \
+                        "0.00680708, 0.00666601, 0.00645459, 0.00617852, 0.00592574");
                 }
                 fall_power ("energy_5x5") {
-                    index_1 ("0.00938472, 0.0262773, 0.075078, 0.187695, 0.450468");
+                    index_1 ("0.00936624, 0.0262254, 0.0749298, 0.187324, 0.449579");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("-0.000702684, -0.000613349, -0.000525883, -0.000467042, -0.000438084", \
-                        "-0.000945169, -0.00082931, -0.00068136, -0.000552254, -0.000477433", \
-                        "-0.00112966, -0.00105324, -0.00091047, -0.000720635, -0.00056841", \
-                        "-0.0010063, -0.00102436, -0.000995851, -0.00087376, -0.000694016", \
-                        "-8.01504e-05, -0.000287847, -0.000536645, -0.000704408, -0.000704376");
+                    values ("-0.000708775, -0.00062014, -0.000533471, -0.000475177, -0.00044649", \
+                        "-0.000949212, -0.000834097, -0.00068723, -0.000559188, -0.00048502", \
+                        "-0.0011331, -0.00105709, -0.000915178, -0.00072667, -0.000575668", \
+                        "-0.00100955, -0.00102779, -0.000999652, -0.000878418, -0.000700068", \
+                        "-8.51574e-05, -0.000292856, -0.000541483, -0.000709148, -0.000709691");
                 }
             }
         }

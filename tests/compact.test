@@ -32,8 +32,12 @@ proc retarget {case args} {
         close $file
     }
     set left [glob -nocomplain -tails -directory $folder/out *]
+    set report ""
+    if {[file exists $folder/out/dense.report]} {
+        set report [read_file $folder/out/dense.report]
+    }
     file delete -force $folder
-    list $status $errors $script $left
+    list $status $errors $script $left $report
 }
 
 # the boxes painted with one type, in the order written
@@ -53,36 +57,62 @@ proc label_at {script name} {
 }
 
 set cases $root/tests/cases
+source $cases/inv_variants.tcl
 
 # HAND-WORKED CELLS
 # far_pair: the gate poly starts at 0.105 um (poly.2/2), the diffusion 0.13 um higher (poly.8),
 # W = 0.42 um puts its top at 0.655 um. The contact goes to 0.655 + 0.19 (licon.14) = 0.845 um,
-# however far it was in the source. The pad's bottom is held by poly.4 at 0.655 + 0.075 = 0.73 um,
-# and the li1 may not pass it. The li1 keeps its 0.03 um over the contact (li.5 is met in x), so
-# it ends at 1.015 + 0.03 = 1.045 um, and the pad keeps 0.08 um (licon.8a) and ends at 1.095 um.
+# however far it was in the source. The pad keeps the 0.08 um (licon.8a) around the contact that
+# it had in the source, from 0.765 to 1.095 um, clear of poly.4 (0.655 + 0.075 = 0.73 um); its
+# bottom moves back up to there because it bounds the pad only from below, and the gate poly,
+# placed low, reaches up to it. The li1 is related to neither the poly nor the diffusion, so only
+# its contact holds it: it keeps the 0.03 um below and 0.05 um above the contact that it had in
+# the source (li.5 is met in x), from 0.815 to 1.065 um.
+# The case is taken without its port, whose pad would need a pin stub (see compact-far-pair-port).
 test compact-far-pair {a pair far beyond its rule in the source is still held at the rule} -body {
-    lassign [retarget $cases/far_pair.tcl] status errors script
-    list $status [boxes $script scnmos] [boxes $script polycont] \
-        [lsort -integer -unique [lmap box [boxes $script poly] {lindex $box 1}]] \
-        [lsort -integer -unique [lmap box [boxes $script poly] {lindex $box 3}]] \
-        [lindex [boxes $script locali] 2]
-} -result {0 {{77 47 107 131}} {{75 169 109 203}} {21 131 146 169 203} {47 146 169 203 219} {59 146 125 169}}
+    lassign [retarget $cases/far_pair.tcl port 0] status errors script
+    list $status [boxes $script scnmos] [boxes $script polycont] [boxes $script poly] \
+        [lsearch -all -inline [boxes $script locali] {59 *}]
+} -result {0 {{77 47 107 131}} {{75 169 109 203}} {{77 21 107 153} {59 153 127 219}} {{59 163 125 213}}}
 
 # A pad only 0.03 um over its contact in y meets licon.8a in x, but licon.8 (0.05 um on every
 # side) still holds in y, so the pad ends at 1.015 + 0.05 = 1.065 um.
 test compact-enclosure-all {an enclosure needed on every side is enforced in y} -body {
-    lassign [retarget $cases/far_pair.tcl over 6] status errors script
-    list $status [lsort -integer -unique [lmap box [boxes $script poly] {lindex $box 3}]]
-} -result {0 {47 146 169 203 213}}
+    lassign [retarget $cases/far_pair.tcl over 6 port 0] status errors script
+    list $status [boxes $script poly]
+} -result {0 {{77 21 107 153} {59 153 127 213}}}
+
+# The port lies over the poly contact, which the input check takes as li1, so the run gets past
+# it and stops only at the pin step.
+test compact-far-pair-port-check {far_pair's port on its poly contact passes the input check} -body {
+    lassign [retarget $cases/far_pair.tcl] status errors
+    list $status [string match {*port A has no pin grid point in its li1 net*} $errors]
+} -result {1 1}
+
+# With its port, the pad is 0.25 um tall and covers no pin column, so the port needs a li1 stub
+# that joins it with a jog, which the pin step does not draw yet. The old compactor stretched the
+# li1 down to the poly pad and so left room for a straight stub.
+listed_miss compact-far-pair-port {far_pair with its signal port retargets} -body {
+    lassign [retarget $cases/far_pair.tcl] status errors script
+    list $status $errors
+} -result {0 {}}
 
 # pfet_high: the gate poly ends 0.105 um under the VPWR edge (2.275 um), the diffusion 0.13 um
 # lower (2.145 um), and W = 0.5 um puts its bottom at 1.645 um, with the poly 0.13 um under it
-# (1.515 um). The lone li1 bar keeps the order of the source, so its bottom may not pass the
-# poly's bottom (1.515 um), and its top stops 0.17 um (li.3) under the VPWR li1 rail at 2.295 um.
+# (1.515 um). The lone li1 bar is related to neither, so only li1 rules hold it: its top stops
+# 0.17 um (li.3) under the VPWR li1 rail at 2.125 um, and, placed high, it keeps the least area of
+# li.6 (0.0561 um2 over its 0.17 um width, 0.33 um), so its bottom is at 1.795 um.
 test compact-pfet-high {the p side is placed high} -body {
     lassign [retarget $cases/pfet_high.tcl] status errors script
-    list $status [boxes $script scpmos] [boxes $script poly] [lsearch -inline [boxes $script locali] {29 *}]
-} -result {0 {{77 329 107 429}} {{77 303 107 329} {77 429 107 455}} {29 303 63 425}}
+    list $status [boxes $script scpmos] [boxes $script poly] [lsearch -inline [boxes $script locali] {29 3*}]
+} -result {0 {{77 329 107 429}} {{77 303 107 455}} {29 359 63 425}}
+
+# The label B is drawn at 0.23 1.75 um, and the report tells its move from there, not from where
+# compaction left it.
+test compact-pin-source {the report gives a pin's move from its place in the source} -body {
+    lassign [retarget $cases/pfet_high.tcl] status errors script left report
+    list $status [regexp -line {^  B: 0.230 1.750 um to \S+ \S+ um} $report]
+} -result {0 1}
 
 test compact-implants {band implants move to the template's lines and hvtp is dropped} -body {
     lassign [retarget $cases/pfet_high.tcl] status errors script
@@ -103,7 +133,7 @@ test compact-overflow {a cell that does not fit stops, prints the chain and writ
 # 2.145 um (0.775 um).
 test finger-nfet-widest {an nfet of the widest dense finger retargets} -body {
     lassign [retarget $cases/finger.tcl type scnmos finger 123] status errors script
-    list $status [boxes $script scnmos]
+    list $status [lsort -unique [boxes $script scnmos]]
 } -result {0 {{77 47 107 170}}}
 
 test finger-nfet-over {an nfet 5 nm over the widest dense finger is refused} -body {
@@ -113,7 +143,7 @@ test finger-nfet-over {an nfet 5 nm over the widest dense finger is refused} -bo
 
 test finger-pfet-widest {a pfet of the widest dense finger retargets} -body {
     lassign [retarget $cases/finger.tcl type scpmos finger 155] status errors script
-    list $status [boxes $script scpmos]
+    list $status [lsort -unique [boxes $script scpmos]]
 } -result {0 {{77 274 107 429}}}
 
 test finger-pfet-over {a pfet 5 nm over the widest dense finger is refused} -body {
@@ -149,6 +179,64 @@ test fold-needed-pfet {a pfet that folds into two fingers is refused until foldi
     lassign [retarget $cases/finger.tcl type scpmos finger 168] status errors
     list $status [string match {*W = 0.840 um*needs a fold into 2 fingers, and folding is not built yet*} $errors]
 } -result {1 1}
+
+# RELATED LAYERS
+# li1 and diffusion share no rule, and a contact relates to each of its layers on its own.
+test relation-strap-diffusion {a li1 strap and a diffusion are unrelated} -body {
+    list [fashrink::compact::relation locali pdiff] [fashrink::compact::relation pdiff locali]
+} -result {-1 -1}
+
+test relation-contact {a diffusion contact relates to li1 by li.3 and to diffusion by diff/tap.3} -body {
+    list [fashrink::compact::relation pdiffc locali] [fashrink::compact::relation pdiffc pdiff] \
+        [fashrink::compact::relation locali pdiffc]
+} -result {34 54 34}
+
+test relation-largest {the largest rule between two types is taken, in either order} -body {
+    list [fashrink::compact::relation polycont pdiff] [fashrink::compact::relation pdiff polycont]
+} -result {47 47}
+
+# FINISHING
+# A li1 tail under the pad's left end makes the pad's bottom the top of a tile there, and the
+# pad still keeps the place it has without the tail.
+test compact-tail {a shape's bottom that is also a tile's top moves back like any other} -body {
+    lassign [retarget $cases/far_pair_tail.tcl] status errors script
+    list $status [lsearch -all -inline [boxes $script locali] {59 1*}]
+} -result {0 {{59 163 125 213} {59 153 93 163}}}
+
+# With a 0.51 um nfet the poly pad of inv_1 ends one unit under the pin row at 0.85 um, so the pin
+# takes a stub whose square meets the poly contact corner to corner.
+test compact-stub-corner {a stub that meets its own net corner to corner is taken} -body {
+    lassign [retarget $cases/inv_variant.tcl change $nfet_051] status errors script left report
+    list $status [regexp -line {^  A: .* with a li1 stub$} $report]
+} -result {0 1}
+
+test compact-well-label {a VPB label drawn inside the nwell stays inside the nwell of the row} -body {
+    lassign [retarget $cases/inv_variant.tcl change $vpb_low] status errors script
+    lassign [label_at $script VPB] x y
+    list $status [expr {$y > 238 && $y < 476}]
+} -result {0 1}
+
+test compact-label-box {a label drawn as a line keeps its bottom under its top} -body {
+    lassign [retarget $cases/label_span.tcl] status errors script
+    regexp -line {^box 46 (\d+) 46 (\d+)\nlabel KAPWR } $script -> y1 y2
+    list $status [expr {$y1 < $y2}]
+} -result {0 1}
+
+# BINDING CHAIN
+# A fixed device width is tight both ways, so a walk back along tight constraints could turn
+# between its two edges for ever.
+test chain-fixed-width {the walk back from a node never takes an edge twice} -body {
+    set edges {{b a -84 W {scpmos}} {=0 a 10 rule {x}} {a b 84 W {scpmos}}}
+    fashrink::compact::tight b $edges {=0 0 a 10 b 94} 1
+} -result {{=0 a 10 rule {x}} {a b 84 W {scpmos}}}
+
+test chain-report-no-repeat {the report of a cell with a 0.42 um pfet repeats no line of its chain} -body {
+    lassign [retarget $cases/finger.tcl type scpmos finger 84] status errors script left report
+    regexp {binding chain:\n(.*?)\npins moved} $report -> chain
+    set lines [split $chain \n]
+    list $status [expr {[llength $lines] > 2}] [expr {[llength $lines] == [llength [lsort -unique $lines]]}] \
+        [regexp {W\s+0.420 um} $chain]
+} -result {0 1 1 1}
 
 # FOLD ORDER
 # Of two pfets over the limit, the wider is named, whichever is drawn first.

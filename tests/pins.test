@@ -37,6 +37,12 @@ test pin-moves {a label moves to the nearest grid point inside its net} -body {
     place {{locali 29 158 117 231}} [list [port A 46 215]]
 } -result {{{A 46 170}} {} {{A: 0.230 1.075 um to 0.230 0.850 um}}}
 
+test pin-moves-from-source {a label with its place in the source is reported as moving from there} -body {
+    set label [port A 46 215]
+    dict set label source {83 210}
+    lindex [place {{locali 29 158 117 231}} [list $label]] 2
+} -result {{A: 0.415 1.050 um to 0.230 0.850 um}}
+
 test pin-stays {a label on a grid point inside its net does not move} -body {
     place {{locali 29 158 117 231}} [list [port A 46 170]]
 } -result {{{A 46 170}} {} {}}

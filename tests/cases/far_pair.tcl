@@ -1,9 +1,13 @@
 # An nfet whose poly contact sits 0.305 um above the diffusion, far beyond licon.14 (0.19 um).
-# $over is the pad's poly above the contact, 0.08 um unless the test sets it.
+# $over is the pad's poly above the contact, 0.08 um unless the test sets it, and port 0 leaves
+# the signal port out.
 set width 184
 source [file join [file dirname [info script]] frame.tcl]
 if {![info exists over]} {
     set over 16
+}
+if {![info exists port]} {
+    set port 1
 }
 
 box 27 60 157 144
@@ -19,8 +23,10 @@ paint polycont
 box 59 199 125 249
 paint locali
 
-box 92 222 92 222
-label A c locali
-port make 3
-port use signal
-port class input
+if {$port} {
+    box 92 222 92 222
+    label A c locali
+    port make 3
+    port use signal
+    port class input
+}

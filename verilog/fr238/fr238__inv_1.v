@@ -14,7 +14,7 @@ module fr238__inv_1 (
 );
     assign Y = ~A;
     specify
-        (A => Y) = (1045.58:1045.58:602369, 4996.18:4996.18:1.71786e+06);
+        (A => Y) = (1043.87:1043.87:601466, 4988.09:4988.09:1.71542e+06);
     endspecify
 endmodule
 `endcelldefine

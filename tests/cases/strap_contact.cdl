@@ -1,0 +1,5 @@
+.subckt strap_contact A VGND VNB VPB VPWR Y
+*.PININFO A:I VGND:B VNB:B VPB:B VPWR:B Y:O
+MN Y A VGND VNB nfet_01v8 w=0.48 l=0.15
+MP Y A VPWR VPB pfet_01v8 w=0.75 l=0.15
+.ends strap_contact

@@ -27,7 +27,7 @@ A unit test that fails for a known reason is a listed miss. It still runs, and i
 - ngspice 45
 - OpenROAD
 - Yosys
-- tclsh with tcltest
+- tclsh with tcltest, and tcllib for its json package, which the unit tests use to read the report of a scratch sign-off run
 - KLayout's Python module, in $PYTHON_EXE (/opt/eda/bin/python3 on the project's machines)
 - `signoff`, the project's sign-off command
 
@@ -67,7 +67,11 @@ Cell scripts use Magic internal units of 5 nm (magscale 1 2), so the tall row is
 
 ## The retarget step
 
-`package require fashrink` loads the retargeter into Magic, and `fashrink::retarget SOURCE -template fr238 -out FILE` writes the dense script and a short report beside it (FILE with the extension .report: folds, the binding constraint chain and the pins moved). magic/retarget.tcl runs it in batch mode for the Makefile. It reads the source script into a scratch cell, checks it against the tall template, compacts every y coordinate with longest paths over the rule table, moves each signal pin to the site grid, and writes the script through a temporary file, so a failed run leaves no output. A cell that does not fit stops with the chain of rules that overflows. The fold step is not built yet, so a finger wider than the dense maximum (nfet 0.615 um, pfet 0.775 um) is refused, and the message says whether a legal fold exists. A pin stub grows straight from a grid point, so a pin's li1 should cover a grid column (x = 0.23 + 0.46 i um).
+`package require fashrink` loads the retargeter into Magic, and `fashrink::retarget SOURCE -template fr238 -out FILE` writes the dense script and a short report beside it (FILE with the extension .report: folds, the binding constraint chain and the pins moved, each from its place in the source). magic/retarget.tcl runs it in batch mode for the Makefile. It reads the source script into a scratch cell, checks it against the tall template, compacts the y coordinates with longest paths over the rule table, moves each signal pin to the site grid, and writes the script through a temporary file, so a failed run leaves no output. A cell that does not fit stops with the chain of rules that overflows. The fold step is not built yet, so a finger wider than the dense maximum (nfet 0.615 um, pfet 0.775 um) is refused, and the message says whether a legal fold exists. A pin stub grows straight from a grid point, so a pin's li1 should cover a grid column (x = 0.23 + 0.46 i um).
+
+Compaction gives each shape's edges their own variables and keeps the source's order of two edges only where the shapes are related: on one layer, or on two layers that a spacing or enclosure rule of the table joins, and no farther apart in x than that rule. A li1 strap may therefore pass over a diffusion or beside a contact column beyond li.3, and a label stays between the edges of its own layer's shapes under it. The n side is placed low and the p side high. Then each of the cell's own coordinates that bounds shapes only from below on the n side moves to its highest legal place with every other coordinate held, and after it each that bounds shapes only from above on the p side moves to its lowest, so that a shape does not stretch toward whatever would stop it. A box edge of the source that meets no edge of the compacted tiles (inside a shape drawn in several boxes, or the edge of an erase) is placed so that its box covers all that the others allow. Each label goes last, to its place in the source mapped into the tile of its layer under it, within the range that the placed shapes leave it.
+
+The dense script keeps its source's shape. Each paint of the source becomes one box and paint, in the source's order and under its section comments, with its y coordinates mapped through the variables of the shape it draws, and loops unrolled. Pin stubs come in a section of their own, and the mask hints are mapped to the template's lines. A designer can therefore diff a dense script against its source. The unit test write-CELL (tests/write.test) builds each dense cell both from this script and from the compacted tiles, one box each, and finds no difference between the two GDS files with tests/gds_xor.py (a KLayout XOR), and write-planted shows that a paint moved by 5 nm does make one.
 
 ## Characterisation
 
@@ -88,5 +92,7 @@ Every Magic run reads its input from /dev/null, catches its Tcl errors and exits
 ## Change to the plan
 
 Every sky130_fd_sc_hd cell carries hvtp over its full width from y = 1.25 um to the top edge. Our tall cells keep pfet_01v8 and carry a full-width hvtp strip from y = 2.53 to 2.91 um, so that hvtp does not pinch where kit cells and ours meet in full rows. Finding P3 covers an outer VPWR edge with no row beyond it. Rule hvtp.4 then keeps every pfet gate at or under 2.35 um. The deck that `signoff` runs lacks hvtp.3, hvtp.4 and hvtp.5, and Magic does not check a mask hint, so scripts/hvtp_check.py stands in. `signoff run signoff/fr272.toml` runs it as the hvtp bench of each tall cell, with a spec row of at most 0 violations, and `make check-hvtp` runs it locally. tap_1 carries hvtp from 1.25 um like the kit's tap. The dense template has no hvtp, and one CDL per cell serves both libraries. The design review keeps this as findings P1 to P6 and V3.
+
+The plan places the n side low and the p side high and stops there. With order kept only between related shapes, that stretched shapes toward whatever rule stopped them (a 0.25 um li1 pad came out 0.81 um tall), so the compactor then moves such coordinates back, places the box edges that meet no tile edge, and places each label at its mapped source place, as the retarget step above describes. The design review keeps this as findings D10 and T1 to T7.
 
 The dense row does not split its implants at the nwell edge as the plan gave it. It keeps a band with no implant, as the kit's rows do, with nsdm up to 1.02 um and psdm from 1.24 um, because a tap's own implants must keep 0.38 um from those of the row cells beside it. The poly contact may then reach 1.13 um, and an nfet under it 0.535 um. tap_1 has one contact in each tie, because two stacked n-tie contacts do not fit the dense row. The deck that `signoff` runs lacks licon.9, nsd.7 and psd.7 against mask-hint implants, so the rule table holds them and scripts/implant_check.py checks each built dense cell in `make check-implants`, which `make test` runs. The implant_spacing fault of signoff/fr238.toml plants nsd.7 5 nm short in the rule table and must fail that check. The design review keeps this as findings D1 to D8.
