@@ -241,7 +241,7 @@ The plan was reviewed before design work started (rows R1 to R12). Rows P1 to P1
      - medium
      - The dense script was Magic's tile split of the compacted cell, grouped by layer. For a four-site NAND2 drawn in the style of inv_1 it held 131 paints against 41 in the source, without the source's section labels and loops, and the VGND rail came out in three pieces around its contacts. A designer could not find the source's own statements in it.
      - Each paint of the source becomes one box and paint, in the source's order and under its section comments, with its y coordinates mapped and its loops unrolled. Pin stubs and mask hints come in sections of their own, and the first line names fashrink, the source and the template in words that hold outside the repository.
-     - Unit tests write-shape-inv_1 and write-shape-tap_1 (the order of paints and labels and the section comments against the source run with its loops), write-inv_1 and write-tap_1 (both forms give the same GDS in a KLayout XOR), write-planted (a paint 5 nm off gives 0.00105 um2 of li1) and the xor-* tests of tests/gds_xor.py. Check rebuilt of ``signoff run signoff/fr238.toml`` holds the committed dense scripts to the rebuilt ones.
+     - Unit tests write-shape-inv_1 and write-shape-tap_1 (the order of paints and labels and the section comments against the source run with its loops), write-inv_1 and write-tap_1 (both forms give the same GDS in a KLayout XOR), write-planted (a paint 5 nm off gives 0.00105 um2 of li1), write-no-height and write-height (a paint of the source that would map to no height is refused) and the xor-* tests of tests/gds_xor.py. Check rebuilt of ``signoff run signoff/fr238.toml`` holds the committed dense scripts to the rebuilt ones.
    * - D12
      - medium
      - The tile-form dense script wrote the labels in port order. In inv_1 VPB's point (1.19, 2.38 um) lay inside the box of VPWR's label, written after it, and ``port use`` and ``port class`` after VPWR's label went to VPB, so the committed LEF of fr238__inv_1 had no DIRECTION on VPWR. Check lef passed it. It was found while building both forms of each dense cell for the XOR test.

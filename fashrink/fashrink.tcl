@@ -481,6 +481,7 @@ proc fashrink::map_commands {commands placed} {
             set ny1 [fashrink::compact::mapped $placed command $index 0]
             set ny2 [fashrink::compact::mapped $placed command $index 1]
             dict set command box [list $x1 $ny1 $x2 $ny2]
+            dict set command height [expr {$y2 - $y1}]
         }
         lappend out $command
         incr index
@@ -560,8 +561,8 @@ proc fashrink::write {source target width commands text hints labels stubs prope
             continue
         }
         lassign [dict get $command box] x1 y1 x2 y2
-        if {$y2 < $y1} {
-            error "the $kind of [dict get $command layer] on line $line maps to a box upside down"
+        if {$y2 < $y1 || ($y2 == $y1 && [dict get $command height] > 0)} {
+            error "the $kind of [dict get $command layer] on line $line of the source maps to a box of no height ($x1 $y1 $x2 $y2)"
         }
         lappend lines "box $x1 $y1 $x2 $y2" "$kind [dict get $command layer]"
     }

@@ -258,4 +258,20 @@ test fold-limits {the widest dense fingers follow from the template and the rule
     fashrink::finger_limits $dense
 } -result {scnmos 123 scpmos 155}
 
+# WRITE
+proc paint_at {y1 y2 height} {
+    list [dict create kind paint layer locali box [list 0 $y1 34 $y2] line 2 height $height]
+}
+
+test write-no-height {a paint of the source that maps to no height is refused} -body {
+    catch {fashrink::write case.tcl $dense 184 [paint_at 60 60 20] "# LI\nbox 0 40 34 60\npaint locali\n" \
+        {} {} {} {}} message
+    set message
+} -match glob -result {*line 2 of the source maps to a box of no height (0 60 34 60)*}
+
+test write-height {a paint that keeps some height is written under its section} -body {
+    lrange [split [fashrink::write case.tcl $dense 184 [paint_at 59 60 20] "# LI\nbox 0 40 34 60\npaint locali\n" \
+        {} {} {} {}] \n] 1 4
+} -result {{} {# LI} {box 0 59 34 60} {paint locali}}
+
 cleanupTests
