@@ -254,14 +254,6 @@ proc fashrink::compact::relation {a b} {
     return $best
 }
 
-proc fashrink::compact::touch {a b} {
-    lassign $a - ax1 ay1 ax2 ay2
-    lassign $b - bx1 by1 bx2 by2
-    set w [expr {min($ax2, $bx2) - max($ax1, $bx1)}]
-    set h [expr {min($ay2, $by2) - max($ay1, $by1)}]
-    expr {$w >= 0 && $h >= 0 && ($w > 0 || $h > 0)}
-}
-
 # SHAPE VARIABLES
 # Every edge of the cell's own tiles, paints and labels is a node. Equal y's share one variable
 # where tiles of one mask touch, where a paint's edge runs along tiles of its own mask, and
@@ -337,7 +329,7 @@ proc fashrink::compact::assign {tiles commands labels} {
                 continue
             }
             set b [lindex $tiles $j]
-            if {![shares [lindex $a 0] [lindex $b 0]] || ![touch $a $b]} {
+            if {![shares [lindex $a 0] [lindex $b 0]] || ![fashrink::pins::touch [lrange $a 1 4] [lrange $b 1 4]]} {
                 continue
             }
             foreach ea {0 1} ya [list [lindex $a 2] [lindex $a 4]] {

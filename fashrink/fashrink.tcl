@@ -516,6 +516,17 @@ proc fashrink::label_lines {label} {
     }
 }
 
+proc fashrink::stub_lines {stubs} {
+    if {[llength $stubs] == 0} {
+        return {}
+    }
+    set lines [list "" "# PIN STUBS"]
+    foreach stub $stubs {
+        lappend lines "box $stub" "paint locali"
+    }
+    return $lines
+}
+
 proc fashrink::property_lines {width target hints properties} {
     set lines [list "" "property FIXED_BBOX {0 0 $width [dict get $target height]}"]
     set groups {}
@@ -566,12 +577,7 @@ proc fashrink::write {source target width commands text hints labels stubs prope
         }
         lappend lines "box $x1 $y1 $x2 $y2" "$kind [dict get $command layer]"
     }
-    if {[llength $stubs] > 0} {
-        lappend lines "" "# PIN STUBS"
-        foreach stub $stubs {
-            lappend lines "box $stub" "paint locali"
-        }
-    }
+    lappend lines {*}[stub_lines $stubs]
     if {[dict size $by_text] > 0} {
         error "labels [dict keys $by_text] were not drawn by the source's label command"
     }
@@ -593,12 +599,7 @@ proc fashrink::tile_script {source target width tiles hints labels stubs propert
             lappend lines "box $x1 $y1 $x2 $y2" "paint $type"
         }
     }
-    if {[llength $stubs] > 0} {
-        lappend lines "" "# PIN STUBS"
-        foreach stub $stubs {
-            lappend lines "box $stub" "paint locali"
-        }
-    }
+    lappend lines {*}[stub_lines $stubs]
     lappend lines "" "# PORTS"
     foreach label [lsort -integer -index 1 [lmap label $labels {list $label [dict get $label port]}]] {
         lappend lines {*}[label_lines [lindex $label 0]]

@@ -62,3 +62,46 @@ proc listed_miss {name description args} {
         lappend ::listed_passes $name
     }
 }
+
+# RETARGET CASES
+# a Tcl script run with FR_* settings in place of the caller's own
+proc with_env {settings script} {
+    set saved [array get ::env FR_*]
+    array unset ::env FR_*
+    array set ::env $settings
+    try {
+        uplevel 1 $script
+    } finally {
+        array unset ::env FR_*
+        array set ::env $saved
+    }
+}
+
+# a source at path that sets each setting and then runs a case script
+proc case_source {path case settings} {
+    set text ""
+    foreach {setting value} $settings {
+        append text [list set $setting $value] \n
+    }
+    append text [list source $case] \n
+    write_file $path $text
+    return $path
+}
+
+# the boxes of a cell script painted with one type, in the order written
+proc boxes {script type} {
+    set found {}
+    foreach {- x1 y1 x2 y2 painted} [regexp -all -inline -line {^box (-?\d+) (-?\d+) (-?\d+) (-?\d+)\npaint (\S+)$} $script] {
+        if {$painted eq $type} {
+            lappend found [list $x1 $y1 $x2 $y2]
+        }
+    }
+    return $found
+}
+
+proc label_at {script text} {
+    if {![regexp -line "^box (-?\\d+) (-?\\d+) \\S+ \\S+\\nlabel $text " $script -> x y]} {
+        return {}
+    }
+    list $x $y
+}

@@ -9,51 +9,19 @@ source [file join $root fashrink fashrink.tcl]
 # a source made of settings and a case script, retargeted into a scratch folder
 proc retarget {case args} {
     set folder [scratch]
-    set source $folder/[file rootname [file tail $case]].tcl
-    set file [open $source w]
-    foreach {name value} $args {
-        puts $file [list set $name $value]
-    }
-    puts $file [list source $case]
-    close $file
-    set saved [array get ::env FR_*]
-    array set ::env [list FR_SOURCE $source FR_TEMPLATE_NAME fr238 FR_DENSE $folder/out/dense.tcl \
-        FR_CELL fr238__case]
-    try {
+    set source [case_source $folder/[file rootname [file tail $case]].tcl $case $args]
+    with_env [list FR_SOURCE $source FR_TEMPLATE_NAME fr238 FR_DENSE $folder/out/dense.tcl \
+        FR_CELL fr238__case] {
         lassign [run $::root/scripts/magic_batch $::root/magic/retarget.tcl $folder/retarget.log] status errors
-    } finally {
-        array unset ::env FR_*
-        array set ::env $saved
     }
-    set script ""
-    if {[file exists $folder/out/dense.tcl]} {
-        set file [open $folder/out/dense.tcl]
-        set script [read $file]
-        close $file
+    set outputs {}
+    foreach name {dense.tcl dense.report} {
+        lappend outputs [expr {[file exists $folder/out/$name] ? [read_file $folder/out/$name] : ""}]
     }
+    lassign $outputs script report
     set left [glob -nocomplain -tails -directory $folder/out *]
-    set report ""
-    if {[file exists $folder/out/dense.report]} {
-        set report [read_file $folder/out/dense.report]
-    }
     file delete -force $folder
     list $status $errors $script $left $report
-}
-
-# the boxes painted with one type, in the order written
-proc boxes {script type} {
-    set found {}
-    foreach {- x1 y1 x2 y2 painted} [regexp -all -inline -line {^box (-?\d+) (-?\d+) (-?\d+) (-?\d+)\npaint (\S+)$} $script] {
-        if {$painted eq $type} {
-            lappend found [list $x1 $y1 $x2 $y2]
-        }
-    }
-    return $found
-}
-
-proc label_at {script name} {
-    regexp -line "^box (-?\\d+) (-?\\d+) \\S+ \\S+\\nlabel $name " $script -> x y
-    list $x $y
 }
 
 set cases $root/tests/cases

@@ -5,6 +5,7 @@ namespace import tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 
 source [file join $root tests common.tcl]
+source [file join $root fashrink fashrink.tcl]
 
 # signoff reads a configuration's paths from the project root, so the views go under build/
 set name compact_cases
@@ -34,27 +35,10 @@ foreach cell {split_pad vpb_low nfet_051} {
     lappend cases inv_$cell tests/cases/inv_variant [list change [set $cell]]
 }
 
-proc with_env {settings script} {
-    set saved [array get ::env FR_*]
-    array unset ::env FR_*
-    array set ::env $settings
-    try {
-        uplevel 1 $script
-    } finally {
-        array unset ::env FR_*
-        array set ::env $saved
-    }
-}
-
 # a source made of settings and a case script, retargeted into the dense folder
 proc retarget {cell case settings} {
     set work [scratch]
-    set text ""
-    foreach {setting value} $settings {
-        append text [list set $setting $value] \n
-    }
-    append text [list source $case] \n
-    write_file $work/$cell.tcl $text
+    case_source $work/$cell.tcl $case $settings
     set log $::folder/log/$cell.retarget.log
     with_env [list FR_SOURCE $work/$cell.tcl FR_TEMPLATE_NAME fr238 FR_DENSE $::folder/dense/$cell.tcl \
         FR_CELL fr238__$cell] {
@@ -204,23 +188,6 @@ proc dense {cell} {
     expr {[file exists $path] ? [read_file $path] : ""}
 }
 
-proc boxes {script type} {
-    set found {}
-    foreach {- x1 y1 x2 y2 painted} [regexp -all -inline -line {^box (-?\d+) (-?\d+) (-?\d+) (-?\d+)\npaint (\S+)$} $script] {
-        if {$painted eq $type} {
-            lappend found [list $x1 $y1 $x2 $y2]
-        }
-    }
-    return $found
-}
-
-proc label_at {script text} {
-    if {![regexp -line "^box (-?\\d+) (-?\\d+) \\S+ \\S+\\nlabel $text " $script -> x y]} {
-        return {}
-    }
-    list $x $y
-}
-
 # bottom and top of the boxes of one type that span exactly x1 to x2
 proc extent {script type x1 x2} {
     set low ""
@@ -238,14 +205,6 @@ proc extent {script type x1 x2} {
 proc inside {box x y} {
     lassign $box x1 y1 x2 y2
     expr {$x1 <= $x && $x <= $x2 && $y1 <= $y && $y <= $y2}
-}
-
-proc joined {a b} {
-    lassign $a ax1 ay1 ax2 ay2
-    lassign $b bx1 by1 bx2 by2
-    set w [expr {min($ax2, $bx2) - max($ax1, $bx1)}]
-    set h [expr {min($ay2, $by2) - max($ay1, $by1)}]
-    expr {$w >= 0 && $h >= 0 && ($w > 0 || $h > 0)}
 }
 
 # the li1 boxes joined to those under a point, with the types they were painted with
@@ -270,7 +229,7 @@ proc net_at {script x y} {
                 continue
             }
             foreach member $net {
-                if {[joined [lindex $shape 1] [lindex $member 1]]} {
+                if {[fashrink::pins::touch [lindex $shape 1] [lindex $member 1]]} {
                     lappend net $shape
                     set grown 1
                     break

@@ -13,14 +13,8 @@ if {[info exists env(PYTHON_EXE)] && $env(PYTHON_EXE) ne ""} {
 
 # a Magic batch script run with FR_* settings in place of the caller's own
 proc batch {script log settings} {
-    set saved [array get ::env FR_*]
-    array unset ::env FR_*
-    array set ::env $settings
-    try {
+    with_env $settings {
         run $::root/scripts/magic_batch $script $log
-    } finally {
-        array unset ::env FR_*
-        array set ::env $saved
     }
 }
 
@@ -46,13 +40,7 @@ proc forms {name {settings {}}} {
         set source $::root/tests/cases/$name.tcl
     }
     if {[llength $settings] > 0} {
-        set text ""
-        foreach {setting value} $settings {
-            append text [list set $setting $value] \n
-        }
-        append text [list source $source] \n
-        set source $::folder/$name.tcl
-        write_file $source $text
+        set source [case_source $::folder/$name.tcl $source $settings]
     }
     lassign [batch $::root/tests/write_forms.tcl $::folder/forms.log [list \
         FR_SOURCE $source FR_CELL fr238__$name FR_OUT $::folder/forms]] status errors
