@@ -138,7 +138,7 @@ tall_views = $(foreach cell,$(1),$(TALL)/gds/fr272__$(cell).gds $(TALL)/lef/fr27
 dense_views = $(foreach cell,$(1),$(DENSE)/dense/$(cell).tcl $(DENSE)/gds/fr238__$(cell).gds \
     $(DENSE)/lef/fr238__$(cell).lef $(DENSE)/cdl/fr238__$(cell).cdl $(DENSE)/verilog/fr238__$(cell).v)
 
-.PHONY: all central tall dense extract char kit-reference check-hvtp check-implants area views unit test signoff clean
+.PHONY: all central tall dense extract char kit-reference check-hvtp check-implants area views unit test signoff release clean
 
 all: tall dense extract char kit-reference build/doc/area.md
 
@@ -196,6 +196,19 @@ signoff: all
 	signoff run signoff/fr272_1v80.toml
 	signoff run signoff/fr238_1v80.toml
 	signoff run signoff/kit_reference.toml
+
+# signoff reads only the pending rows named after a configuration, so the release refuses first
+# while the list holds any row at all; the gate line runs under make -n too
+PENDING := signoff/pending
+release:
+	+$(TCLSH) scripts/release_gate.tcl $(PENDING)
+	$(MAKE) -j$$(nproc) all
+	$(MAKE) check-implants
+	signoff run signoff/fr272.toml --release
+	signoff run signoff/fr238.toml --release
+	signoff run signoff/fr272_1v80.toml --release
+	signoff run signoff/fr238_1v80.toml --release
+	signoff run signoff/kit_reference.toml --release
 
 # CI runs this; each stage prints its time and the core count
 test:

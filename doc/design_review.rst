@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work started (rows R1 to R12). Rows P1 to P10 were found while drawing the first cells and in a review of the plan change that followed, and rows S1 to S4 come from a second reading of the plan. The plan changed after S1 to S4, and one fresh reviewer then read the whole changed plan, looking for faults between the changed parts and the rest, with short schematic DC sweeps of the threshold gate in ngspice. Rows V1 to V5 come from that review. Rows D1 to D8 were found while building the retargeter and the first dense cells, and rows C1 to C5 while building the characteriser. Row D9 comes from retargeting tall cells new to the project, rows X1 to X4 from the review of the plan change that followed it, and rows D10 to D14 from building that change. One fresh reviewer then went through the placement step that D10 added, and rows T1 to T8 come from that review. Rows C6 to C11 come from a review of the landed characteriser and from its first runs on kit cells with side inputs. D1 changed the plan, and one fresh reviewer went through the change before it was built, with Magic and the KLayout deck on small arrays of the dense cells; D2 to D4 come from that review. Each row keeps the failing case, its fix and the test or run that covers it.
+The plan was reviewed before design work started (rows R1 to R12). Rows P1 to P10 were found while drawing the first cells and in a review of the plan change that followed, and rows S1 to S4 come from a second reading of the plan. The plan changed after S1 to S4, and one fresh reviewer then read the whole changed plan, looking for faults between the changed parts and the rest, with short schematic DC sweeps of the threshold gate in ngspice. Rows V1 to V5 come from that review. Rows D1 to D8 were found while building the retargeter and the first dense cells, and rows C1 to C5 while building the characteriser. Row D9 comes from retargeting tall cells new to the project, rows X1 to X4 from the review of the plan change that followed it, and rows D10 to D14 from building that change. One fresh reviewer then went through the placement step that D10 added, and rows T1 to T8 come from that review. Rows C6 to C11 come from a review of the landed characteriser and from its first runs on kit cells with side inputs. Row W5 comes from the review of the plan before the threshold-gate work, and rows L1 to L4 from a review of the landed main at f71cf18 (its open-items list and the retargeter's messages) and from running the retargeter outside the project as a new user would. D1 changed the plan, and one fresh reviewer went through the change before it was built, with Magic and the KLayout deck on small arrays of the dense cells; D2 to D4 come from that review. Each row keeps the failing case, its fix and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -170,7 +170,7 @@ The plan was reviewed before design work started (rows R1 to R12). Rows P1 to P1
    * - D1
      - high
      - The dense template split nsdm and psdm exactly at the nwell edge (1.19 um). A tap needs psdm over its p-tie below that edge and nsdm over its n-tie above it, so beside a row cell its psdm meets the row cell's psdm corner to corner. Check drc and abutment of ``signoff run signoff/fr238.toml`` failed with psdm.1 and nsdm.1 (0.38 um) at the side edges, and the compactor, given the implants of the row cells beside the tap, found the tap 0.08 um over.
-     - The dense row keeps a band with no implant, as the kit's rows do: nsdm up to 1.02 um and psdm from 1.24 um, with the nwell edge still at 1.19 um. No device loses width (ndiff stays at or under 0.85 um and pdiff at or over 1.37 um), and the poly contact may now reach 1.13 um (R7). The compactor places each cell against the wells and implants of a row cell on each side.
+     - The dense row keeps a band with no implant, as the kit's rows do: nsdm up to 1.02 um and psdm from 1.24 um, with the nwell edge still at 1.19 um. No device loses width (ndiff stays at or under 0.85 um and pdiff at or over 1.37 um), and the poly contact may now reach 1.13 um (R7). The compactor places each cell against the wells and implants of a row cell on each side. The specification still puts the split at 1.19 um. A scratch study on f71cf18 drew taps under that split. A one-site tap failed Magic's licon.7 and nsd.10b/psd.10b, or, with no implant past the rails, nsdm and psdm width where taps of adjoining rows stand one site apart diagonally, a placement that the sign-off array does not make. A two-site tap (0.92 um) with confined implants passed both decks, the implant check and such arrays, at 0.46 um more per tap (about 3% of a row at a 14 um tap distance). The band costs no cell any device width and gives a poly contact 0.05 um more room, so the design keeps it, and signoff/pending lists the specification's split as not met (spec:template:implant_split), which holds back ``make release`` (W5).
      - Check drc and abutment of ``signoff run signoff/fr238.toml`` pass on fr238__inv_1 and fr238__tap_1. Unit test compact-implants.
    * - D2
      - medium
@@ -357,3 +357,28 @@ The plan was reviewed before design work started (rows R1 to R12). Rows P1 to P1
      - Our Liberty files had no slew limit, so OpenSTA's limit was undefined. The plan (fashrink architecture, section Routed blocks) reports that a preview of the block flow then failed in its resize stage once in five runs.
      - Each file sets default_max_transition at the largest characterised slew. An input whose arcs end at a smaller slew gets that slew as its own max_transition. The limit sits on inputs, not outputs, because the tables' first index is the slew at the arc's input, and a limit there keeps a flow inside them. Our own libraries need no pin limit yet, because inv_1 is their only cell with arcs, while the kit reference's tt_025C_1v80 file puts one on the inputs of inv_1, mux2_1 and maj3_1.
      - Unit tests char-liberty-slew-* and char-liberty-no-arc in tests/char.test (two cells of unequal slew range in both orders, equal ends, a tap cell, garbled slews), char-liberty-committed-limits (every committed file's limit is its largest table slew), verilog-slew-limits in tests/verilog.test, and check liberty of every configuration.
+   * - W5
+     - medium
+     - Rows whose key names no configuration ('deck:', 'plan:', 'spec:') are never read by ``signoff``, so they would not hold back ``signoff run --release``, and nothing else stopped a release while they stood.
+     - ``make release`` runs scripts/release_gate.tcl first, which refuses while signoff/pending holds any row other than comments and blank lines and names each row's key. Only then does it build, run the implant check and run every configuration with ``--release``.
+     - tests/release.test runs ``make -n release`` (the gate line runs, the rest is printed) on a list of one row (refused and named), of comments and blank lines only (all five ``signoff run --release`` lines follow), of one indented row (refused), on a missing list (refused) and on the project's own list (refused, naming spec:template:implant_split).
+   * - L1
+     - low
+     - A legal tall cell with a 0.55 um nfet under its poly contact (contact 0.19 um above the diffusion, poly end 0.105 um from the VGND edge) was refused as 0.015 um over along poly.2/2, poly.8, W, licon.14, licon.1 and licon.9. The refusal was right, but it named neither the limit nor what would fit.
+     - Where the overflowing chain runs through exactly one device's W and a licon.14, the message adds the widest device that fits along it (its W less the overflow, 0.535 um for an nfet under a poly contact in fr238) and what would fit, the contact moved off the finger in x or a narrower device.
+     - Unit test contact-nfet-advice on tests/cases/nfet_under_contact.tcl, and device-advice-over and device-advice-none in tests/compact.test on chains given directly (a device over its contact, a chain with no contact, a chain with two devices).
+   * - L2
+     - medium
+     - The specification puts the dense implant split at 1.19 um, and the dense row keeps the band of D1, but signoff/pending did not list the split as not met, and the README called the change one to the plan.
+     - signoff/pending holds spec:template:implant_split with the reason and the two-site tap's cost (D1), and the README says that the band departs from the specification.
+     - Unit test release-project, in which ``make release`` refuses and names that row.
+   * - L3
+     - low
+     - ``package require fashrink`` fails in a user's own Magic session unless the repository is on auto_path, and the README did not say so. Running the lines as a new user would also showed that a second ``fashrink::retarget`` in one session failed ("label VPWR is not a port"), because the scratch cell of the first call stayed in memory, that a ``-report`` in a new folder failed, that ``-template fr272`` failed with a Tcl dictionary error, and that the usage message showed ``-template`` as required.
+     - The README's section on using fashrink outside the project gives the lines and a table of the options. The scratch cell is deleted after each read, a report's folder is made, a template with no pin grid is refused by name, and the usage message shows ``-template`` as optional.
+     - tests/outside.test runs the README's own lines in Magic with the kit's rc file on a copy of inv_1 outside the repository (outside-readme), without the auto_path line (outside-no-path, which must fail), with tap_1 and inv_1 again in the same session (outside-two-cells), with a report in a new folder (outside-report-folder) and with the tall template as the target (outside-tall-target).
+   * - L4
+     - low
+     - The unit test runner counted a listed miss that a ``-match`` filter skipped as a listed miss that passes, so ``tclsh tests/all.tcl -match PATTERN`` failed whenever the pattern left out compact-far-pair-port.
+     - listed_miss in tests/common.tcl leaves a skipped test out of both lists.
+     - Runs of ``tclsh tests/all.tcl -file compact.test -match contact-*`` (contact tests passed, no listed miss reported) and ``-match compact-far-pair-port`` (one listed miss). No unit test runs the runner itself.

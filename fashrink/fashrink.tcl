@@ -50,6 +50,10 @@ proc fashrink::read_source {script cell folder} {
         select top cell
         save $cell
     } finally {
+        # a scratch cell left in memory would take the next source's paint and labels
+        if {$cell in [cellname list allcells]} {
+            cellname delete $cell
+        }
         cd $here
     }
     set mag [parse_mag [file join $folder $cell.mag]]
@@ -336,7 +340,7 @@ proc fashrink::retarget {source args} {
     set options [dict create -template fr238 -from fr272 -out "" -cell "" \
         -templates [file join [file dirname $home] templates] -report ""]
     if {[llength $args] % 2 != 0} {
-        error "usage: fashrink::retarget SOURCE -template NAME -out FILE ?-from NAME? ?-cell NAME? ?-templates DIR? ?-report FILE?"
+        error "usage: fashrink::retarget SOURCE -out FILE ?-template NAME? ?-from NAME? ?-cell NAME? ?-templates DIR? ?-report FILE?"
     }
     foreach {name value} $args {
         if {![dict exists $options $name]} {
@@ -360,18 +364,20 @@ proc fashrink::retarget {source args} {
     if {[catch {run $source $cell $options} result]} {
         error "fashrink: $cell: $result"
     }
-    set text [dict get $result script]
-    set summary [dict get $result report]
-    set temporary $out.tmp
-    file mkdir [file dirname [file normalize $out]]
-    set handle [open $temporary w]
-    puts -nonewline $handle $text
-    close $handle
-    set handle [open $report.tmp w]
-    puts -nonewline $handle $summary
-    close $handle
-    file rename -force $report.tmp $report
-    file rename -force $temporary $out
+    # the report goes in place first, so a run that stops between the two leaves no script
+    try {
+        foreach {path key} [list $out script $report report] {
+            file mkdir [file dirname [file normalize $path]]
+            set handle [open $path.tmp w]
+            puts -nonewline $handle [dict get $result $key]
+            close $handle
+        }
+        file rename -force $report.tmp $report
+        file rename -force $out.tmp $out
+    } on error {message failure} {
+        file delete $out.tmp $report.tmp
+        return -options $failure $message
+    }
     set time [expr {[::tcl::clock::milliseconds] - $start}]
     puts "fashrink: $cell retargeted to [dict get $options -template] in $time ms"
     return $out
@@ -381,6 +387,11 @@ proc fashrink::run {source cell options} {
     set folder [dict get $options -templates]
     set from [template [dict get $options -from] $folder]
     set to [template [dict get $options -template] $folder]
+    foreach key {pin_x pin_rows} {
+        if {![dict exists $to $key]} {
+            error "template [dict get $to name] has no pin grid ($key), so no cell can be retargeted to it"
+        }
+    }
 
     close [file tempfile scratch]
     file delete $scratch
@@ -410,8 +421,14 @@ proc fashrink::run {source cell options} {
     set neighbours [neighbours $from $width]
     if {[catch {fashrink::compact::solve $from $to [concat $tiles $hints $neighbours] $labels $commands} solved]} {
         if {[lindex $solved 0] eq "overflow"} {
-            lassign [fashrink::compact::chain_text [lindex $solved 1]] total text
-            error "does not fit the [dict get $to name] row, [um $total] um over along this chain:\n$text"
+            set chain [lindex $solved 1]
+            lassign [fashrink::compact::chain_text $chain] total text
+            set message "does not fit the [dict get $to name] row, [um $total] um over along this chain:\n$text"
+            set advice [device_advice $chain $total [dict get $to name]]
+            if {$advice ne ""} {
+                append message \n$advice
+            }
+            error $message
         }
         error $solved
     }
@@ -428,6 +445,32 @@ proc fashrink::run {source cell options} {
         script [write $source $to $width $commands [dict get $mag text] $hints $labels $stubs $properties] \
         tiles [tile_script $source $to $width $mapped $hints $labels $stubs $properties] \
         report [report $source $cell $to $moves $binding]
+}
+
+# what would fit where an overflowing chain runs through one device's W and its poly contact
+proc fashrink::device_advice {chain over row} {
+    set names [dict create scnmos {An nfet} scpmos {A pfet}]
+    set devices {}
+    set contact -1
+    set index 0
+    foreach edge $chain {
+        lassign $edge from to weight rule where
+        if {$rule eq "W"} {
+            lappend devices [list $index $weight [lindex $where 0] [lrange $where 1 end]]
+        } elseif {$rule eq "licon.14"} {
+            set contact $index
+        }
+        incr index
+    }
+    if {[llength $devices] != 1 || $contact < 0} {
+        return ""
+    }
+    lassign [lindex $devices 0] at width type place
+    lassign [dict get $names $type] article name
+    set fit [um [expr {$width - $over}]]
+    set side [expr {$contact > $at ? "under" : "over"}]
+    return "$article $name $side a poly contact fits the $row row up to $fit um, and the $name $place is\
+        [um $width] um. Move the poly contact off the finger in x, or narrow the $name to $fit um or less."
 }
 
 # the wells and implants of a row cell on each side, which the compactor keeps the rules against

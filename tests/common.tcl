@@ -52,8 +52,12 @@ proc run {args} {
 # come off the list.
 proc listed_miss {name description args} {
     set failed $::tcltest::numTests(Failed)
+    set skipped $::tcltest::numTests(Skipped)
     set current $::tcltest::currentFailure
     uplevel 1 [list tcltest::test $name $description {*}$args]
+    if {$::tcltest::numTests(Skipped) > $skipped} {
+        return
+    }
     if {$::tcltest::numTests(Failed) > $failed} {
         incr ::tcltest::numTests(Failed) -1
         set ::tcltest::currentFailure $current

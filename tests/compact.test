@@ -132,6 +132,33 @@ test contact-nfet-over {an nfet of 0.54 um under its poly contact does not fit} 
         [regexp {licon.9 } $errors] [regexp {licon.14 } $errors] $left
 } -result {1 1 1 1 {}}
 
+# The refusal names the limit of an nfet under a poly contact and what would fit.
+test contact-nfet-advice {an nfet of 0.55 um under its poly contact is refused with its limit} -body {
+    lassign [retarget $cases/nfet_under_contact.tcl] status errors script left
+    list $status [regexp {does not fit the fr238 row, 0.015 um over} $errors] \
+        [string match "*\nAn nfet under a poly contact fits the fr238 row up to 0.535 um, and the nfet at\
+        x 0.385 is 0.550 um. Move the poly contact off the finger in x, or narrow the nfet to 0.535 um\
+        or less.*" $errors] $left
+} -result {1 1 1 {}}
+
+# chains as the solver returns them: from, to, weight, rule, where
+set device_chain {
+    {=0 k:21 21 poly.2/2 {poly above the VGND edge at x 0.385}}
+    {k:47 k:157 110 W {scnmos at x 0.385}}
+    {k:157 k:195 38 licon.14 {diff below polycon at x 0.315 and 0.375}}
+    {k:229 =248 22 licon.9 {polycon below psdm at x 0.335 and 0.375}}
+}
+test device-advice-over {a device above its poly contact is named as over it} -body {
+    fashrink::device_advice [list {k:200 k:234 34 licon.14 {polycon below diff}} \
+        {k:234 k:400 166 W {scpmos at x 0.5}}] 10 fr238
+} -result {A pfet over a poly contact fits the fr238 row up to 0.780 um, and the pfet at x 0.5 is 0.830 um. Move the poly contact off the finger in x, or narrow the pfet to 0.780 um or less.}
+
+test device-advice-none {advice only with exactly one device and a poly contact on the chain} -body {
+    list [fashrink::device_advice [lreplace $device_chain 2 2] 3 fr238] \
+        [fashrink::device_advice [linsert $device_chain 0 {k:0 k:9 9 W {scpmos at x 1}}] 3 fr238] \
+        [fashrink::device_advice $device_chain 3 fr238]
+} -result {{} {} {An nfet under a poly contact fits the fr238 row up to 0.535 um, and the nfet at x 0.385 is 0.550 um. Move the poly contact off the finger in x, or narrow the nfet to 0.535 um or less.}}
+
 # FOLD WINDOWS
 test fold-window-nfet {an nfet inside the window with no fold is refused and says so} -body {
     lassign [retarget $cases/finger.tcl type scnmos finger 140] status errors

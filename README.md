@@ -17,6 +17,8 @@ The characterisation of the kit's full adder for the kit reference takes most of
 
 `bash .ci/run` installs what CI needs and then runs `make test`. `make dense` retargets the cells and builds everything that sign-off reads of the dense library, and prints each cell's retarget time. `make char` writes the Liberty files (build/lib/) and the timed Verilog (build/verilog/). After a layout change, `make views` copies the rebuilt LEF of both libraries and the dense scripts over the committed files, and then the Liberty and timed Verilog made from them. `make area` writes doc/area.md from the committed LEF. doc/ci_budget.md keeps the stage times of a measured CI run on 8 and on 2 cores.
 
+`make release` cuts a release. It refuses while signoff/pending holds any row at all and names each row, because `signoff` reads only the rows named after a configuration. Only with an empty list does it build the libraries, run the implant check and run every configuration with `signoff run --release`.
+
 A unit test that fails for a known reason is a listed miss. It still runs, and its failure is printed apart and does not fail CI. Each one has a row miss:NAME in signoff/pending with what was seen, and one that starts to pass fails the suite until it comes off the list.
 
 ## Tools
@@ -67,11 +69,32 @@ Cell scripts use Magic internal units of 5 nm (magscale 1 2), so the tall row is
 
 ## The retarget step
 
-`package require fashrink` loads the retargeter into Magic, and `fashrink::retarget SOURCE -template fr238 -out FILE` writes the dense script and a short report beside it (FILE with the extension .report: folds, the binding constraint chain and the pins moved, each from its place in the source). magic/retarget.tcl runs it in batch mode for the Makefile. It reads the source script into a scratch cell, checks it against the tall template, compacts the y coordinates with longest paths over the rule table, moves each signal pin to the site grid, and writes the script through a temporary file, so a failed run leaves no output. A cell that does not fit stops with the chain of rules that overflows. The fold step is not built yet, so a finger wider than the dense maximum (nfet 0.615 um, pfet 0.775 um) is refused, and the message says whether a legal fold exists. A pin stub grows straight from a grid point, so a pin's li1 should cover a grid column (x = 0.23 + 0.46 i um).
+`package require fashrink` loads the retargeter into Magic, and `fashrink::retarget SOURCE -template fr238 -out FILE` writes the dense script and a short report beside it (FILE with the extension .report: folds, the binding constraint chain and the pins moved, each from its place in the source). magic/retarget.tcl runs it in batch mode for the Makefile. It reads the source script into a scratch cell, checks it against the tall template, compacts the y coordinates with longest paths over the rule table, moves each signal pin to the site grid, and writes the script through a temporary file, so a failed run leaves no output. A cell that does not fit stops with the chain of rules that overflows. Where that chain runs through one device and its poly contact, the message also gives the widest device that fits there and what would fit, for example 0.535 um for an nfet under a poly contact in fr238, with the contact moved off the finger in x or a narrower device. The fold step is not built yet, so a finger wider than the dense maximum (nfet 0.615 um, pfet 0.775 um) is refused, and the message says whether a legal fold exists. A pin stub grows straight from a grid point, so a pin's li1 should cover a grid column (x = 0.23 + 0.46 i um).
 
 Compaction gives each shape's edges their own variables and keeps the source's order of two edges only where the shapes are related: on one layer, or on two layers that a spacing or enclosure rule of the table joins, and no farther apart in x than that rule. A li1 strap may therefore pass over a diffusion or beside a contact column beyond li.3, and a label stays between the edges of its own layer's shapes under it. The n side is placed low and the p side high. Then each of the cell's own coordinates that bounds shapes only from below on the n side moves to its highest legal place with every other coordinate held, and after it each that bounds shapes only from above on the p side moves to its lowest, so that a shape does not stretch toward whatever would stop it. A box edge of the source that meets no edge of the compacted tiles (inside a shape drawn in several boxes, or the edge of an erase) is placed so that its box covers all that the others allow. Each label goes last, to its place in the source mapped into the tile of its layer under it, within the range that the placed shapes leave it.
 
 The dense script keeps its source's shape. Each paint of the source becomes one box and paint, in the source's order and under its section comments, with its y coordinates mapped through the variables of the shape it draws, and loops unrolled. Pin stubs come in a section of their own, and the mask hints are mapped to the template's lines. A designer can therefore diff a dense script against its source. The unit test write-CELL (tests/write.test) builds each dense cell both from this script and from the compacted tiles, one box each, and finds no difference between the two GDS files with tests/gds_xor.py (a KLayout XOR), and write-planted shows that a paint moved by 5 nm does make one.
+
+## Using fashrink outside the project
+
+fashrink needs the sky130A technology in Magic, so Magic is opened with the kit's rc file, as in `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc`. The lines below can then be typed at its prompt or given in a script file after that command. Without the rc file, and with no .magicrc of the user's, Magic loads its minimum technology and the retarget stops at the first layer of the source (unknown layer 'metal1'). Tcl finds the package only when the repository's folder is on auto_path, and otherwise `package require fashrink` fails with "can't find package fashrink". With REPO standing for the repository's folder and a copy of cells/inv_1/inv_1.tcl in the current folder, these lines write inv_1_dense.tcl and inv_1_dense.report there:
+
+```tcl
+lappend auto_path REPO
+package require fashrink
+fashrink::retarget inv_1.tcl -template fr238 -out inv_1_dense.tcl
+```
+
+| option | default | meaning |
+|---|---|---|
+| -template | fr238 | the template of the row that the cell is retargeted to, which must have a pin grid (fr238 has one, fr272 has none) |
+| -out | none, it must be given | the dense script to write (its folder is made if missing) |
+| -from | fr272 | the template of the row that the source is drawn for, which the source is checked against |
+| -cell | the source's file name without its extension | the cell's name in the report, the printed time and the error messages |
+| -templates | the repository's templates/ | the folder that holds each template as NAME.tcl |
+| -report | the -out file with the extension .report | the report to write (its folder is made if missing) |
+
+fashrink::retarget writes the dense script and the report, which gives the folds, the binding constraint chain and the pins moved. It returns the path of the dense script and prints its time (fashrink: inv_1 retargeted to fr238 in 430 ms). A source that cannot be retargeted writes neither file, and the Tcl error names the cell (fashrink: inv_1: the script sets no FIXED_BBOX). Note that Magic in batch mode exits with status 0 after such an error (see Magic in batch mode below), so a script run that way should catch it. One Magic session can retarget several cells in turn.
 
 ## Characterisation
 
@@ -95,4 +118,4 @@ Every sky130_fd_sc_hd cell carries hvtp over its full width from y = 1.25 um to 
 
 The plan places the n side low and the p side high and stops there. With order kept only between related shapes, that stretched shapes toward whatever rule stopped them (a 0.25 um li1 pad came out 0.81 um tall), so the compactor then moves such coordinates back, places the box edges that meet no tile edge, and places each label at its mapped source place, as the retarget step above describes. The design review keeps this as findings D10 and T1 to T7.
 
-The dense row does not split its implants at the nwell edge as the plan gave it. It keeps a band with no implant, as the kit's rows do, with nsdm up to 1.02 um and psdm from 1.24 um, because a tap's own implants must keep 0.38 um from those of the row cells beside it. The poly contact may then reach 1.13 um, and an nfet under it 0.535 um. tap_1 has one contact in each tie, because two stacked n-tie contacts do not fit the dense row. The deck that `signoff` runs lacks licon.9, nsd.7 and psd.7 against mask-hint implants, so the rule table holds them and scripts/implant_check.py checks each built dense cell in `make check-implants`, which `make test` runs. The implant_spacing fault of signoff/fr238.toml plants nsd.7 5 nm short in the rule table and must fail that check. The design review keeps this as findings D1 to D8.
+The dense row does not split its implants at the nwell edge (1.19 um) as the specification gives it. It keeps a band with no implant, as the kit's rows do, with nsdm up to 1.02 um and psdm from 1.24 um, because a tap's own implants must keep 0.38 um from those of the row cells beside it. A two-site tap (0.92 um) with confined implants would meet the specification's split at 0.46 um more per tap, about 3% of a row at a 14 um tap distance, so signoff/pending lists the split as not met (spec:template:implant_split) until the specification changes or that tap replaces the one-site tap. The poly contact may then reach 1.13 um, and an nfet under it 0.535 um. tap_1 has one contact in each tie, because two stacked n-tie contacts do not fit the dense row. The deck that `signoff` runs lacks licon.9, nsd.7 and psd.7 against mask-hint implants, so the rule table holds them and scripts/implant_check.py checks each built dense cell in `make check-implants`, which `make test` runs. The implant_spacing fault of signoff/fr238.toml plants nsd.7 5 nm short in the rule table and must fail that check. The design review keeps this as findings D1 to D8.
