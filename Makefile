@@ -8,7 +8,7 @@ MAGIC := scripts/magic_batch
 TCLSH ?= tclsh
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-CENTRAL_CELLS := inv_1 tap_1
+CENTRAL_CELLS := inv_1 tap_1 mux2_1
 TALL_CELLS := $(CENTRAL_CELLS)
 DENSE_CELLS := $(CENTRAL_CELLS)
 TALL := build/fr272
@@ -167,10 +167,10 @@ check-hvtp: tall
 check-implants: dense
 	$(PYTHON_EXE) scripts/implant_check.py $(foreach cell,$(DENSE_CELLS),$(DENSE)/gds/fr238__$(cell).gds)
 
-# the area report, from the committed LEF; make area copies it over doc/area.md
-build/doc/area.md: scripts/area.tcl $(wildcard lef/fr272/*.lef lef/fr238/*.lef)
+# the area report, from the committed LEF and the kit's; make area copies it over doc/area.md
+build/doc/area.md: scripts/area.tcl $(wildcard lef/fr272/*.lef lef/fr238/*.lef) $(KIT_LEF)
 	@mkdir -p $(@D)
-	$(TCLSH) scripts/area.tcl lef/fr272 lef/fr238 $@
+	$(TCLSH) scripts/area.tcl lef/fr272 lef/fr238 $(KIT_LEF) $@
 
 area: build/doc/area.md
 	cp build/doc/area.md doc/area.md

@@ -4,36 +4,54 @@ namespace eval ::char {
 }
 
 # NGSPICE
-proc char::simulate {folder deck} {
+# The deck runs as NAME.sp with its log in NAME.log.  A transient deck may let an operating
+# point fall back on ngspice's transient op (fallback 1), because its transients check that
+# the cell has settled before their first edge.
+proc char::simulate {folder deck {name char} {fallback 0}} {
     file mkdir $folder
     set file [open [file join $folder .spiceinit] w]
     puts $file "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10"
     close $file
-    set file [open [file join $folder char.sp] w]
+    set file [open [file join $folder $name.sp] w]
     puts -nonewline $file $deck
     close $file
 
     set here [pwd]
     cd $folder
     try {
-        set status [catch {exec ngspice -b char.sp > ngspice.log 2>@1} message]
+        set status [catch {exec ngspice -b $name.sp > $name.log 2>@1} message]
     } finally {
         cd $here
     }
-    set log [file join $folder ngspice.log]
+    set log [file join $folder $name.log]
     if {$status} {
         error "char: ngspice failed in $folder: [string range $message 0 200]"
     }
-    check_log $log
+    check_log $log $fallback
 }
 
-# ngspice goes on after many errors, so its log is read for them
-proc char::check_log {log} {
+# ngspice goes on after many errors, so its log is read for them.  With fallback, the
+# stepping warnings of an operating point pass where as many transient ops finished as started.
+proc char::check_log {log {fallback 0}} {
     set text [read_text $log "ngspice log"]
+    set started 0
+    set finished 0
     foreach line [split $text \n] {
-        if {[regexp -nocase {error|failed|too small|aborted|singular|no such vector|fatal} $line]} {
-            error "char: $log: [string trim $line]"
+        set line [string trim $line]
+        if {$fallback && [regexp {^Warning: (?:Dynamic gmin|True gmin|spice3 gmin|source) stepping failed$} $line]} {
+            continue
         }
+        if {$line eq "Note: Transient op started"} {
+            incr started
+        } elseif {$line eq "Note: Transient op finished successfully"} {
+            incr finished
+        }
+        if {[regexp -nocase {error|failed|too small|aborted|singular|no such vector|fatal} $line]} {
+            error "char: $log: $line"
+        }
+    }
+    if {$started != $finished} {
+        error "char: $log: $started transient ops started and $finished finished"
     }
     if {![string match "*ngspice*done*" $text]} {
         error "char: $log does not end as a finished ngspice run"
@@ -110,6 +128,16 @@ proc char::transient {path setup run vdd loads} {
     set start_rise [expr {$t_rise - 0.2 * $ramp}]
     set start_fall [expr {$t_fall - 0.2 * $ramp}]
     set windows [list rise $start_rise $start_fall fall $start_fall $end]
+
+    # before its first edge each copy must sit at its rail, however its operating point was found
+    set first [expr {$sense eq "positive" ? 0.0 : $vdd}]
+    for {set k 0} {$k < $copies} {incr k} {
+        set vout [dict get $data [string tolower v(out${k}_$output)]]
+        set before [value_at $times $vout $start_rise]
+        if {abs($before - $first) > $settled * $vdd} {
+            error "char: $path: copy $k of $output is at $before V before its first edge, not settled"
+        }
+    }
 
     set edges {}
     foreach {in_edge t0 t1} $windows {

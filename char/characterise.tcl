@@ -19,20 +19,25 @@ proc char::characterise {args} {
             dict set points $key [dict get $options $key]
         }
     }
-    set setup [deck cell [dict get $options cell] netlist [dict get $options netlist] \
+    set circuit [list cell [dict get $options cell] netlist [dict get $options netlist] \
         corner $corner_name record $record {*}$points]
+    set leakage [deck {*}$circuit part leakage]
+    set setup [deck {*}$circuit]
     file delete -force $folder
-    simulate $folder [dict get $setup text]
-    analyse $folder $setup $record [dict get $options cell] $corner_name
+    simulate $folder [dict get $leakage text] leak
+    if {[llength [dict get $setup runs]] > 0} {
+        simulate $folder [dict get $setup text] char 1
+    }
+    analyse $folder $setup $leakage $record [dict get $options cell] $corner_name
 }
 
-proc char::analyse {folder setup record cell corner_name} {
+proc char::analyse {folder setup leakage record cell corner_name} {
     set loads [dict get $setup loads]
     set count [dict get $setup points]
     set corner [corner $corner_name]
     set vdd [dict get $corner vdd]
     set result [dict create cell $cell corner $corner_name vdd $vdd temp [dict get $corner temp] \
-        loads $loads leakage [leakage $folder $setup $vdd] pins {} arcs {}]
+        loads $loads leakage [char::leakage $folder $leakage $vdd] pins {} arcs {}]
 
     # every side state of every arc, by input, output and slew
     set measured {}

@@ -11,6 +11,9 @@ namespace eval ::char {
     variable models /opt/pdk/sky130A/libs.tech/combined
     # junction conductance (S); signoff's [spice] options must give the same
     variable gmin 1e-21
+    # Newton iterations of an operating point; at ss -40 C 0.4 V the floating stack nodes of
+    # mux2_1 converge only after tens of thousands
+    variable dc_iterations 1000000
 }
 
 # MODELS
@@ -60,17 +63,19 @@ proc char::subckt_ports {netlist cell} {
 }
 
 # DECK
-# One deck runs one cell at one corner.  Each copy of the cell has its own load and its
-# own VPWR and VPB sources, so that one transient fills a row of every table.  Each input
-# is a ramp source set by parameters: lo_P is its level before the first edge (0 or 1)
-# and mv_P is 1 if it moves.  The first transient only estimates the delay, and the
-# slews and windows of the rest follow from it.
+# Two decks run one cell at one corner.  The transient deck gives each copy of the cell its
+# own load and its own VPWR and VPB sources, so that one transient fills a row of every
+# table.  Each input is a ramp source set by parameters: lo_P is its level before the first
+# edge (0 or 1) and mv_P is 1 if it moves.  The first transient only estimates the delay,
+# and the slews and windows of the rest follow from it.  The leakage deck (part leakage)
+# holds one copy and an operating point for each input state, because five copies of a cell
+# with floating stack nodes need far more iterations than one.
 proc char::deck {args} {
     variable middle
     variable slew_factors
     variable settle
     variable resolution
-    set options [dict create loads $char::loads slews {} {*}$args]
+    set options [dict create loads $char::loads slews {} part transients {*}$args]
     foreach key {cell netlist corner record} {
         if {![dict exists $options $key]} {
             error "char: deck needs -$key"
@@ -98,12 +103,20 @@ proc char::deck {args} {
     if {[llength $loads] <= $middle} {
         error "char: [llength $loads] loads are too few"
     }
-    set copies [expr {[llength $outputs] > 0 ? [llength $loads] : 1}]
+    set part [dict get $options part]
+    if {$part ni {transients leakage}} {
+        error "char: no deck part $part"
+    }
+    set copies [expr {[llength $outputs] > 0 && $part eq "transients" ? [llength $loads] : 1}]
 
     set lines [list "* char $cell at [dict get $options corner]"]
     lappend lines {*}[model_lines [dict get $corner process]]
-    lappend lines ".option seed=1 gmin=$char::gmin method=gear reltol=1e-4\
+    set option ".option seed=1 gmin=$char::gmin method=gear reltol=1e-4\
         abstol=[dict get $corner abstol] chgtol=1e-18"
+    if {$part eq "leakage"} {
+        append option " itl1=$char::dc_iterations"
+    }
+    lappend lines $option
     lappend lines ".temp [dict get $corner temp]"
     lappend lines ".param vdd=$vdd ramp=1e-12 lead=1e-12 half=1e-9"
     foreach pin $inputs {
@@ -166,27 +179,34 @@ proc char::deck {args} {
 
     # leakage in every input state
     set leakage {}
-    foreach state [states $inputs] {
-        set name leak[llength $leakage]
-        foreach pin $inputs {
-            lappend lines "alterparam lo_$pin = [dict get $state $pin]" "alterparam mv_$pin = 0"
+    if {$part eq "leakage"} {
+        foreach state [states $inputs] {
+            set name leak[llength $leakage]
+            foreach pin $inputs {
+                lappend lines "alterparam lo_$pin = [dict get $state $pin]" "alterparam mv_$pin = 0"
+            }
+            lappend lines reset op "wrdata $name.txt $saves" "destroy all"
+            lappend leakage [list $name $state]
         }
-        lappend lines reset op "wrdata $name.txt $saves" "destroy all"
-        lappend leakage [list $name $state]
     }
 
     # arcs, each side state with the first delay estimate before it
+    # At the 0.4 V corners an operating point that does not converge falls back on ngspice's
+    # transient op, which leaves the cell unsettled, so each transient there holds its start
+    # state for hold estimated delays before its first edge.
     set runs {}
-    set arcs [arcs $record]
+    set arcs [expr {$part eq "transients" ? [arcs $record] : {}}]
+    set hold [dict get $corner hold]
     if {[llength $arcs] > 0} {
         set scale [dict get $corner scale]
         lassign [lindex $arcs 0] input output sides
         lassign [lindex $sides 0] side sense
         lappend lines {*}[drive $inputs $input $side]
         set ramp [expr {$scale / 10.0}]
+        set lead [expr {$ramp + $hold * $scale}]
         set half [expr {400.0 * $scale}]
-        lappend lines "alterparam ramp = $ramp" "alterparam lead = $ramp" "alterparam half = $half" \
-            reset "tran [expr {$scale / 50.0}] [expr {$ramp + 2.0 * $half}] 0 [expr {$scale / 20.0}]"
+        lappend lines "alterparam ramp = $ramp" "alterparam lead = $lead" "alterparam half = $half" \
+            reset "tran [expr {$scale / 50.0}] [expr {$lead + 2.0 * $half}] 0 [expr {$scale / 20.0}]"
         set out_first [expr {$sense eq "positive" ? "rise" : "fall"}]
         set out_second [expr {$sense eq "positive" ? "fall" : "rise"}]
         set level [expr {0.5 * $vdd}]
@@ -205,9 +225,10 @@ proc char::deck {args} {
                     set name run[llength $runs]
                     lappend lines "let unit = \$unit" "let ramp = [lindex $points $point] / 0.6" \
                         "let half = ramp + unit * $settle" \
+                        "let lead = ramp + unit * $hold" \
                         "let tstep = unit / $resolution" \
-                        "let tstop = ramp + 2 * half" \
-                        "alterparam ramp = \$&ramp" "alterparam lead = \$&ramp" "alterparam half = \$&half" \
+                        "let tstop = lead + 2 * half" \
+                        "alterparam ramp = \$&ramp" "alterparam lead = \$&lead" "alterparam half = \$&half" \
                         reset "tran \$&tstep \$&tstop 0 \$&tstep" "wrdata $name.txt $saves" "destroy all"
                     lappend runs [list $name $input $output $side $sense $point]
                 }

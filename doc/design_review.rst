@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work started (rows R1 to R12). Rows P1 to P10 were found while drawing the first cells and in a review of the plan change that followed, and rows S1 to S4 come from a second reading of the plan. The plan changed after S1 to S4, and one fresh reviewer then read the whole changed plan, looking for faults between the changed parts and the rest, with short schematic DC sweeps of the threshold gate in ngspice. Rows V1 to V5 come from that review. Rows D1 to D8 were found while building the retargeter and the first dense cells, and rows C1 to C5 while building the characteriser. Row D9 comes from retargeting tall cells new to the project, rows X1 to X4 from the review of the plan change that followed it, and rows D10 to D14 from building that change. One fresh reviewer then went through the placement step that D10 added, and rows T1 to T8 come from that review. Rows C6 to C11 come from a review of the landed characteriser and from its first runs on kit cells with side inputs. Row W5 comes from the review of the plan before the threshold-gate work, and rows L1 to L4 from a review of the landed main at f71cf18 (its open-items list and the retargeter's messages) and from running the retargeter outside the project as a new user would. D1 changed the plan, and one fresh reviewer went through the change before it was built, with Magic and the KLayout deck on small arrays of the dense cells; D2 to D4 come from that review. Each row keeps the failing case, its fix and the test or run that covers it.
+The plan was reviewed before design work started (rows R1 to R12). Rows P1 to P10 were found while drawing the first cells and in a review of the plan change that followed, and rows S1 to S4 come from a second reading of the plan. The plan changed after S1 to S4, and one fresh reviewer then read the whole changed plan, looking for faults between the changed parts and the rest, with short schematic DC sweeps of the threshold gate in ngspice. Rows V1 to V5 come from that review. Rows D1 to D8 were found while building the retargeter and the first dense cells, and rows C1 to C5 while building the characteriser. Row D9 comes from retargeting tall cells new to the project, rows X1 to X4 from the review of the plan change that followed it, and rows D10 to D14 from building that change. One fresh reviewer then went through the placement step that D10 added, and rows T1 to T8 come from that review. Rows C6 to C11 come from a review of the landed characteriser and from its first runs on kit cells with side inputs. Rows M1 to M4 and C12 to C13 were found while building mux2_1. Row W5 comes from the review of the plan before the threshold-gate work, and rows L1 to L4 from a review of the landed main at f71cf18 (its open-items list and the retargeter's messages) and from running the retargeter outside the project as a new user would. D1 changed the plan, and one fresh reviewer went through the change before it was built, with Magic and the KLayout deck on small arrays of the dense cells; D2 to D4 come from that review. Each row keeps the failing case, its fix and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -341,7 +341,7 @@ The plan was reviewed before design work started (rows R1 to R12). Rows P1 to P1
      - medium
      - With the input low at ss_n40C_0v40, inv_1's off nfet carries 4.7e-19 A. ngspice rounds its supply branch currents there to about 1e-18 A (the printed currents were multiples of 2^-59 A, or of 2^-62 A with KLU), so our Liberty gives 7.6e-7 pW and signoff's operating point 1.3e-6 pW (fr238), both rounding, where the device gives 1.9e-7 pW. In scratch runs of the characteriser's deck, a gmin down to 1e-24 S, tolerances down to reltol 1e-9 and abstol 1e-22 A, the KLU solver in place of Sparse and a multiplier m on the cell's instances (which ngspice ignored) left the currents at such multiples. The on device's own drain current is rounded as much, so only the off device's current is exact.
      - None yet. The figure stays not met, and check arcs of that leakage state fails in fr238 and fr272, each listed in signoff/pending. A figure under the rounding would need the currents of the off devices, found for each input state, in place of the supply branches.
-     - Listed miss leakage-device-low in tests/leakage.test (the Liberty figure is 4.1 times VDD times the off nfet's drain current), with leakage-device-low-read, which must pass, so that a failed simulation is no listed miss, and check arcs of ``signoff run signoff/fr238.toml`` and fr272.toml.
+     - Listed miss leakage-device-low in tests/leakage.test (the Liberty figure was 4.1 times VDD times the off nfet's drain current, and is 4.15 times since the one-copy leakage run of C12), with leakage-device-low-read, which must pass, so that a failed simulation is no listed miss, and check arcs of ``signoff run signoff/fr238.toml`` and fr272.toml.
    * - C9
      - medium
      - The first runs on kit cells with side inputs (mux2_1, maj3_1, fa_1) stopped at tt_025C_1v80 with "timestep too small; initial timepoint" on a side input's source, because the absolute current tolerance of 1e-16 A is far below what a 1.8 V transient resolves. No cell of ours had a side input before.
@@ -382,3 +382,33 @@ The plan was reviewed before design work started (rows R1 to R12). Rows P1 to P1
      - The unit test runner counted a listed miss that a ``-match`` filter skipped as a listed miss that passes, so ``tclsh tests/all.tcl -match PATTERN`` failed whenever the pattern left out compact-far-pair-port.
      - listed_miss in tests/common.tcl leaves a skipped test out of both lists.
      - Runs of ``tclsh tests/all.tcl -file compact.test -match contact-*`` (contact tests passed, no listed miss reported) and ``-match compact-far-pair-port`` (one listed miss). No unit test runs the runner itself.
+   * - M1
+     - high
+     - The first tall mux2_1 ran S in metal1 straight across the li1 pad of A0, and M in metal1 0.045 um from the li1 of X, in both libraries. A router that drops a via on a pin could not reach A0 at all and could reach X only at one end, while drc, lvs and abutment all passed.
+     - S runs in metal1 over the p side and M under the n side, each at least 0.245 um from the A0, A1 and X li1 in the dense LEF, so that a via can land on every signal pin.
+     - The committed LEF of fr272__mux2_1 and fr238__mux2_1 were read for metal1 beside each signal pin. No check of our own judges pin access, and the routed blocks (plan:block:ripple_fr272 and plan:block:ripple_fr238) will be the first to.
+   * - M2
+     - medium
+     - mux2_1 is 9 sites wide (4.14 um, the kit's width), not 8. In the dense row every poly contact over a diffusion must lie in one 0.225 um band (0.905 to 1.13 um), and the cell needs seven: A0, A1 and S, M at the output inverter, and three at the crossing of S and SB.
+     - None. The 8-site form needs about 3.78 um against 3.68 um. The dense cell is 0.875 of the tall one and of the kit's (doc/area.md).
+     - doc/area.md from ``make area``.
+   * - M3
+     - medium
+     - The pin-swap fault (S and A0 swapped in the dense script's labels) had to fail lvs.
+     - tests/faults/mux2_1_pin_swap.patch patches the writer of fashrink, and signoff/fr238.toml holds it as a [[fault]] with fails = "lvs". lvs catches it: "in the layout, port A0 also has 1 nfet_01v8 gate, 1 pfet_01v8 gate; port S lacks 1 nfet_01v8 gate, 1 pfet_01v8 gate".
+     - Check faults of ``signoff run signoff/fr238.toml``.
+   * - M4
+     - low
+     - mux2_1 does not bind poly.4 either. Its least poly to diffusion spacing in the dense GDS is 0.11 um, as in inv_1, so the poly_diff_spacing fault still changes no cell (D15).
+     - None. The fault stays a listed miss (fr238:faults:poly_diff_spacing).
+     - A KLayout separation check of poly against diffusion on build/fr238/gds/fr238__mux2_1.gds and fr238__inv_1.gds, run by hand, and check faults of ``signoff run signoff/fr238.toml``.
+   * - C12
+     - high
+     - At ss −40 °C 0.4 V the operating points of mux2_1 with X low did not converge. Its stack nodes between two off transistors carry about 1e-19 A, and ngspice needed tens of thousands of Newton steps, past its limit of 100, then fell back on a short transient op. That left X at 0.17 V and the supply current at 44 pA, where the converged point has 13 uV and 0.38 fA. The characteriser failed on the log's stepping warnings, and the transients started from the same unsettled points. A shunt of 1e-18 S at every node also converged one copy, but added up to 2% to the leakage, and did not converge five copies.
+     - Leakage runs in a deck of its own with one copy and an iteration limit (itl1) of 1,000,000, and its log must show no fallback. With five copies the transients may start from the fallback, so at the 0.4 V corners each holds its start state for 60 estimated delays. Each transient fails unless every output is within 2% of its rail before its first edge, and its log passes the fallback's warnings only where every transient op it started finished. The converged leakage of one copy agreed within 0.3% across netlist variants (no capacitors, smaller junctions) that converged.
+     - Unit tests char-deck-leakage, char-deck-transients, char-deck-hold, char-deck-part, char-before-inside, char-before-past, char-log-fallback, char-log-fallback-strict, char-log-fallback-unfinished and char-log-fallback-other in tests/char.test, and the characterisation of mux2_1 at ss_n40C_0v40 in both libraries.
+   * - C13
+     - medium
+     - In a scratch sign-off run, check arcs failed fr238__mux2_1 at tt_025C_0v40, A1 to X falling at slew 36 us and 1.3 fF, by +5.0% (561.1 ns against signoff's 534.3 ns). A reproduction found the time step, not the cell's history or the side state. The stack nodes agreed to 7 digits whichever way the cell reached the edge. At a 10 ns step both waveforms give 558.6 ns, so the table is 0.45% over the converged delay. Signoff's simulation took a step of up to 1 ms from the configuration's step_ns of 20 ms, set for ss −40 °C, and came out 4.3% under.
+     - step_ns is left out of signoff/fr272.toml and signoff/fr238.toml, so that signoff takes each vector's time from the Liberty of its corner. The fr238 item then passes (signoff gives 536.6 ns). The same kind of point in fr272, A0 to X falling, still fails by +5.4%: signoff takes steps of several microseconds over the 60 us ramp with reltol 1e-3, and gives 576.9 ns where one copy at a 10 ns step and reltol 1e-6 gives 605.4 ns, 0.39% under the table. That item stays open as a 'tool:' row, and a fine-step run of our own stands in for it.
+     - Check arcs of ``signoff run`` on fr272 and fr238, and tests/fine_step.test, which runs both points at a 10 ns step (fine-step-fr272-a0 and fine-step-fr238-a1, each within 5% of the table, at 0.39% and 0.45%) and refuses an arc that the Liberty lacks (fine-step-no-table).

@@ -36,7 +36,7 @@ library ("fr238__ss_100C_1v60") {
     default_input_pin_cap : 0;
     default_output_pin_cap : 0;
     default_leakage_power_density : 0;
-    default_max_transition : 0.606084;
+    default_max_transition : 3.00073;
     lu_table_template ("delay_5x5") {
         variable_1 : input_net_transition;
         variable_2 : total_output_net_capacitance;
@@ -55,7 +55,7 @@ library ("fr238__ss_100C_1v60") {
         cell_leakage_power : 0.951574;
         leakage_power () {
             when : "!A";
-            value : 0.00241279;
+            value : 0.0024128;
             related_pg_pin : "VPWR";
         }
         leakage_power () {
@@ -86,6 +86,7 @@ library ("fr238__ss_100C_1v60") {
             capacitance : 0.00194304;
             rise_capacitance : 0.00194311;
             fall_capacitance : 0.00194297;
+            max_transition : 0.606084;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
@@ -173,6 +174,289 @@ library ("fr238__ss_100C_1v60") {
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             voltage_name : "VGND";
+        }
+    }
+
+    cell ("fr238__mux2_1") {
+        area : 9.8532;
+        cell_leakage_power : 2.59712;
+        leakage_power () {
+            when : "!A0&!A1&!S";
+            value : 1.90669;
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            when : "!A0&!A1&S";
+            value : 3.36798;
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            when : "!A0&A1&!S";
+            value : 1.90684;
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            when : "!A0&A1&S";
+            value : 3.92263;
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            when : "A0&!A1&!S";
+            value : 2.46488;
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            when : "A0&!A1&S";
+            value : 3.36831;
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            when : "A0&A1&!S";
+            value : 1.19049;
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            when : "A0&A1&S";
+            value : 2.64913;
+            related_pg_pin : "VPWR";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            voltage_name : "VPWR";
+        }
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            physical_connection : "device_layer";
+            voltage_name : "VPB";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            physical_connection : "device_layer";
+            voltage_name : "VNB";
+        }
+        pin ("A0") {
+            direction : input;
+            capacitance : 0.00173842;
+            rise_capacitance : 0.00174788;
+            fall_capacitance : 0.00172895;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+        }
+        pin ("A1") {
+            direction : input;
+            capacitance : 0.00180192;
+            rise_capacitance : 0.00181094;
+            fall_capacitance : 0.00179289;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+        }
+        pin ("S") {
+            direction : input;
+            capacitance : 0.004451;
+            rise_capacitance : 0.00445086;
+            fall_capacitance : 0.00445114;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+        }
+        pin ("X") {
+            direction : output;
+            function : "(A0&!S) | (A1&S)";
+            max_capacitance : 0.02;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            timing () {
+                related_pin : "A0";
+                timing_sense : positive_unate;
+                timing_type : combinational;
+                cell_rise ("delay_5x5") {
+                    index_1 ("0.0625152, 0.175043, 0.500122, 1.2503, 3.00073");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.161373, 0.173061, 0.196296, 0.24631, 0.361977", \
+                        "0.19875, 0.210403, 0.233568, 0.283518, 0.399215", \
+                        "0.290904, 0.30358, 0.328071, 0.379168, 0.495352", \
+                        "0.433469, 0.448952, 0.477228, 0.532004, 0.649772", \
+                        "0.639536, 0.660673, 0.698059, 0.763101, 0.886446");
+                }
+                rise_transition ("delay_5x5") {
+                    index_1 ("0.0625152, 0.175043, 0.500122, 1.2503, 3.00073");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.0386724, 0.04924, 0.0735528, 0.136255, 0.30011", \
+                        "0.0387007, 0.0493039, 0.0735731, 0.13629, 0.300112", \
+                        "0.0437487, 0.0541024, 0.0778093, 0.138922, 0.300986", \
+                        "0.0565273, 0.0670133, 0.089537, 0.147031, 0.304474", \
+                        "0.0803246, 0.0933294, 0.117, 0.169202, 0.31516");
+                }
+                cell_fall ("delay_5x5") {
+                    index_1 ("0.0625152, 0.175043, 0.500122, 1.2503, 3.00073");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.233432, 0.246501, 0.271413, 0.319878, 0.41705", \
+                        "0.269315, 0.282369, 0.307231, 0.355663, 0.452865", \
+                        "0.358092, 0.371903, 0.397942, 0.447818, 0.546054", \
+                        "0.48276, 0.499102, 0.529436, 0.585822, 0.691501", \
+                        "0.643881, 0.664421, 0.701985, 0.769234, 0.887471");
+                }
+                fall_transition ("delay_5x5") {
+                    index_1 ("0.0625152, 0.175043, 0.500122, 1.2503, 3.00073");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.0408907, 0.0503619, 0.0700208, 0.114059, 0.220189", \
+                        "0.0409256, 0.0504492, 0.0700972, 0.114139, 0.220218", \
+                        "0.044819, 0.0544709, 0.0740605, 0.117339, 0.221842", \
+                        "0.0565474, 0.0672076, 0.0881805, 0.13246, 0.234928", \
+                        "0.0774349, 0.0898089, 0.113014, 0.158756, 0.258806");
+                }
+            }
+            internal_power () {
+                related_pin : "A0";
+                related_pg_pin : "VPWR";
+                rise_power ("energy_5x5") {
+                    index_1 ("0.0625152, 0.175043, 0.500122, 1.2503, 3.00073");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.007178, 0.00721885, 0.00730176, 0.00743295, 0.00755406", \
+                        "0.00707095, 0.00710712, 0.00718045, 0.00730157, 0.00742717", \
+                        "0.00702227, 0.00704094, 0.0070864, 0.0071749, 0.00729751", \
+                        "0.00738919, 0.00738264, 0.00738644, 0.00742409, 0.00751133", \
+                        "0.00907942, 0.00904113, 0.00899261, 0.00895432, 0.00896424");
+                }
+                fall_power ("energy_5x5") {
+                    index_1 ("0.0625152, 0.175043, 0.500122, 1.2503, 3.00073");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.0116723, 0.0117199, 0.0118264, 0.0119947, 0.0121447", \
+                        "0.0115909, 0.0116357, 0.011735, 0.0118958, 0.012049", \
+                        "0.0115361, 0.0115617, 0.0116311, 0.0117669, 0.0119293", \
+                        "0.011885, 0.0118771, 0.0118993, 0.0119835, 0.012127", \
+                        "0.0137713, 0.0137112, 0.0136618, 0.0136668, 0.0137519");
+                }
+            }
+            timing () {
+                related_pin : "A1";
+                timing_sense : positive_unate;
+                timing_type : combinational;
+                cell_rise ("delay_5x5") {
+                    index_1 ("0.0625152, 0.175043, 0.500122, 1.2503, 3.00073");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.162033, 0.173668, 0.196814, 0.246674, 0.362101", \
+                        "0.201089, 0.212682, 0.235759, 0.285556, 0.401025", \
+                        "0.294407, 0.307098, 0.331623, 0.382755, 0.498873", \
+                        "0.436643, 0.452364, 0.481059, 0.53628, 0.654198", \
+                        "0.638463, 0.66002, 0.698385, 0.765109, 0.889576");
+                }
+                rise_transition ("delay_5x5") {
+                    index_1 ("0.0625152, 0.175043, 0.500122, 1.2503, 3.00073");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.0383598, 0.0489048, 0.073154, 0.135805, 0.299733", \
+                        "0.038335, 0.0489628, 0.0732188, 0.135847, 0.299739", \
+                        "0.0436043, 0.054047, 0.0777434, 0.138882, 0.30078", \
+                        "0.0569915, 0.0676624, 0.0903817, 0.147667, 0.304637", \
+                        "0.0813143, 0.0949096, 0.119582, 0.172159, 0.316652");
+                }
+                cell_fall ("delay_5x5") {
+                    index_1 ("0.0625152, 0.175043, 0.500122, 1.2503, 3.00073");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.243503, 0.25662, 0.281614, 0.33023, 0.427621", \
+                        "0.277315, 0.290419, 0.315369, 0.363944, 0.461361", \
+                        "0.36595, 0.379743, 0.405777, 0.455636, 0.553914", \
+                        "0.494444, 0.510615, 0.540671, 0.596646, 0.701962", \
+                        "0.664304, 0.684421, 0.721196, 0.787188, 0.904022");
+                }
+                fall_transition ("delay_5x5") {
+                    index_1 ("0.0625152, 0.175043, 0.500122, 1.2503, 3.00073");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.0412362, 0.0507295, 0.0704045, 0.114453, 0.220638", \
+                        "0.0412612, 0.0508213, 0.0704909, 0.114521, 0.220668", \
+                        "0.0449078, 0.0545928, 0.0741625, 0.117426, 0.222041", \
+                        "0.0559316, 0.0665314, 0.0874151, 0.131716, 0.234576", \
+                        "0.0757697, 0.08785, 0.110688, 0.156115, 0.256505");
+                }
+            }
+            internal_power () {
+                related_pin : "A1";
+                related_pg_pin : "VPWR";
+                rise_power ("energy_5x5") {
+                    index_1 ("0.0625152, 0.175043, 0.500122, 1.2503, 3.00073");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.00555756, 0.00560171, 0.00569399, 0.00582682, 0.00594628", \
+                        "0.00542131, 0.00545823, 0.00553802, 0.00566172, 0.00578763", \
+                        "0.00532478, 0.00534562, 0.00539467, 0.00548776, 0.00561353", \
+                        "0.00563638, 0.00563105, 0.00563725, 0.00567903, 0.00577131", \
+                        "0.00724025, 0.00720348, 0.00715517, 0.00711951, 0.00713341");
+                }
+                fall_power ("energy_5x5") {
+                    index_1 ("0.0625152, 0.175043, 0.500122, 1.2503, 3.00073");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.013617, 0.0136614, 0.0137632, 0.01393, 0.0140834", \
+                        "0.0134904, 0.0135329, 0.0136279, 0.0137865, 0.0139423", \
+                        "0.0134103, 0.0134299, 0.0135008, 0.0136331, 0.0137955", \
+                        "0.0137808, 0.0137736, 0.0137958, 0.0138787, 0.0140205", \
+                        "0.015671, 0.0156136, 0.0155676, 0.0155748, 0.0156608");
+                }
+            }
+            timing () {
+                related_pin : "S";
+                timing_sense : non_unate;
+                timing_type : combinational;
+                cell_rise ("delay_5x5") {
+                    index_1 ("0.0625152, 0.175043, 0.500122, 1.2503, 3.00073");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.209622, 0.221301, 0.244442, 0.294233, 0.40973", \
+                        "0.257133, 0.268812, 0.291966, 0.341805, 0.457309", \
+                        "0.344533, 0.356241, 0.379451, 0.429419, 0.545447", \
+                        "0.446178, 0.458056, 0.481459, 0.531615, 0.64744", \
+                        "0.561589, 0.574064, 0.616848, 0.691977, 0.819464");
+                }
+                rise_transition ("delay_5x5") {
+                    index_1 ("0.0625152, 0.175043, 0.500122, 1.2503, 3.00073");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.0390001, 0.049539, 0.0737939, 0.13639, 0.300154", \
+                        "0.0390216, 0.0495381, 0.0738046, 0.136371, 0.300151", \
+                        "0.0390937, 0.0496124, 0.073872, 0.136809, 0.300774", \
+                        "0.0401113, 0.0504954, 0.0746523, 0.137014, 0.300518", \
+                        "0.0436242, 0.053606, 0.143846, 0.19093, 0.324458");
+                }
+                cell_fall ("delay_5x5") {
+                    index_1 ("0.0625152, 0.175043, 0.500122, 1.2503, 3.00073");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.264308, 0.277428, 0.302406, 0.350939, 0.448292", \
+                        "0.303792, 0.316909, 0.341889, 0.390453, 0.487819", \
+                        "0.374891, 0.388038, 0.4131, 0.46208, 0.560121", \
+                        "0.479474, 0.492538, 0.51744, 0.566025, 0.663732", \
+                        "0.642977, 0.656161, 0.68127, 0.730238, 0.828608");
+                }
+                fall_transition ("delay_5x5") {
+                    index_1 ("0.0625152, 0.175043, 0.500122, 1.2503, 3.00073");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.04123, 0.0507779, 0.0704432, 0.114586, 0.220752", \
+                        "0.0412433, 0.0507515, 0.0704445, 0.114547, 0.220735", \
+                        "0.0410612, 0.0507201, 0.0706966, 0.115447, 0.221835", \
+                        "0.0408333, 0.0504537, 0.0703085, 0.114765, 0.221452", \
+                        "0.0418573, 0.0515053, 0.0713506, 0.115822, 0.222658");
+                }
+            }
+            internal_power () {
+                related_pin : "S";
+                related_pg_pin : "VPWR";
+                rise_power ("energy_5x5") {
+                    index_1 ("0.0625152, 0.175043, 0.500122, 1.2503, 3.00073");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.0171661, 0.0171999, 0.0172641, 0.017356, 0.0174513", \
+                        "0.017235, 0.0172687, 0.0173344, 0.017433, 0.0175294", \
+                        "0.0177164, 0.0177512, 0.0178174, 0.0179217, 0.0180253", \
+                        "0.0189802, 0.0190095, 0.0190703, 0.0191738, 0.0192876", \
+                        "0.0220174, 0.0220343, 0.0120093, 0.0119397, 0.011922");
+                }
+                fall_power ("energy_5x5") {
+                    index_1 ("0.0625152, 0.175043, 0.500122, 1.2503, 3.00073");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.010404, 0.0104483, 0.0105457, 0.0106954, 0.0108323", \
+                        "0.0100301, 0.0100744, 0.010173, 0.0103276, 0.0104662", \
+                        "0.00993545, 0.00998295, 0.0100849, 0.01024, 0.0103768", \
+                        "0.0106504, 0.0106974, 0.0107946, 0.0109446, 0.0110848", \
+                        "0.0133892, 0.0134251, 0.0135064, 0.0136447, 0.0137941");
+                }
+            }
         }
     }
 }

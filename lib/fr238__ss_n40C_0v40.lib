@@ -36,7 +36,7 @@ library ("fr238__ss_n40C_0v40") {
     default_input_pin_cap : 0;
     default_output_pin_cap : 0;
     default_leakage_power_density : 0;
-    default_max_transition : 8.72592e+06;
+    default_max_transition : 3.42817e+07;
     lu_table_template ("delay_5x5") {
         variable_1 : input_net_transition;
         variable_2 : total_output_net_capacitance;
@@ -52,10 +52,10 @@ library ("fr238__ss_n40C_0v40") {
 
     cell ("fr238__inv_1") {
         area : 3.2844;
-        cell_leakage_power : 7.57987e-08;
+        cell_leakage_power : 7.58074e-08;
         leakage_power () {
             when : "!A";
-            value : 7.63278e-10;
+            value : 7.80626e-10;
             related_pg_pin : "VPWR";
         }
         leakage_power () {
@@ -83,9 +83,10 @@ library ("fr238__ss_n40C_0v40") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.00144332;
-            rise_capacitance : 0.00144333;
-            fall_capacitance : 0.00144331;
+            capacitance : 0.00144335;
+            rise_capacitance : 0.00144331;
+            fall_capacitance : 0.0014434;
+            max_transition : 8.72592e+06;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
@@ -102,37 +103,37 @@ library ("fr238__ss_n40C_0v40") {
                 cell_rise ("delay_5x5") {
                     index_1 ("181789, 509011, 1.45432e+06, 3.63579e+06, 8.72592e+06");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("109620, 119918, 136592, 161422, 217118", \
-                        "224091, 250810, 293010, 353040, 428216", \
-                        "417748, 489934, 601466, 757653, 950563", \
+                    values ("109636, 119938, 136592, 161424, 217120", \
+                        "224041, 250873, 293010, 353045, 428212", \
+                        "417810, 489985, 601494, 757683, 950549", \
                         "587098, 760828, 1.02661e+06, 1.39323e+06, 1.83832e+06", \
                         "414249, 815482, 1.42868e+06, 2.26827e+06, 3.27321e+06");
                 }
                 rise_transition ("delay_5x5") {
                     index_1 ("181789, 509011, 1.45432e+06, 3.63579e+06, 8.72592e+06");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("42065.1, 44975.5, 49469.5, 69193.3, 143923", \
-                        "111833, 118035, 127076, 138635, 173653", \
-                        "309481, 321989, 340434, 365141, 395124", \
+                    values ("42024.6, 44929.7, 49490.5, 69186, 143921", \
+                        "111858, 118076, 127066, 138731, 173731", \
+                        "309433, 322066, 340487, 365051, 395097", \
                         "763778, 787211, 820616, 865346, 921955", \
                         "1.80047e+06, 1.85279e+06, 1.91976e+06, 2.00108e+06, 2.10075e+06");
                 }
                 cell_fall ("delay_5x5") {
                     index_1 ("181789, 509011, 1.45432e+06, 3.63579e+06, 8.72592e+06");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("410317, 527099, 802532, 1.49486e+06, 3.22036e+06", \
-                        "643568, 760073, 1.03518e+06, 1.72713e+06, 3.45257e+06", \
-                        "1.32478e+06, 1.4408e+06, 1.71542e+06, 2.40693e+06, 4.13197e+06", \
+                    values ("410316, 527098, 802532, 1.49486e+06, 3.22036e+06", \
+                        "643577, 760081, 1.03519e+06, 1.72713e+06, 3.45257e+06", \
+                        "1.3248e+06, 1.44081e+06, 1.71542e+06, 2.40692e+06, 4.13197e+06", \
                         "2.87306e+06, 3.01673e+06, 3.29057e+06, 3.98115e+06, 5.70561e+06", \
                         "6.05054e+06, 6.39376e+06, 6.91022e+06, 7.66032e+06, 9.38302e+06");
                 }
                 fall_transition ("delay_5x5") {
                     index_1 ("181789, 509011, 1.45432e+06, 3.63579e+06, 8.72592e+06");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("375139, 549615, 963948, 2.01077e+06, 4.62777e+06", \
-                        "375082, 549595, 963965, 2.01077e+06, 4.62777e+06", \
-                        "385939, 549927, 963952, 2.01077e+06, 4.62777e+06", \
-                        "617297, 697971, 1.00498e+06, 2.01078e+06, 4.62777e+06", \
+                    values ("375142, 549614, 963946, 2.01077e+06, 4.62777e+06", \
+                        "375091, 549577, 963974, 2.01077e+06, 4.62777e+06", \
+                        "385957, 549917, 963959, 2.01077e+06, 4.62777e+06", \
+                        "617299, 697971, 1.00497e+06, 2.01078e+06, 4.62777e+06", \
                         "1.47741e+06, 1.50826e+06, 1.56845e+06, 2.18914e+06, 4.62777e+06");
                 }
             }
@@ -142,20 +143,20 @@ library ("fr238__ss_n40C_0v40") {
                 rise_power ("energy_5x5") {
                     index_1 ("181789, 509011, 1.45432e+06, 3.63579e+06, 8.72592e+06");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("0.000229574, 0.000229036, 0.000228486, 0.000227672, 0.000226066", \
-                        "0.000228635, 0.000228511, 0.000228904, 0.000227949, 0.00022691", \
-                        "0.000226874, 0.000227503, 0.000228575, 0.000229436, 0.000232889", \
-                        "0.000226373, 0.000226933, 0.000227818, 0.000228891, 0.000229765", \
-                        "0.000228424, 0.000228216, 0.000228189, 0.000228581, 0.000229347");
+                    values ("0.000229297, 0.000228883, 0.000228191, 0.000227392, 0.000225876", \
+                        "0.000228743, 0.000228688, 0.00022888, 0.000228024, 0.000227385", \
+                        "0.000227146, 0.00022784, 0.000228922, 0.000229831, 0.000233136", \
+                        "0.000226342, 0.000226834, 0.00022771, 0.000228784, 0.000229674", \
+                        "0.00022848, 0.000228312, 0.000228275, 0.000228546, 0.000229428");
                 }
                 fall_power ("energy_5x5") {
                     index_1 ("181789, 509011, 1.45432e+06, 3.63579e+06, 8.72592e+06");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("-1.23519e-05, -1.09621e-05, -9.14767e-06, -6.96389e-06, -4.47753e-06", \
-                        "-1.51359e-05, -1.40646e-05, -1.22594e-05, -1.00873e-05, -7.78048e-06", \
-                        "-1.76431e-05, -1.65963e-05, -1.50455e-05, -1.30609e-05, -1.09556e-05", \
-                        "-1.92967e-05, -1.86041e-05, -1.74992e-05, -1.58089e-05, -1.39735e-05", \
-                        "-1.90919e-05, -1.9132e-05, -1.88858e-05, -1.80878e-05, -1.68653e-05");
+                    values ("-1.23031e-05, -1.10099e-05, -9.2914e-06, -6.86768e-06, -4.62607e-06", \
+                        "-1.50339e-05, -1.38414e-05, -1.23471e-05, -1.00044e-05, -7.8686e-06", \
+                        "-1.75531e-05, -1.66346e-05, -1.51112e-05, -1.32218e-05, -1.1024e-05", \
+                        "-1.93004e-05, -1.86079e-05, -1.75022e-05, -1.58118e-05, -1.39758e-05", \
+                        "-1.9092e-05, -1.9127e-05, -1.88859e-05, -1.80877e-05, -1.68653e-05");
                 }
             }
         }
@@ -173,6 +174,289 @@ library ("fr238__ss_n40C_0v40") {
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             voltage_name : "VGND";
+        }
+    }
+
+    cell ("fr238__mux2_1") {
+        area : 9.8532;
+        cell_leakage_power : 3.0478e-07;
+        leakage_power () {
+            when : "!A0&!A1&!S";
+            value : 1.74166e-07;
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            when : "!A0&!A1&S";
+            value : 3.44863e-07;
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            when : "!A0&A1&!S";
+            value : 1.74513e-07;
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            when : "!A0&A1&S";
+            value : 4.96825e-07;
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            when : "A0&!A1&!S";
+            value : 3.26562e-07;
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            when : "A0&!A1&S";
+            value : 3.4469e-07;
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            when : "A0&A1&!S";
+            value : 2.03049e-07;
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            when : "A0&A1&S";
+            value : 3.73573e-07;
+            related_pg_pin : "VPWR";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            voltage_name : "VPWR";
+        }
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            physical_connection : "device_layer";
+            voltage_name : "VPB";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            physical_connection : "device_layer";
+            voltage_name : "VNB";
+        }
+        pin ("A0") {
+            direction : input;
+            capacitance : 0.00125303;
+            rise_capacitance : 0.00125598;
+            fall_capacitance : 0.00125007;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+        }
+        pin ("A1") {
+            direction : input;
+            capacitance : 0.00131487;
+            rise_capacitance : 0.00131779;
+            fall_capacitance : 0.00131195;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+        }
+        pin ("S") {
+            direction : input;
+            capacitance : 0.00353393;
+            rise_capacitance : 0.00353422;
+            fall_capacitance : 0.00353365;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+        }
+        pin ("X") {
+            direction : output;
+            function : "(A0&!S) | (A1&S)";
+            max_capacitance : 0.02;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            timing () {
+                related_pin : "A0";
+                timing_sense : positive_unate;
+                timing_type : combinational;
+                cell_rise ("delay_5x5") {
+                    index_1 ("714204, 1.99977e+06, 5.71362e+06, 1.4284e+07, 3.42817e+07");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("3.05091e+06, 3.15795e+06, 3.32267e+06, 3.55389e+06, 3.84494e+06", \
+                        "3.97779e+06, 4.08489e+06, 4.2494e+06, 4.48059e+06, 4.77168e+06", \
+                        "6.59391e+06, 6.70068e+06, 6.86523e+06, 7.09691e+06, 7.38801e+06", \
+                        "1.2565e+07, 1.26731e+07, 1.28388e+07, 1.30714e+07, 1.33632e+07", \
+                        "2.55658e+07, 2.57645e+07, 2.60507e+07, 2.64184e+07, 2.68368e+07");
+                }
+                rise_transition ("delay_5x5") {
+                    index_1 ("714204, 1.99977e+06, 5.71362e+06, 1.4284e+07, 3.42817e+07");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("541656, 560838, 589144, 633479, 697353", \
+                        "541945, 560725, 589302, 633548, 697612", \
+                        "542317, 560586, 590224, 633349, 697760", \
+                        "554515, 569980, 596020, 636917, 699111", \
+                        "1.09307e+06, 1.06797e+06, 1.03379e+06, 1.00144e+06, 992642");
+                }
+                cell_fall ("delay_5x5") {
+                    index_1 ("714204, 1.99977e+06, 5.71362e+06, 1.4284e+07, 3.42817e+07");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("786259, 903147, 1.1788e+06, 1.87132e+06, 3.59717e+06", \
+                        "1.3226e+06, 1.43894e+06, 1.71356e+06, 2.40513e+06, 4.13036e+06", \
+                        "2.32749e+06, 2.44476e+06, 2.71956e+06, 3.40911e+06, 5.1304e+06", \
+                        "3.48802e+06, 3.62137e+06, 3.90788e+06, 4.60204e+06, 6.32155e+06", \
+                        "3.72855e+06, 3.93262e+06, 4.30156e+06, 5.05072e+06, 6.78675e+06");
+                }
+                fall_transition ("delay_5x5") {
+                    index_1 ("714204, 1.99977e+06, 5.71362e+06, 1.4284e+07, 3.42817e+07");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("374901, 549302, 964126, 2.01108e+06, 4.62829e+06", \
+                        "379445, 552295, 965272, 2.01139e+06, 4.6284e+06", \
+                        "407907, 574370, 980300, 2.01962e+06, 4.63063e+06", \
+                        "530022, 674918, 1.04909e+06, 2.06054e+06, 4.65336e+06", \
+                        "929047, 1.04107e+06, 1.34331e+06, 2.24573e+06, 4.75411e+06");
+                }
+            }
+            internal_power () {
+                related_pin : "A0";
+                related_pg_pin : "VPWR";
+                rise_power ("energy_5x5") {
+                    index_1 ("714204, 1.99977e+06, 5.71362e+06, 1.4284e+07, 3.42817e+07");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.000377514, 0.000376703, 0.000377339, 0.000377066, 0.000381328", \
+                        "0.000377048, 0.000377088, 0.000377527, 0.000377619, 0.000380715", \
+                        "0.000377507, 0.000378801, 0.000382605, 0.000380048, 0.000382029", \
+                        "0.000370514, 0.000371313, 0.000371351, 0.000371364, 0.000371608", \
+                        "0.000371642, 0.000374222, 0.000373574, 0.000373995, 0.000374361");
+                }
+                fall_power ("energy_5x5") {
+                    index_1 ("714204, 1.99977e+06, 5.71362e+06, 1.4284e+07, 3.42817e+07");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.000568819, 0.000569614, 0.000571032, 0.000574132, 0.00057475", \
+                        "0.000565001, 0.000566767, 0.000568554, 0.000570533, 0.000573299", \
+                        "0.000562261, 0.000564793, 0.000566551, 0.000567142, 0.00056911", \
+                        "0.00055906, 0.000560253, 0.00056172, 0.000563486, 0.000565044", \
+                        "0.000561437, 0.000561191, 0.000564771, 0.000566148, 0.000565267");
+                }
+            }
+            timing () {
+                related_pin : "A1";
+                timing_sense : positive_unate;
+                timing_type : combinational;
+                cell_rise ("delay_5x5") {
+                    index_1 ("714204, 1.99977e+06, 5.71362e+06, 1.4284e+07, 3.42817e+07");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("3.07469e+06, 3.17928e+06, 3.34085e+06, 3.56888e+06, 3.85627e+06", \
+                        "3.9995e+06, 4.10437e+06, 4.26621e+06, 4.49402e+06, 4.78149e+06", \
+                        "6.63273e+06, 6.73756e+06, 6.89939e+06, 7.12726e+06, 7.41479e+06", \
+                        "1.26158e+07, 1.27213e+07, 1.28839e+07, 1.31131e+07, 1.34011e+07", \
+                        "2.56475e+07, 2.58392e+07, 2.61165e+07, 2.64757e+07, 2.68871e+07");
+                }
+                rise_transition ("delay_5x5") {
+                    index_1 ("714204, 1.99977e+06, 5.71362e+06, 1.4284e+07, 3.42817e+07");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("530355, 549549, 579883, 624239, 689743", \
+                        "529999, 549853, 579785, 624562, 689876", \
+                        "530240, 550257, 580152, 624847, 689978", \
+                        "540618, 557516, 585329, 627428, 691148", \
+                        "1.04699e+06, 1.02885e+06, 1.00306e+06, 979899, 977350");
+                }
+                cell_fall ("delay_5x5") {
+                    index_1 ("714204, 1.99977e+06, 5.71362e+06, 1.4284e+07, 3.42817e+07");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("792263, 909292, 1.18508e+06, 1.87806e+06, 3.60439e+06", \
+                        "1.32366e+06, 1.4402e+06, 1.71503e+06, 2.4068e+06, 4.13246e+06", \
+                        "2.32179e+06, 2.43948e+06, 2.71495e+06, 3.40556e+06, 5.12763e+06", \
+                        "3.47257e+06, 3.60492e+06, 3.89159e+06, 4.58782e+06, 6.31005e+06", \
+                        "3.70792e+06, 3.90639e+06, 4.26913e+06, 5.01625e+06, 6.75728e+06");
+                }
+                fall_transition ("delay_5x5") {
+                    index_1 ("714204, 1.99977e+06, 5.71362e+06, 1.4284e+07, 3.42817e+07");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("375470, 550123, 965026, 2.0121e+06, 4.62933e+06", \
+                        "380582, 553509, 966381, 2.01213e+06, 4.62934e+06", \
+                        "408759, 576094, 982823, 2.02204e+06, 4.63215e+06", \
+                        "525016, 672737, 1.0512e+06, 2.06625e+06, 4.65891e+06", \
+                        "905164, 1.02051e+06, 1.33109e+06, 2.24734e+06, 4.76713e+06");
+                }
+            }
+            internal_power () {
+                related_pin : "A1";
+                related_pg_pin : "VPWR";
+                rise_power ("energy_5x5") {
+                    index_1 ("714204, 1.99977e+06, 5.71362e+06, 1.4284e+07, 3.42817e+07");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.000312437, 0.000313255, 0.000312871, 0.000313297, 0.000314403", \
+                        "0.000309875, 0.000311001, 0.000311414, 0.000310439, 0.000311309", \
+                        "0.000310771, 0.000309858, 0.000310162, 0.000310517, 0.000309556", \
+                        "0.000306444, 0.000305604, 0.000305937, 0.000306151, 0.000307586", \
+                        "0.000299493, 0.000297718, 0.000297939, 0.000298416, 0.000299475");
+                }
+                fall_power ("energy_5x5") {
+                    index_1 ("714204, 1.99977e+06, 5.71362e+06, 1.4284e+07, 3.42817e+07");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.000643656, 0.000645294, 0.000647041, 0.00064745, 0.000652136", \
+                        "0.000641446, 0.000643755, 0.000645875, 0.00064738, 0.000650742", \
+                        "0.000635467, 0.000638498, 0.000640025, 0.000642009, 0.000639814", \
+                        "0.000631501, 0.000631769, 0.000633764, 0.000635508, 0.000635081", \
+                        "0.000632282, 0.000635044, 0.000636108, 0.00064021, 0.000635398");
+                }
+            }
+            timing () {
+                related_pin : "S";
+                timing_sense : non_unate;
+                timing_type : combinational;
+                cell_rise ("delay_5x5") {
+                    index_1 ("714204, 1.99977e+06, 5.71362e+06, 1.4284e+07, 3.42817e+07");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("2.80236e+06, 2.90942e+06, 3.0741e+06, 3.30528e+06, 3.59634e+06", \
+                        "3.39898e+06, 3.50309e+06, 3.66408e+06, 3.89173e+06, 4.17885e+06", \
+                        "5.79252e+06, 5.89857e+06, 6.06194e+06, 6.29163e+06, 6.58058e+06", \
+                        "1.12705e+07, 1.14103e+07, 1.16179e+07, 1.18904e+07, 1.2206e+07", \
+                        "2.23686e+07, 2.26575e+07, 2.30798e+07, 2.36292e+07, 2.42564e+07");
+                }
+                rise_transition ("delay_5x5") {
+                    index_1 ("714204, 1.99977e+06, 5.71362e+06, 1.4284e+07, 3.42817e+07");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("541490, 560806, 589399, 633830, 698084", \
+                        "525085, 545685, 577386, 623033, 689259", \
+                        "537940, 557546, 586455, 629148, 692813", \
+                        "745082, 744729, 741213, 736361, 752333", \
+                        "1.5797e+06, 1.56479e+06, 1.53699e+06, 1.50551e+06, 1.48862e+06");
+                }
+                cell_fall ("delay_5x5") {
+                    index_1 ("714204, 1.99977e+06, 5.71362e+06, 1.4284e+07, 3.42817e+07");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("1.77297e+06, 1.88965e+06, 2.1648e+06, 2.8573e+06, 4.5833e+06", \
+                        "2.70083e+06, 2.81755e+06, 3.09282e+06, 3.78528e+06, 5.51133e+06", \
+                        "5.38574e+06, 5.50242e+06, 5.77766e+06, 6.4699e+06, 8.19578e+06", \
+                        "1.12424e+07, 1.13583e+07, 1.16323e+07, 1.23232e+07, 1.40484e+07", \
+                        "2.28278e+07, 2.29455e+07, 2.32197e+07, 2.39078e+07, 2.56281e+07");
+                }
+                fall_transition ("delay_5x5") {
+                    index_1 ("714204, 1.99977e+06, 5.71362e+06, 1.4284e+07, 3.42817e+07");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("376737, 551094, 965005, 2.01193e+06, 4.62927e+06", \
+                        "376882, 551209, 965002, 2.01196e+06, 4.62927e+06", \
+                        "376967, 551167, 964973, 2.01193e+06, 4.62926e+06", \
+                        "382760, 554446, 966865, 2.01231e+06, 4.62944e+06", \
+                        "421495, 583637, 984242, 2.01998e+06, 4.63069e+06");
+                }
+            }
+            internal_power () {
+                related_pin : "S";
+                related_pg_pin : "VPWR";
+                rise_power ("energy_5x5") {
+                    index_1 ("714204, 1.99977e+06, 5.71362e+06, 1.4284e+07, 3.42817e+07");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.00100723, 0.00100525, 0.00100548, 0.00100493, 0.00100564", \
+                        "0.000317877, 0.000317222, 0.000317992, 0.000318208, 0.000321543", \
+                        "0.000314401, 0.000311244, 0.00031173, 0.000312008, 0.000313866", \
+                        "0.00031524, 0.000314332, 0.000314237, 0.000314878, 0.000315967", \
+                        "0.000335454, 0.000334209, 0.000333991, 0.000334147, 0.00033451");
+                }
+                fall_power ("energy_5x5") {
+                    index_1 ("714204, 1.99977e+06, 5.71362e+06, 1.4284e+07, 3.42817e+07");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.000510151, 0.000511509, 0.00051333, 0.000515381, 0.000517875", \
+                        "0.000509019, 0.000511791, 0.000513649, 0.000515821, 0.000518229", \
+                        "0.000505305, 0.000505273, 0.000507113, 0.000508975, 0.000512917", \
+                        "0.000499029, 0.000502234, 0.000503929, 0.000505864, 0.000506282", \
+                        "0.000506424, 0.000508332, 0.000509945, 0.000511597, 0.000512072");
+                }
+            }
         }
     }
 }

@@ -36,7 +36,7 @@ library ("fr238__tt_025C_1v80") {
     default_input_pin_cap : 0;
     default_output_pin_cap : 0;
     default_leakage_power_density : 0;
-    default_max_transition : 0.449579;
+    default_max_transition : 1.99832;
     lu_table_template ("delay_5x5") {
         variable_1 : input_net_transition;
         variable_2 : total_output_net_capacitance;
@@ -55,7 +55,7 @@ library ("fr238__tt_025C_1v80") {
         cell_leakage_power : 0.150418;
         leakage_power () {
             when : "!A";
-            value : 9.42484e-05;
+            value : 9.42886e-05;
             related_pg_pin : "VPWR";
         }
         leakage_power () {
@@ -86,6 +86,7 @@ library ("fr238__tt_025C_1v80") {
             capacitance : 0.0019771;
             rise_capacitance : 0.00197712;
             fall_capacitance : 0.00197707;
+            max_transition : 0.449579;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
@@ -173,6 +174,289 @@ library ("fr238__tt_025C_1v80") {
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             voltage_name : "VGND";
+        }
+    }
+
+    cell ("fr238__mux2_1") {
+        area : 9.8532;
+        cell_leakage_power : 0.359387;
+        leakage_power () {
+            when : "!A0&!A1&!S";
+            value : 0.300916;
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            when : "!A0&!A1&S";
+            value : 0.505292;
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            when : "!A0&A1&!S";
+            value : 0.301001;
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            when : "!A0&A1&S";
+            value : 0.516402;
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            when : "A0&!A1&!S";
+            value : 0.312027;
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            when : "A0&!A1&S";
+            value : 0.505378;
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            when : "A0&A1&!S";
+            value : 0.114854;
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            when : "A0&A1&S";
+            value : 0.319229;
+            related_pg_pin : "VPWR";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            voltage_name : "VPWR";
+        }
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            physical_connection : "device_layer";
+            voltage_name : "VPB";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            physical_connection : "device_layer";
+            voltage_name : "VNB";
+        }
+        pin ("A0") {
+            direction : input;
+            capacitance : 0.0017719;
+            rise_capacitance : 0.00178245;
+            fall_capacitance : 0.00176135;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+        }
+        pin ("A1") {
+            direction : input;
+            capacitance : 0.00183665;
+            rise_capacitance : 0.00184764;
+            fall_capacitance : 0.00182566;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+        }
+        pin ("S") {
+            direction : input;
+            capacitance : 0.00451868;
+            rise_capacitance : 0.00451871;
+            fall_capacitance : 0.00451866;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+        }
+        pin ("X") {
+            direction : output;
+            function : "(A0&!S) | (A1&S)";
+            max_capacitance : 0.02;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            timing () {
+                related_pin : "A0";
+                timing_sense : positive_unate;
+                timing_type : combinational;
+                cell_rise ("delay_5x5") {
+                    index_1 ("0.0416317, 0.116569, 0.333054, 0.832632, 1.99832");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.0958244, 0.103914, 0.120358, 0.157037, 0.244052", \
+                        "0.116472, 0.124532, 0.140917, 0.177531, 0.264558", \
+                        "0.160672, 0.169464, 0.186718, 0.223955, 0.311256", \
+                        "0.213945, 0.224685, 0.244378, 0.283505, 0.371166", \
+                        "0.261824, 0.27608, 0.301648, 0.347072, 0.437315");
+                }
+                rise_transition ("delay_5x5") {
+                    index_1 ("0.0416317, 0.116569, 0.333054, 0.832632, 1.99832");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.0255112, 0.0334705, 0.0521292, 0.100798, 0.227185", \
+                        "0.0256993, 0.0336182, 0.0521918, 0.100812, 0.227187", \
+                        "0.0293361, 0.0371106, 0.0551271, 0.102532, 0.227761", \
+                        "0.0381271, 0.0458924, 0.0627127, 0.107058, 0.229317", \
+                        "0.052486, 0.0624128, 0.0804161, 0.120712, 0.235154");
+                }
+                cell_fall ("delay_5x5") {
+                    index_1 ("0.0416317, 0.116569, 0.333054, 0.832632, 1.99832");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.154353, 0.163203, 0.179906, 0.211924, 0.274767", \
+                        "0.177794, 0.186628, 0.203302, 0.235302, 0.298164", \
+                        "0.236814, 0.246116, 0.263525, 0.296478, 0.360055", \
+                        "0.328722, 0.339517, 0.359553, 0.396543, 0.464851", \
+                        "0.475226, 0.488384, 0.512668, 0.556478, 0.632848");
+                }
+                fall_transition ("delay_5x5") {
+                    index_1 ("0.0416317, 0.116569, 0.333054, 0.832632, 1.99832");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.0273859, 0.0336615, 0.046419, 0.0743599, 0.140202", \
+                        "0.0273763, 0.0336645, 0.0464519, 0.0743942, 0.140216", \
+                        "0.0299445, 0.0363288, 0.0490938, 0.0765578, 0.14139", \
+                        "0.0375612, 0.044482, 0.0580994, 0.0862638, 0.149998", \
+                        "0.0505955, 0.0585388, 0.0737316, 0.103233, 0.165662");
+                }
+            }
+            internal_power () {
+                related_pin : "A0";
+                related_pg_pin : "VPWR";
+                rise_power ("energy_5x5") {
+                    index_1 ("0.0416317, 0.116569, 0.333054, 0.832632, 1.99832");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.00864474, 0.00869929, 0.00881197, 0.00899527, 0.00917107", \
+                        "0.00852852, 0.00857387, 0.00866858, 0.00883273, 0.0090138", \
+                        "0.00851353, 0.00852979, 0.0085786, 0.00869036, 0.0088586", \
+                        "0.00918489, 0.00916408, 0.00915136, 0.00918239, 0.00928992", \
+                        "0.0120116, 0.0119442, 0.0118559, 0.0117742, 0.0117616");
+                }
+                fall_power ("energy_5x5") {
+                    index_1 ("0.0416317, 0.116569, 0.333054, 0.832632, 1.99832");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.0144998, 0.0145431, 0.0146651, 0.0148625, 0.0150396", \
+                        "0.0143928, 0.0144326, 0.0145424, 0.0147313, 0.0149126", \
+                        "0.0143707, 0.014382, 0.0144506, 0.014607, 0.0147984", \
+                        "0.0151249, 0.0150751, 0.0150705, 0.0151561, 0.0153221", \
+                        "0.0182515, 0.0181005, 0.0179691, 0.0179381, 0.0180266");
+                }
+            }
+            timing () {
+                related_pin : "A1";
+                timing_sense : positive_unate;
+                timing_type : combinational;
+                cell_rise ("delay_5x5") {
+                    index_1 ("0.0416317, 0.116569, 0.333054, 0.832632, 1.99832");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.0962491, 0.104301, 0.120685, 0.157243, 0.244117", \
+                        "0.117871, 0.125897, 0.142221, 0.178717, 0.265619", \
+                        "0.16272, 0.171551, 0.188845, 0.226083, 0.313373", \
+                        "0.215467, 0.226426, 0.246451, 0.285842, 0.37353", \
+                        "0.260971, 0.27555, 0.301826, 0.348313, 0.439028");
+                }
+                rise_transition ("delay_5x5") {
+                    index_1 ("0.0416317, 0.116569, 0.333054, 0.832632, 1.99832");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.0252225, 0.0331898, 0.0518469, 0.100479, 0.226969", \
+                        "0.0254676, 0.0333427, 0.0519603, 0.100544, 0.22697", \
+                        "0.0293883, 0.0372087, 0.0551595, 0.102477, 0.227675", \
+                        "0.0386921, 0.0466023, 0.0634397, 0.107426, 0.229359", \
+                        "0.0534846, 0.0637545, 0.0823172, 0.122529, 0.235829");
+                }
+                cell_fall ("delay_5x5") {
+                    index_1 ("0.0416317, 0.116569, 0.333054, 0.832632, 1.99832");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.161195, 0.170056, 0.186791, 0.218875, 0.281807", \
+                        "0.18334, 0.192197, 0.208897, 0.240959, 0.303907", \
+                        "0.24236, 0.251645, 0.269041, 0.301976, 0.365539", \
+                        "0.336712, 0.347412, 0.36726, 0.403985, 0.472035", \
+                        "0.487394, 0.500365, 0.524276, 0.567402, 0.642921");
+                }
+                fall_transition ("delay_5x5") {
+                    index_1 ("0.0416317, 0.116569, 0.333054, 0.832632, 1.99832");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.0275377, 0.0338297, 0.0466198, 0.074553, 0.140394", \
+                        "0.0275503, 0.0338598, 0.0466342, 0.0745822, 0.140408", \
+                        "0.0299929, 0.0363564, 0.0491527, 0.076603, 0.141438", \
+                        "0.0371815, 0.0440713, 0.057633, 0.0857516, 0.14967", \
+                        "0.0498908, 0.0576589, 0.072587, 0.101784, 0.164239");
+                }
+            }
+            internal_power () {
+                related_pin : "A1";
+                related_pg_pin : "VPWR";
+                rise_power ("energy_5x5") {
+                    index_1 ("0.0416317, 0.116569, 0.333054, 0.832632, 1.99832");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.00658877, 0.00664761, 0.00676887, 0.00695154, 0.00713254", \
+                        "0.00642416, 0.00646829, 0.00656894, 0.00674277, 0.00692511", \
+                        "0.00634793, 0.00637053, 0.00642308, 0.00653993, 0.00671264", \
+                        "0.00695374, 0.00692904, 0.0069181, 0.0069575, 0.0070704", \
+                        "0.00969757, 0.00962945, 0.00954095, 0.0094557, 0.00944582");
+                }
+                fall_power ("energy_5x5") {
+                    index_1 ("0.0416317, 0.116569, 0.333054, 0.832632, 1.99832");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.016932, 0.0169708, 0.0170837, 0.0172798, 0.0174608", \
+                        "0.0167625, 0.0167986, 0.0169076, 0.017094, 0.0172736", \
+                        "0.016722, 0.0167302, 0.0167953, 0.0169477, 0.0171396", \
+                        "0.0174972, 0.0174528, 0.017448, 0.0175317, 0.0176918", \
+                        "0.0206033, 0.020456, 0.0203287, 0.020299, 0.0203873");
+                }
+            }
+            timing () {
+                related_pin : "S";
+                timing_sense : non_unate;
+                timing_type : combinational;
+                cell_rise ("delay_5x5") {
+                    index_1 ("0.0416317, 0.116569, 0.333054, 0.832632, 1.99832");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.134504, 0.14258, 0.158962, 0.195484, 0.282352", \
+                        "0.165283, 0.173359, 0.189746, 0.226299, 0.313182", \
+                        "0.223956, 0.232057, 0.248472, 0.285114, 0.372329", \
+                        "0.302154, 0.310377, 0.326931, 0.363693, 0.450801", \
+                        "0.420676, 0.429324, 0.446322, 0.483434, 0.57089");
+                }
+                rise_transition ("delay_5x5") {
+                    index_1 ("0.0416317, 0.116569, 0.333054, 0.832632, 1.99832");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.0258147, 0.0337386, 0.052294, 0.100906, 0.227196", \
+                        "0.0258388, 0.0337392, 0.0523047, 0.1009, 0.227198", \
+                        "0.025878, 0.033785, 0.0524032, 0.101187, 0.227559", \
+                        "0.0268145, 0.0345827, 0.053011, 0.101384, 0.227469", \
+                        "0.0293632, 0.0368331, 0.054675, 0.102451, 0.228048");
+                }
+                cell_fall ("delay_5x5") {
+                    index_1 ("0.0416317, 0.116569, 0.333054, 0.832632, 1.99832");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.170528, 0.1794, 0.196114, 0.228142, 0.291037", \
+                        "0.189003, 0.197874, 0.214596, 0.246645, 0.309545", \
+                        "0.215963, 0.224734, 0.24136, 0.273374, 0.336663", \
+                        "0.287783, 0.299435, 0.320723, 0.358668, 0.427219", \
+                        "0.415539, 0.429677, 0.455814, 0.502406, 0.580073");
+                }
+                fall_transition ("delay_5x5") {
+                    index_1 ("0.0416317, 0.116569, 0.333054, 0.832632, 1.99832");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.0275373, 0.0338485, 0.0466208, 0.0745973, 0.14044", \
+                        "0.027536, 0.0338431, 0.0466055, 0.0745772, 0.14043", \
+                        "0.0268616, 0.0332586, 0.0462309, 0.0746437, 0.141106", \
+                        "0.042449, 0.0495689, 0.0627991, 0.0893582, 0.151675", \
+                        "0.0574103, 0.065955, 0.0819541, 0.110971, 0.169321");
+                }
+            }
+            internal_power () {
+                related_pin : "S";
+                related_pg_pin : "VPWR";
+                rise_power ("energy_5x5") {
+                    index_1 ("0.0416317, 0.116569, 0.333054, 0.832632, 1.99832");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.0211546, 0.0211973, 0.0212832, 0.021415, 0.0215548", \
+                        "0.0212771, 0.0213196, 0.0214062, 0.0215456, 0.0216894", \
+                        "0.0220831, 0.0221211, 0.0222075, 0.0223528, 0.0225065", \
+                        "0.0242227, 0.024255, 0.0243292, 0.0244677, 0.0246327", \
+                        "0.0294362, 0.0294489, 0.0295014, 0.0296171, 0.0297834");
+                }
+                fall_power ("energy_5x5") {
+                    index_1 ("0.0416317, 0.116569, 0.333054, 0.832632, 1.99832");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.0127919, 0.0128304, 0.0129375, 0.0131123, 0.0132748", \
+                        "0.0122878, 0.0123268, 0.0124371, 0.0126192, 0.0127826", \
+                        "0.0121941, 0.0122423, 0.0123605, 0.0125444, 0.0127047", \
+                        "0.0248397, 0.024758, 0.0247265, 0.0247993, 0.0249612", \
+                        "0.0342272, 0.0340232, 0.0338245, 0.0337522, 0.0338254");
+                }
+            }
         }
     }
 }

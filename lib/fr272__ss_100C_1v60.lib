@@ -36,7 +36,7 @@ library ("fr272__ss_100C_1v60") {
     default_input_pin_cap : 0;
     default_output_pin_cap : 0;
     default_leakage_power_density : 0;
-    default_max_transition : 0.608202;
+    default_max_transition : 2.99887;
     lu_table_template ("delay_5x5") {
         variable_1 : input_net_transition;
         variable_2 : total_output_net_capacitance;
@@ -86,6 +86,7 @@ library ("fr272__ss_100C_1v60") {
             capacitance : 0.0019886;
             rise_capacitance : 0.00198863;
             fall_capacitance : 0.00198856;
+            max_transition : 0.608202;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
@@ -173,6 +174,289 @@ library ("fr272__ss_100C_1v60") {
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             voltage_name : "VGND";
+        }
+    }
+
+    cell ("fr272__mux2_1") {
+        area : 11.2608;
+        cell_leakage_power : 2.59712;
+        leakage_power () {
+            when : "!A0&!A1&!S";
+            value : 1.90669;
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            when : "!A0&!A1&S";
+            value : 3.36798;
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            when : "!A0&A1&!S";
+            value : 1.90684;
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            when : "!A0&A1&S";
+            value : 3.92263;
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            when : "A0&!A1&!S";
+            value : 2.46488;
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            when : "A0&!A1&S";
+            value : 3.36831;
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            when : "A0&A1&!S";
+            value : 1.19049;
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            when : "A0&A1&S";
+            value : 2.64913;
+            related_pg_pin : "VPWR";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            voltage_name : "VPWR";
+        }
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            physical_connection : "device_layer";
+            voltage_name : "VPB";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            physical_connection : "device_layer";
+            voltage_name : "VNB";
+        }
+        pin ("A0") {
+            direction : input;
+            capacitance : 0.0017614;
+            rise_capacitance : 0.00177083;
+            fall_capacitance : 0.00175197;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+        }
+        pin ("A1") {
+            direction : input;
+            capacitance : 0.00182116;
+            rise_capacitance : 0.00183014;
+            fall_capacitance : 0.00181219;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+        }
+        pin ("S") {
+            direction : input;
+            capacitance : 0.00452825;
+            rise_capacitance : 0.00452827;
+            fall_capacitance : 0.00452823;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+        }
+        pin ("X") {
+            direction : output;
+            function : "(A0&!S) | (A1&S)";
+            max_capacitance : 0.02;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            timing () {
+                related_pin : "A0";
+                timing_sense : positive_unate;
+                timing_type : combinational;
+                cell_rise ("delay_5x5") {
+                    index_1 ("0.0624762, 0.174934, 0.499812, 1.24953, 2.99887");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.16117, 0.172854, 0.196081, 0.246087, 0.361748", \
+                        "0.198554, 0.210202, 0.233359, 0.283299, 0.398991", \
+                        "0.290688, 0.303367, 0.327847, 0.378938, 0.495115", \
+                        "0.433178, 0.448651, 0.476921, 0.531684, 0.649444", \
+                        "0.639071, 0.660218, 0.6976, 0.762621, 0.885945");
+                }
+                rise_transition ("delay_5x5") {
+                    index_1 ("0.0624762, 0.174934, 0.499812, 1.24953, 2.99887");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.038647, 0.0492095, 0.0735324, 0.136223, 0.300096", \
+                        "0.038651, 0.0492686, 0.0735403, 0.136259, 0.300094", \
+                        "0.0436603, 0.0541332, 0.0778084, 0.138915, 0.300953", \
+                        "0.0564866, 0.0669718, 0.0894871, 0.146993, 0.304446", \
+                        "0.0803183, 0.0932462, 0.116934, 0.169118, 0.3151");
+                }
+                cell_fall ("delay_5x5") {
+                    index_1 ("0.0624762, 0.174934, 0.499812, 1.24953, 2.99887");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.233282, 0.246335, 0.271236, 0.319686, 0.416841", \
+                        "0.269132, 0.282179, 0.307041, 0.355457, 0.452643", \
+                        "0.35786, 0.371669, 0.3977, 0.447559, 0.545777", \
+                        "0.482447, 0.498769, 0.5291, 0.58547, 0.691123", \
+                        "0.643426, 0.663957, 0.701514, 0.768739, 0.886943");
+                }
+                fall_transition ("delay_5x5") {
+                    index_1 ("0.0624762, 0.174934, 0.499812, 1.24953, 2.99887");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.0408675, 0.0503508, 0.070002, 0.114021, 0.220153", \
+                        "0.0408651, 0.0504081, 0.0700327, 0.1141, 0.220172", \
+                        "0.044778, 0.0544181, 0.0740278, 0.117292, 0.221802", \
+                        "0.0564956, 0.0671381, 0.0881385, 0.132395, 0.234893", \
+                        "0.0773872, 0.0897607, 0.11296, 0.158685, 0.258738");
+                }
+            }
+            internal_power () {
+                related_pin : "A0";
+                related_pg_pin : "VPWR";
+                rise_power ("energy_5x5") {
+                    index_1 ("0.0624762, 0.174934, 0.499812, 1.24953, 2.99887");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.00711145, 0.00715239, 0.00723557, 0.00736681, 0.00748778", \
+                        "0.0070082, 0.00704443, 0.00711799, 0.00723913, 0.00736461", \
+                        "0.00695882, 0.00697744, 0.00702299, 0.00711152, 0.00723412", \
+                        "0.00732525, 0.00731874, 0.00732262, 0.00736036, 0.00744767", \
+                        "0.00901391, 0.00897568, 0.00892723, 0.00888908, 0.00889916");
+                }
+                fall_power ("energy_5x5") {
+                    index_1 ("0.0624762, 0.174934, 0.499812, 1.24953, 2.99887");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.0117229, 0.0117705, 0.0118769, 0.0120452, 0.0121955", \
+                        "0.0116414, 0.0116864, 0.0117856, 0.0119465, 0.0120999", \
+                        "0.0115871, 0.0116127, 0.0116822, 0.0118179, 0.0119804", \
+                        "0.0119356, 0.011928, 0.0119502, 0.0120344, 0.0121778", \
+                        "0.0138206, 0.0137608, 0.0137113, 0.0137164, 0.0138015");
+                }
+            }
+            timing () {
+                related_pin : "A1";
+                timing_sense : positive_unate;
+                timing_type : combinational;
+                cell_rise ("delay_5x5") {
+                    index_1 ("0.0624762, 0.174934, 0.499812, 1.24953, 2.99887");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.162017, 0.173648, 0.196787, 0.246637, 0.362053", \
+                        "0.201034, 0.212625, 0.235694, 0.285485, 0.400945", \
+                        "0.294287, 0.306964, 0.331477, 0.382611, 0.498725", \
+                        "0.436393, 0.452114, 0.480798, 0.53601, 0.653926", \
+                        "0.638045, 0.659586, 0.697952, 0.76466, 0.88912");
+                }
+                rise_transition ("delay_5x5") {
+                    index_1 ("0.0624762, 0.174934, 0.499812, 1.24953, 2.99887");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.0383218, 0.048873, 0.0731353, 0.135775, 0.299707", \
+                        "0.0383685, 0.0489264, 0.073217, 0.135813, 0.299712", \
+                        "0.0435735, 0.0540114, 0.0777525, 0.138846, 0.300749", \
+                        "0.0568709, 0.0676508, 0.0903239, 0.147623, 0.304611", \
+                        "0.081216, 0.0948007, 0.119475, 0.172078, 0.316598");
+                }
+                cell_fall ("delay_5x5") {
+                    index_1 ("0.0624762, 0.174934, 0.499812, 1.24953, 2.99887");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.243464, 0.256581, 0.281572, 0.330168, 0.427541", \
+                        "0.277235, 0.290327, 0.315268, 0.36383, 0.461228", \
+                        "0.36578, 0.379594, 0.405611, 0.45546, 0.553723", \
+                        "0.494196, 0.510366, 0.540411, 0.59637, 0.70167", \
+                        "0.66394, 0.684051, 0.72082, 0.786791, 0.903594");
+                }
+                fall_transition ("delay_5x5") {
+                    index_1 ("0.0624762, 0.174934, 0.499812, 1.24953, 2.99887");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.0412015, 0.0507501, 0.0703713, 0.114439, 0.220595", \
+                        "0.0412182, 0.050711, 0.0704108, 0.114458, 0.220607", \
+                        "0.0448638, 0.0545509, 0.0741409, 0.117373, 0.221997", \
+                        "0.0558991, 0.0664865, 0.0873684, 0.131663, 0.234524", \
+                        "0.0756486, 0.0877959, 0.110603, 0.156009, 0.25641");
+                }
+            }
+            internal_power () {
+                related_pin : "A1";
+                related_pg_pin : "VPWR";
+                rise_power ("energy_5x5") {
+                    index_1 ("0.0624762, 0.174934, 0.499812, 1.24953, 2.99887");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.00552722, 0.00557124, 0.00566003, 0.00579576, 0.00591437", \
+                        "0.00538747, 0.00542626, 0.00550709, 0.00562926, 0.0057545", \
+                        "0.00529043, 0.00531369, 0.00536023, 0.00545302, 0.00557843", \
+                        "0.00560274, 0.00559746, 0.00560151, 0.00564323, 0.0057353", \
+                        "0.00720282, 0.00716592, 0.00711782, 0.00708215, 0.00709597");
+                }
+                fall_power ("energy_5x5") {
+                    index_1 ("0.0624762, 0.174934, 0.499812, 1.24953, 2.99887");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.0136383, 0.0136828, 0.0137843, 0.0139508, 0.0141036", \
+                        "0.0135061, 0.0135522, 0.0136471, 0.0138053, 0.0139606", \
+                        "0.0134283, 0.0134523, 0.013519, 0.0136509, 0.0138128", \
+                        "0.0137991, 0.0137918, 0.0138139, 0.0138966, 0.014038", \
+                        "0.0156878, 0.0156309, 0.0155847, 0.0155919, 0.0156776");
+                }
+            }
+            timing () {
+                related_pin : "S";
+                timing_sense : non_unate;
+                timing_type : combinational;
+                cell_rise ("delay_5x5") {
+                    index_1 ("0.0624762, 0.174934, 0.499812, 1.24953, 2.99887");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.20945, 0.221124, 0.244256, 0.294041, 0.409536", \
+                        "0.25695, 0.268626, 0.291772, 0.341595, 0.457099", \
+                        "0.344264, 0.355959, 0.379165, 0.429113, 0.545141", \
+                        "0.445663, 0.457514, 0.480908, 0.531045, 0.646854", \
+                        "0.560565, 0.573025, 0.617341, 0.692377, 0.819792");
+                }
+                rise_transition ("delay_5x5") {
+                    index_1 ("0.0624762, 0.174934, 0.499812, 1.24953, 2.99887");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.0389807, 0.0494983, 0.0737679, 0.136348, 0.300135", \
+                        "0.038952, 0.0494956, 0.0737385, 0.136346, 0.300131", \
+                        "0.0390433, 0.0495985, 0.0738424, 0.136782, 0.300743", \
+                        "0.0400933, 0.0505148, 0.0746034, 0.136955, 0.300491", \
+                        "0.0435286, 0.0534949, 0.14368, 0.19071, 0.324316");
+                }
+                cell_fall ("delay_5x5") {
+                    index_1 ("0.0624762, 0.174934, 0.499812, 1.24953, 2.99887");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.26405, 0.277165, 0.302135, 0.350655, 0.447999", \
+                        "0.303472, 0.316583, 0.341553, 0.390105, 0.487459", \
+                        "0.374452, 0.387593, 0.412643, 0.461605, 0.559634", \
+                        "0.478842, 0.491898, 0.516794, 0.565365, 0.663051", \
+                        "0.642014, 0.655175, 0.680265, 0.729216, 0.827563");
+                }
+                fall_transition ("delay_5x5") {
+                    index_1 ("0.0624762, 0.174934, 0.499812, 1.24953, 2.99887");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.041177, 0.0507366, 0.0704101, 0.11453, 0.220695", \
+                        "0.0412072, 0.0507027, 0.0703989, 0.114487, 0.220689", \
+                        "0.0410135, 0.0506691, 0.0706344, 0.115395, 0.221792", \
+                        "0.0407436, 0.0503822, 0.0702373, 0.114691, 0.221375", \
+                        "0.0418362, 0.0514545, 0.0712995, 0.115745, 0.222603");
+                }
+            }
+            internal_power () {
+                related_pin : "S";
+                related_pg_pin : "VPWR";
+                rise_power ("energy_5x5") {
+                    index_1 ("0.0624762, 0.174934, 0.499812, 1.24953, 2.99887");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.0172317, 0.0172655, 0.0173297, 0.0174217, 0.0175175", \
+                        "0.0172954, 0.0173292, 0.0173954, 0.0174942, 0.0175911", \
+                        "0.0177726, 0.0178078, 0.0178743, 0.0179787, 0.0180826", \
+                        "0.0190322, 0.0190622, 0.0191229, 0.0192264, 0.0193404", \
+                        "0.0220648, 0.022082, 0.0118519, 0.0117818, 0.0117633");
+                }
+                fall_power ("energy_5x5") {
+                    index_1 ("0.0624762, 0.174934, 0.499812, 1.24953, 2.99887");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.0103036, 0.0103476, 0.0104448, 0.0105946, 0.0107326", \
+                        "0.00991745, 0.00996153, 0.01006, 0.0102146, 0.0103543", \
+                        "0.0098263, 0.00987378, 0.00997559, 0.0101308, 0.0102682", \
+                        "0.0105397, 0.0105865, 0.0106838, 0.0108338, 0.0109743", \
+                        "0.0132773, 0.0133133, 0.0133946, 0.0135329, 0.0136824");
+                }
+            }
         }
     }
 }

@@ -36,7 +36,7 @@ library ("fr272__tt_025C_1v80") {
     default_input_pin_cap : 0;
     default_output_pin_cap : 0;
     default_leakage_power_density : 0;
-    default_max_transition : 0.451156;
+    default_max_transition : 1.99715;
     lu_table_template ("delay_5x5") {
         variable_1 : input_net_transition;
         variable_2 : total_output_net_capacitance;
@@ -55,7 +55,7 @@ library ("fr272__tt_025C_1v80") {
         cell_leakage_power : 0.150418;
         leakage_power () {
             when : "!A";
-            value : 9.4248e-05;
+            value : 9.4259e-05;
             related_pg_pin : "VPWR";
         }
         leakage_power () {
@@ -86,6 +86,7 @@ library ("fr272__tt_025C_1v80") {
             capacitance : 0.0020227;
             rise_capacitance : 0.00202273;
             fall_capacitance : 0.00202266;
+            max_transition : 0.451156;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
@@ -173,6 +174,289 @@ library ("fr272__tt_025C_1v80") {
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             voltage_name : "VGND";
+        }
+    }
+
+    cell ("fr272__mux2_1") {
+        area : 11.2608;
+        cell_leakage_power : 0.359387;
+        leakage_power () {
+            when : "!A0&!A1&!S";
+            value : 0.300916;
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            when : "!A0&!A1&S";
+            value : 0.505292;
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            when : "!A0&A1&!S";
+            value : 0.301001;
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            when : "!A0&A1&S";
+            value : 0.516402;
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            when : "A0&!A1&!S";
+            value : 0.312027;
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            when : "A0&!A1&S";
+            value : 0.505378;
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            when : "A0&A1&!S";
+            value : 0.114854;
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            when : "A0&A1&S";
+            value : 0.319229;
+            related_pg_pin : "VPWR";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            voltage_name : "VPWR";
+        }
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            physical_connection : "device_layer";
+            voltage_name : "VPB";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            physical_connection : "device_layer";
+            voltage_name : "VNB";
+        }
+        pin ("A0") {
+            direction : input;
+            capacitance : 0.00179483;
+            rise_capacitance : 0.00180527;
+            fall_capacitance : 0.0017844;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+        }
+        pin ("A1") {
+            direction : input;
+            capacitance : 0.00185612;
+            rise_capacitance : 0.00186733;
+            fall_capacitance : 0.00184492;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+        }
+        pin ("S") {
+            direction : input;
+            capacitance : 0.00459563;
+            rise_capacitance : 0.00459559;
+            fall_capacitance : 0.00459567;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+        }
+        pin ("X") {
+            direction : output;
+            function : "(A0&!S) | (A1&S)";
+            max_capacitance : 0.02;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            timing () {
+                related_pin : "A0";
+                timing_sense : positive_unate;
+                timing_type : combinational;
+                cell_rise ("delay_5x5") {
+                    index_1 ("0.0416072, 0.1165, 0.332858, 0.832146, 1.99715");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.0957065, 0.10379, 0.120231, 0.15691, 0.243918", \
+                        "0.116365, 0.12442, 0.140798, 0.177408, 0.264435", \
+                        "0.16056, 0.16935, 0.186599, 0.223833, 0.311129", \
+                        "0.213795, 0.224533, 0.244221, 0.283341, 0.370999", \
+                        "0.261621, 0.275874, 0.30144, 0.346855, 0.437087");
+                }
+                rise_transition ("delay_5x5") {
+                    index_1 ("0.0416072, 0.1165, 0.332858, 0.832146, 1.99715");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.0255411, 0.0334815, 0.0520886, 0.100763, 0.227175", \
+                        "0.0256544, 0.0335765, 0.052178, 0.100817, 0.227169", \
+                        "0.0293275, 0.0371086, 0.055107, 0.102509, 0.227744", \
+                        "0.0381032, 0.0458669, 0.0626881, 0.107033, 0.229301", \
+                        "0.0524834, 0.0623931, 0.0804148, 0.120691, 0.235125");
+                }
+                cell_fall ("delay_5x5") {
+                    index_1 ("0.0416072, 0.1165, 0.332858, 0.832146, 1.99715");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.154257, 0.163104, 0.179798, 0.211803, 0.274634", \
+                        "0.177679, 0.186515, 0.203182, 0.235169, 0.298018", \
+                        "0.236679, 0.245972, 0.26337, 0.296312, 0.359874", \
+                        "0.328509, 0.339313, 0.359333, 0.396311, 0.464599", \
+                        "0.47491, 0.488065, 0.512342, 0.556136, 0.632481");
+                }
+                fall_transition ("delay_5x5") {
+                    index_1 ("0.0416072, 0.1165, 0.332858, 0.832146, 1.99715");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.0273597, 0.033635, 0.0463731, 0.0743288, 0.140157", \
+                        "0.0273462, 0.033654, 0.0464241, 0.0743664, 0.140185", \
+                        "0.0299279, 0.0362788, 0.0490615, 0.0765266, 0.141356", \
+                        "0.0375037, 0.0444575, 0.0580721, 0.0862162, 0.149964", \
+                        "0.0505542, 0.0585016, 0.0736904, 0.103188, 0.165612");
+                }
+            }
+            internal_power () {
+                related_pin : "A0";
+                related_pg_pin : "VPWR";
+                rise_power ("energy_5x5") {
+                    index_1 ("0.0416072, 0.1165, 0.332858, 0.832146, 1.99715");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.00857563, 0.00863046, 0.00874338, 0.00892667, 0.00910219", \
+                        "0.00844659, 0.00849163, 0.00858673, 0.00875097, 0.00893191", \
+                        "0.00843396, 0.00845022, 0.00849908, 0.00861086, 0.00877906", \
+                        "0.00910408, 0.00908332, 0.00907068, 0.00910185, 0.00920949", \
+                        "0.0119286, 0.0118613, 0.0117731, 0.0116916, 0.0116793");
+                }
+                fall_power ("energy_5x5") {
+                    index_1 ("0.0416072, 0.1165, 0.332858, 0.832146, 1.99715");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.0145664, 0.0146097, 0.0147285, 0.014926, 0.0151033", \
+                        "0.0144565, 0.0144964, 0.0146062, 0.0147952, 0.0149767", \
+                        "0.014435, 0.014446, 0.0145148, 0.0146712, 0.0148628", \
+                        "0.0151881, 0.0151386, 0.0151343, 0.0152198, 0.0153859", \
+                        "0.0183131, 0.0181623, 0.018031, 0.0180002, 0.0180887");
+                }
+            }
+            timing () {
+                related_pin : "A1";
+                timing_sense : positive_unate;
+                timing_type : combinational;
+                cell_rise ("delay_5x5") {
+                    index_1 ("0.0416072, 0.1165, 0.332858, 0.832146, 1.99715");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.0962375, 0.104288, 0.120667, 0.157223, 0.244087", \
+                        "0.117843, 0.125864, 0.142182, 0.178676, 0.265573", \
+                        "0.162647, 0.171472, 0.188766, 0.226005, 0.313292", \
+                        "0.215337, 0.226298, 0.24632, 0.285707, 0.373395", \
+                        "0.260786, 0.275364, 0.301634, 0.348114, 0.438827");
+                }
+                rise_transition ("delay_5x5") {
+                    index_1 ("0.0416072, 0.1165, 0.332858, 0.832146, 1.99715");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.0251879, 0.03317, 0.0518256, 0.100462, 0.226953", \
+                        "0.0254455, 0.0333709, 0.0519243, 0.100525, 0.226953", \
+                        "0.0294166, 0.0371705, 0.0550882, 0.102457, 0.227667", \
+                        "0.0386444, 0.0465572, 0.0634017, 0.107395, 0.229343", \
+                        "0.0534264, 0.063722, 0.0822595, 0.12248, 0.235799");
+                }
+                cell_fall ("delay_5x5") {
+                    index_1 ("0.0416072, 0.1165, 0.332858, 0.832146, 1.99715");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.161178, 0.17004, 0.18677, 0.218843, 0.281762", \
+                        "0.183289, 0.192143, 0.208837, 0.240888, 0.303823", \
+                        "0.242263, 0.251547, 0.268938, 0.301866, 0.365416", \
+                        "0.336548, 0.347246, 0.367086, 0.403801, 0.47184", \
+                        "0.487127, 0.500094, 0.524, 0.567111, 0.64261");
+                }
+                fall_transition ("delay_5x5") {
+                    index_1 ("0.0416072, 0.1165, 0.332858, 0.832146, 1.99715");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.0275038, 0.0338149, 0.0465848, 0.0745141, 0.140357", \
+                        "0.02751, 0.0338306, 0.0466173, 0.0745495, 0.140371", \
+                        "0.0299627, 0.036339, 0.0491231, 0.0765669, 0.141405", \
+                        "0.0371184, 0.0440369, 0.057587, 0.0857183, 0.149636", \
+                        "0.0498404, 0.0575991, 0.0725216, 0.101707, 0.164175");
+                }
+            }
+            internal_power () {
+                related_pin : "A1";
+                related_pg_pin : "VPWR";
+                rise_power ("energy_5x5") {
+                    index_1 ("0.0416072, 0.1165, 0.332858, 0.832146, 1.99715");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.00655014, 0.00660893, 0.00673007, 0.00691508, 0.00709216", \
+                        "0.00637794, 0.00642609, 0.00652626, 0.00669594, 0.00687743", \
+                        "0.006304, 0.00632167, 0.00637432, 0.00649094, 0.00666315", \
+                        "0.00690851, 0.00688419, 0.00687325, 0.00691236, 0.00702063", \
+                        "0.00964993, 0.00957752, 0.00949349, 0.00941281, 0.00940287");
+                }
+                fall_power ("energy_5x5") {
+                    index_1 ("0.0416072, 0.1165, 0.332858, 0.832146, 1.99715");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.0169635, 0.0170022, 0.0171149, 0.0173104, 0.0174908", \
+                        "0.0167868, 0.0168272, 0.0169266, 0.0171125, 0.0172963", \
+                        "0.0167448, 0.0167484, 0.016818, 0.0169653, 0.0171612", \
+                        "0.0175238, 0.0174754, 0.017466, 0.0175539, 0.0177137", \
+                        "0.0206233, 0.0204718, 0.0203494, 0.0203196, 0.0204076");
+                }
+            }
+            timing () {
+                related_pin : "S";
+                timing_sense : non_unate;
+                timing_type : combinational;
+                cell_rise ("delay_5x5") {
+                    index_1 ("0.0416072, 0.1165, 0.332858, 0.832146, 1.99715");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.134411, 0.142484, 0.158863, 0.19538, 0.282247", \
+                        "0.165188, 0.17326, 0.189644, 0.226191, 0.313073", \
+                        "0.223781, 0.231878, 0.248286, 0.284922, 0.37213", \
+                        "0.301777, 0.309996, 0.326541, 0.363296, 0.450396", \
+                        "0.419972, 0.428611, 0.445597, 0.482691, 0.570136");
+                }
+                rise_transition ("delay_5x5") {
+                    index_1 ("0.0416072, 0.1165, 0.332858, 0.832146, 1.99715");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.025806, 0.0337015, 0.0522759, 0.100883, 0.227187", \
+                        "0.0258019, 0.033712, 0.0522768, 0.10088, 0.227186", \
+                        "0.0258442, 0.0337339, 0.0523785, 0.101148, 0.227551", \
+                        "0.0267085, 0.0345274, 0.0529658, 0.101348, 0.22745", \
+                        "0.0293268, 0.0367945, 0.0546425, 0.102409, 0.228021");
+                }
+                cell_fall ("delay_5x5") {
+                    index_1 ("0.0416072, 0.1165, 0.332858, 0.832146, 1.99715");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.170361, 0.179221, 0.195934, 0.227953, 0.290841", \
+                        "0.188779, 0.197642, 0.214364, 0.246404, 0.309296", \
+                        "0.215664, 0.224435, 0.241053, 0.273054, 0.336328", \
+                        "0.288167, 0.299818, 0.321098, 0.359023, 0.42755", \
+                        "0.415955, 0.430105, 0.456237, 0.502812, 0.580433");
+                }
+                fall_transition ("delay_5x5") {
+                    index_1 ("0.0416072, 0.1165, 0.332858, 0.832146, 1.99715");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.027516, 0.0338085, 0.0466091, 0.074566, 0.140403", \
+                        "0.0275044, 0.0338155, 0.0465931, 0.0745436, 0.140393", \
+                        "0.0268288, 0.03322, 0.0461878, 0.0745842, 0.141053", \
+                        "0.0424328, 0.0495465, 0.0627631, 0.0893088, 0.15163", \
+                        "0.0573941, 0.0659252, 0.0819244, 0.110886, 0.169243");
+                }
+            }
+            internal_power () {
+                related_pin : "S";
+                related_pg_pin : "VPWR";
+                rise_power ("energy_5x5") {
+                    index_1 ("0.0416072, 0.1165, 0.332858, 0.832146, 1.99715");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.0212335, 0.0212767, 0.0213628, 0.0214947, 0.021635", \
+                        "0.0213497, 0.0213926, 0.0214793, 0.0216188, 0.021763", \
+                        "0.0221503, 0.0221883, 0.0222746, 0.0224201, 0.0225739", \
+                        "0.0242836, 0.0243154, 0.0243906, 0.0245293, 0.0246944", \
+                        "0.0294916, 0.029505, 0.0295576, 0.0296736, 0.02984");
+                }
+                fall_power ("energy_5x5") {
+                    index_1 ("0.0416072, 0.1165, 0.332858, 0.832146, 1.99715");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.0127059, 0.0127444, 0.0128512, 0.0130263, 0.0131904", \
+                        "0.0121589, 0.0121978, 0.012308, 0.0124903, 0.0126552", \
+                        "0.0120589, 0.012107, 0.0122252, 0.0124092, 0.0125704", \
+                        "0.025031, 0.0249492, 0.0249173, 0.0249891, 0.0251498", \
+                        "0.0344105, 0.0342065, 0.0340078, 0.0339349, 0.034007");
+                }
+            }
         }
     }
 }

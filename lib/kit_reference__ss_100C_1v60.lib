@@ -52,10 +52,10 @@ library ("kit_reference__ss_100C_1v60") {
 
     cell ("sky130_fd_sc_hd__fa_1") {
         area : 20.0192;
-        cell_leakage_power : 0.0167166;
+        cell_leakage_power : 0.0167165;
         leakage_power () {
             when : "!A&!B&!CIN";
-            value : 0.013106;
+            value : 0.0131062;
             related_pg_pin : "VPWR";
         }
         leakage_power () {
@@ -65,7 +65,7 @@ library ("kit_reference__ss_100C_1v60") {
         }
         leakage_power () {
             when : "!A&B&!CIN";
-            value : 0.0160482;
+            value : 0.0160483;
             related_pg_pin : "VPWR";
         }
         leakage_power () {
@@ -75,7 +75,7 @@ library ("kit_reference__ss_100C_1v60") {
         }
         leakage_power () {
             when : "A&!B&!CIN";
-            value : 0.016013;
+            value : 0.0160127;
             related_pg_pin : "VPWR";
         }
         leakage_power () {
@@ -90,7 +90,7 @@ library ("kit_reference__ss_100C_1v60") {
         }
         leakage_power () {
             when : "A&B&CIN";
-            value : 0.020704;
+            value : 0.0207038;
             related_pg_pin : "VPWR";
         }
         pg_pin ("VPWR") {

@@ -100,6 +100,36 @@ test char-inv {a short run of inv_1 gives one negative-unate arc slowing with lo
         [llength [dict get $arc slews]] {*}$slowing
 } -result {fr272__inv_1 1 negative_unate 1 1 1}
 
+# DECKS
+proc deck_lines {corner args} {
+    set setup [char::deck cell fr272__inv_1 netlist $::netlist corner $corner \
+        record [char::read_record $::inverter] {*}$args]
+    split [dict get $setup text] \n
+}
+
+test char-deck-leakage {the leakage deck holds one copy, an operating point per state and the iteration limit} -body {
+    set lines [deck_lines ss_n40C_0v40 part leakage]
+    list [llength [lsearch -all -regexp $lines {^x[0-9]+ }]] [llength [lsearch -all $lines op]] \
+        [llength [lsearch -all -regexp $lines {^tran }]] \
+        [llength [lsearch -all -regexp $lines {^\.option .* itl1=1000000$}]]
+} -result {1 2 0 1}
+
+test char-deck-transients {the transient deck holds five copies and no operating point of its own} -body {
+    set lines [deck_lines ss_n40C_0v40]
+    list [llength [lsearch -all -regexp $lines {^x[0-9]+ }]] [llength [lsearch -all $lines op]] \
+        [llength [lsearch -all -regexp $lines {itl1}]]
+} -result {5 0 0}
+
+test char-deck-hold {a transient holds its start state 60 estimated delays at 0.4 V and none at 1.8 V} -body {
+    lmap corner {tt_025C_0v40 tt_025C_1v80} {
+        lsearch -inline -regexp [deck_lines $corner] {^let lead = }
+    }
+} -result {{let lead = ramp + unit * 60} {let lead = ramp + unit * 0}}
+
+test char-deck-part {a deck of an unknown part fails} -body {
+    failure {deck_lines tt_025C_0v40 part leak}
+} -result {char: no deck part leak}
+
 # GARBLED OUTPUT
 set good " time v(in) v(out)\n 0 0 1.8\n 1e-9 0.9 1.8\n 2e-9 1.8 0\n"
 
@@ -178,6 +208,35 @@ test char-log-timestep {a log with a timestep too small fails on that line} -bod
     ngspice_log timestep.log {{doAnalyses: TRAN:  Timestep too small; time = 2.5e-10, timestep = 1.25e-22}}
 } -result {char: timestep.log: doAnalyses: TRAN:  Timestep too small; time = 2.5e-10, timestep = 1.25e-22}
 
+# an operating point that falls back on ngspice's transient op, as at ss -40 C 0.4 V
+set fallback {
+    "Note: Starting dynamic gmin stepping" "Warning: Dynamic gmin stepping failed"
+    "Note: Starting true gmin stepping" "Warning: True gmin stepping failed"
+    "Note: Starting source stepping" "Warning: source stepping failed"
+    "Note: Transient op started" "Note: Transient op finished successfully"
+}
+
+proc fallback_log {name lines mode} {
+    ngspice_log $name $lines
+    failure {char::check_log $::work/$name $mode}
+}
+
+test char-log-fallback {a transient deck passes an operating point found by the transient op} -body {
+    fallback_log fallback.log $fallback 1
+} -result {no failure}
+
+test char-log-fallback-strict {a leakage deck fails on the same log} -body {
+    fallback_log strict.log $fallback 0
+} -result {char: strict.log: Warning: Dynamic gmin stepping failed}
+
+test char-log-fallback-unfinished {a transient op that started and did not finish fails} -body {
+    fallback_log unfinished_op.log [lrange $fallback 0 end-1] 1
+} -result {char: unfinished_op.log: 1 transient ops started and 0 finished}
+
+test char-log-fallback-other {a failure other than stepping still fails a transient deck} -body {
+    fallback_log other.log [linsert $fallback end "Warning: Transient op failed"] 1
+} -result {char: other.log: Warning: Transient op failed}
+
 test char-log-unfinished {a log without the closing done line fails} -body {
     write_file $work/unfinished.log [string map {"ngspice-45 done\n" ""} [read_file $work/good.log]]
     failure {char::check_log $work/unfinished.log}
@@ -194,7 +253,9 @@ test char-run-truncated {a run whose output stops inside a row fails its analysi
     set setup [char::deck cell fr272__inv_1 netlist $netlist corner tt_025C_1v80 record $record \
         slews 20e-12 loads {1e-15 2e-15 4e-15}]
 } -body {
-    failure {char::analyse $work/truncated $setup $record fr272__inv_1 tt_025C_1v80}
+    set leakage [char::deck cell fr272__inv_1 netlist $netlist corner tt_025C_1v80 record $record \
+        slews 20e-12 loads {1e-15 2e-15 4e-15} part leakage]
+    failure {char::analyse $work/truncated $setup $leakage $record fr272__inv_1 tt_025C_1v80}
 } -match glob -result {char: truncated/run0.txt line * has 5 fields, expected 12}
 
 # MISSING NETLIST
@@ -222,9 +283,10 @@ test char-netlist-no-input {a subckt without an input of the record fails} -body
 
 # LIMITS
 # An inverting output falls over 1.5 to 2.5 ns behind an input rising over 1 to 2 ns,
-# then creeps to $rest by the end of its window at 11 ns, where the input falls.
-proc settled {name rest} {
-    set rows [list 0 0 1.8 1 0 1.8 1.5 0.9 1.8 2 1.8 0.9 2.5 1.8 0 11 1.8 $rest \
+# then creeps to $rest by the end of its window at 11 ns, where the input falls. Before the
+# input's ramp starts at 1 ns, the output stands at $before.
+proc settled {name rest {before 1.8}} {
+    set rows [list 0 0 $before 1 0 $before 1.5 0.9 1.8 2 1.8 0.9 2.5 1.8 0 11 1.8 $rest \
         12 0 $rest 13 0 1.8 21 0 1.8]
     set text " time v(in_A) i(vin_A) v(out0_Y) i(vvpwr0) i(vvpb0)\n"
     foreach {t vin vout} $rows {
@@ -242,6 +304,14 @@ test char-settled-inside {an output 1.9% from its rail at the end of its window 
 test char-settled-past {an output 2.1% from its rail at the end of its window fails} -body {
     failure {settled past.txt 0.0378}
 } -result {char: past.txt: copy 0 of Y ends its fall window at 0.0378 V, not settled}
+
+test char-before-inside {an output 1.9% from its rail before its first edge passes} -body {
+    lindex [dict get [settled before_inside.txt 0 1.7658] fall rows] 0
+} -match near -result {0.5e-9 0.6e-9 0}
+
+test char-before-past {an output 2.1% from its rail before its first edge fails} -body {
+    failure {settled before_past.txt 0 1.7622}
+} -result {char: before_past.txt: copy 0 of Y is at 1.7622 V before its first edge, not settled}
 
 # ENERGY OF TWO OUTPUTS
 # X follows an input rising over 1 to 2 ns, from 1.5 to 2.5 ns, while Z rises with it or

@@ -14,7 +14,7 @@ module fr238__inv_1 (
 );
     assign Y = ~A;
     specify
-        (A => Y) = (1043.87:1043.87:601466, 4988.09:4988.09:1.71542e+06);
+        (A => Y) = (1043.93:1043.93:601494, 4988.09:4988.09:1.71542e+06);
     endspecify
 endmodule
 `endcelldefine

@@ -14,7 +14,7 @@ module fr272__inv_1 (
 );
     assign Y = ~A;
     specify
-        (A => Y) = (1046.22:1046.22:603148, 5000.01:5000.01:1.71984e+06);
+        (A => Y) = (1046.35:1046.35:603147, 5000.01:5000.01:1.71984e+06);
     endspecify
 endmodule
 `endcelldefine
