@@ -11,8 +11,8 @@ namespace eval ::char {
     variable models /opt/pdk/sky130A/libs.tech/combined
     # junction conductance (S); signoff's [spice] options must give the same
     variable gmin 1e-21
-    # Newton iterations of an operating point; at ss -40 C 0.4 V the floating stack nodes of
-    # mux2_1 converge only after tens of thousands
+    # Newton iterations of an operating point; at ss -40 C 0.4 V one state of mux2_1, with its
+    # floating stack nodes, converges only after more than 100,000
     variable dc_iterations 1000000
 }
 

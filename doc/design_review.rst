@@ -404,7 +404,7 @@ The plan was reviewed before design work started (rows R1 to R12). Rows P1 to P1
      - A KLayout separation check of poly against diffusion on build/fr238/gds/fr238__mux2_1.gds and fr238__inv_1.gds, run by hand, and check faults of ``signoff run signoff/fr238.toml``.
    * - C12
      - high
-     - At ss −40 °C 0.4 V the operating points of mux2_1 with X low did not converge. Its stack nodes between two off transistors carry about 1e-19 A, and ngspice needed tens of thousands of Newton steps, past its limit of 100, then fell back on a short transient op. That left X at 0.17 V and the supply current at 44 pA, where the converged point has 13 uV and 0.38 fA. The characteriser failed on the log's stepping warnings, and the transients started from the same unsettled points. A shunt of 1e-18 S at every node also converged one copy, but added up to 2% to the leakage, and did not converge five copies.
+     - At ss −40 °C 0.4 V the operating points of mux2_1 with X low did not converge. Its stack nodes between two off transistors carry about 1e-19 A, and ngspice needed more than 100,000 Newton steps in one state, past its limit of 100, then fell back on a short transient op. That left X at 0.17 V and the supply current at 44 pA, where the converged point has 13 uV and 0.38 fA. The characteriser failed on the log's stepping warnings, and the transients started from the same unsettled points. A shunt of 1e-18 S at every node also converged one copy, but added up to 2% to the leakage, and did not converge five copies.
      - Leakage runs in a deck of its own with one copy and an iteration limit (itl1) of 1,000,000, and its log must show no fallback. With five copies the transients may start from the fallback, so at the 0.4 V corners each holds its start state for 60 estimated delays. Each transient fails unless every output is within 2% of its rail before its first edge, and its log passes the fallback's warnings only where every transient op it started finished. The converged leakage of one copy agreed within 0.3% across netlist variants (no capacitors, smaller junctions) that converged.
      - Unit tests char-deck-leakage, char-deck-transients, char-deck-hold, char-deck-part, char-before-inside, char-before-past, char-log-fallback, char-log-fallback-strict, char-log-fallback-unfinished and char-log-fallback-other in tests/char.test, and the characterisation of mux2_1 at ss_n40C_0v40 in both libraries.
    * - C13

@@ -90,7 +90,12 @@ foreach {name library input sides} {
     fr238-a1 fr238 A1 {A0 1 S 1}
 } {
     set cell ${library}__mux2_1
-    test fine-step-$name "the $library table of $input to X falling lies within 5% of a fine-step run" -body {
+    test fine-step-$name "the $library table of $input to X falling lies within 5% of a fine-step run" -setup {
+        lassign [run make -s -C $root build/extracted/$cell.spice] status errors
+        if {$status != 0} {
+            error "make could not extract $cell: $errors"
+        }
+    } -body {
         lassign [table_entry [file join $root lib ${library}__tt_025C_0v40.lib] $cell $input X \
             cell_fall 3 1] table slew load
         ratio $table [fine_delay $work/$name $cell tt_025C_0v40 \
