@@ -9,8 +9,9 @@ TCLSH ?= tclsh
 PYTHON_EXE ?= /opt/eda/bin/python3
 
 CENTRAL_CELLS := inv_1 tap_1 mux2_1
-TALL_CELLS := $(CENTRAL_CELLS)
-DENSE_CELLS := $(CENTRAL_CELLS)
+LIB_CELLS := $(CENTRAL_CELLS) tie_1 fill_1
+TALL_CELLS := $(LIB_CELLS)
+DENSE_CELLS := $(LIB_CELLS)
 TALL := build/fr272
 DENSE := build/fr238
 FASHRINK := $(wildcard fashrink/*.tcl) magic/retarget.tcl templates/fr272.tcl templates/fr238.tcl
@@ -82,14 +83,14 @@ define char_cell
 build/char/$(1)/$(2)/$(3)/result.tcl: build/extracted/$(1)__$(3).spice cells/$(3)/$(3).char.tcl $(CHAR_RUN)
 	$(TCLSH) char/run.tcl $(1)__$(3) $(2) cells/$(3)/$(3).char.tcl $$< $$(@D)
 endef
-$(foreach lib,$(LIBRARIES),$(foreach corner,$(CORNERS),$(foreach cell,$(CENTRAL_CELLS),\
+$(foreach lib,$(LIBRARIES),$(foreach corner,$(CORNERS),$(foreach cell,$(LIB_CELLS),\
     $(eval $(call char_cell,$(lib),$(corner),$(cell))))))
 
-char_results = $(foreach cell,$(CENTRAL_CELLS),build/char/$(1)/$(2)/$(cell)/result.tcl)
-char_cells = $(foreach cell,$(CENTRAL_CELLS),$(1)__$(cell):cells/$(cell)/$(cell).char.tcl:lef/$(1)/$(1)__$(cell).lef:build/char/$(1)/$(2)/$(cell)/result.tcl)
+char_results = $(foreach cell,$(LIB_CELLS),build/char/$(1)/$(2)/$(cell)/result.tcl)
+char_cells = $(foreach cell,$(LIB_CELLS),$(1)__$(cell):cells/$(cell)/$(cell).char.tcl:lef/$(1)/$(1)__$(cell).lef:build/char/$(1)/$(2)/$(cell)/result.tcl)
 
 define liberty
-build/lib/$(1)__$(2).lib: $(call char_results,$(1),$(2)) $(foreach cell,$(CENTRAL_CELLS),lef/$(1)/$(1)__$(cell).lef) $(CHAR)
+build/lib/$(1)__$(2).lib: $(call char_results,$(1),$(2)) $(foreach cell,$(LIB_CELLS),lef/$(1)/$(1)__$(cell).lef) $(CHAR)
 	@mkdir -p $$(@D)
 	$(TCLSH) char/liberty.tcl $(1) $(2) $$@ $(call char_cells,$(1),$(2))
 endef
@@ -105,7 +106,7 @@ build/verilog/$(1)_1v80/$(1)__$(2).v: build/$(1)/verilog/$(1)__$(2).v build/lib/
 	@mkdir -p $$(@D)
 	$(TCLSH) char/verilog.tcl $$(wordlist 1,3,$$^) $$@
 endef
-$(foreach lib,$(LIBRARIES),$(foreach cell,$(CENTRAL_CELLS),$(eval $(call timed_verilog,$(lib),$(cell)))))
+$(foreach lib,$(LIBRARIES),$(foreach cell,$(LIB_CELLS),$(eval $(call timed_verilog,$(lib),$(cell)))))
 
 # KIT REFERENCE
 # Our characteriser on four kit cells, extracted with signoff, which judges the Liberty
@@ -130,7 +131,7 @@ $(foreach corner,$(HIGH_CORNERS),$(eval $(call kit_liberty,$(corner))))
 KIT_LIBERTY := $(foreach corner,$(HIGH_CORNERS),build/lib/kit_reference__$(corner).lib)
 
 LIBERTY := $(foreach lib,$(LIBRARIES),$(foreach corner,$(CORNERS),build/lib/$(lib)__$(corner).lib))
-TIMED := $(foreach lib,$(LIBRARIES),$(foreach cell,$(CENTRAL_CELLS),\
+TIMED := $(foreach lib,$(LIBRARIES),$(foreach cell,$(LIB_CELLS),\
     build/verilog/$(lib)/$(lib)__$(cell).v build/verilog/$(lib)_1v80/$(lib)__$(cell).v))
 
 tall_views = $(foreach cell,$(1),$(TALL)/gds/fr272__$(cell).gds $(TALL)/lef/fr272__$(cell).lef \
@@ -138,9 +139,9 @@ tall_views = $(foreach cell,$(1),$(TALL)/gds/fr272__$(cell).gds $(TALL)/lef/fr27
 dense_views = $(foreach cell,$(1),$(DENSE)/dense/$(cell).tcl $(DENSE)/gds/fr238__$(cell).gds \
     $(DENSE)/lef/fr238__$(cell).lef $(DENSE)/cdl/fr238__$(cell).cdl $(DENSE)/verilog/fr238__$(cell).v)
 
-.PHONY: all central tall dense extract char kit-reference check-hvtp check-implants area views unit test signoff release clean
+.PHONY: all central tall dense extract char kit-reference blocks block-fr272 block-fr238 check-hvtp check-implants area views unit test signoff release clean
 
-all: tall dense extract char kit-reference build/doc/area.md
+all: tall dense extract char kit-reference blocks build/doc/area.md
 
 central: $(call tall_views,$(CENTRAL_CELLS)) $(call dense_views,$(CENTRAL_CELLS)) $(LIBERTY) $(TIMED)
 
@@ -159,13 +160,32 @@ char: $(LIBERTY) $(TIMED)
 # Liberty of the four kit cells at the 1.8 V pair
 kit-reference: $(KIT_LIBERTY)
 
-# hvtp.3 to hvtp.5 on every tall cell, which no deck checks; sign-off runs the same check as a bench
-check-hvtp: tall
+# hvtp.3 to hvtp.5 on every tall cell, which no deck checks, and on the routed tall block; sign-off
+# runs the same check on each cell as a bench
+check-hvtp: tall block-fr272
 	$(PYTHON_EXE) scripts/hvtp_check.py $(foreach cell,$(TALL_CELLS),$(TALL)/gds/fr272__$(cell).gds)
+	$(PYTHON_EXE) scripts/hvtp_check.py --block build/orfs/results/fr272/ripple/base/6_final.gds
 
 # licon.9, nsd.7 and psd.7 against the dense mask-hint implants, which no deck checks
 check-implants: dense
 	$(PYTHON_EXE) scripts/implant_check.py $(foreach cell,$(DENSE_CELLS),$(DENSE)/gds/fr238__$(cell).gds)
+
+# ROUTED BLOCKS
+# the ripple adder of each library, placed and routed by OpenROAD-flow-scripts on a platform
+# that scripts/platform.sh derives from the kit's at build time
+BLOCK_FILES := scripts/platform.sh scripts/block.sh $(wildcard blocks/ripple/*.v blocks/ripple/*.sdc)
+define block
+build/orfs/results/$(1)/ripple/base/6_final.gds build/orfs/results/$(1)/ripple/base/6_final.odb &: \
+        $(2) $(foreach cell,$(LIB_CELLS),lef/$(1)/$(1)__$(cell).lef) lib/$(1)__tt_025C_0v40.lib \
+        $(BLOCK_FILES) blocks/ripple/$(1)/config.mk templates/$(1).tcl
+	scripts/block.sh $(1)
+
+block-$(1): build/orfs/results/$(1)/ripple/base/6_final.gds
+endef
+$(eval $(call block,fr272,$(call tall_views,$(LIB_CELLS))))
+$(eval $(call block,fr238,$(call dense_views,$(LIB_CELLS))))
+
+blocks: block-fr272 block-fr238
 
 # the area report, from the committed LEF and the kit's; make area copies it over doc/area.md
 build/doc/area.md: scripts/area.tcl $(wildcard lef/fr272/*.lef lef/fr238/*.lef) $(KIT_LEF)
@@ -214,8 +234,11 @@ release:
 test:
 	scripts/stage unit $(MAKE) unit
 	scripts/stage central $(MAKE) -j$$(nproc) central
+	scripts/stage block-fr272 $(MAKE) block-fr272
+	scripts/stage block-fr238 $(MAKE) block-fr238
 	scripts/stage build $(MAKE) -j$$(nproc) all
 	scripts/stage check-implants $(MAKE) check-implants
+	scripts/stage check-hvtp $(MAKE) check-hvtp
 	scripts/stage signoff-fr272 signoff run signoff/fr272.toml
 	scripts/stage signoff-fr238 signoff run signoff/fr238.toml
 	scripts/stage signoff-fr272_1v80 signoff run signoff/fr272_1v80.toml

@@ -98,7 +98,7 @@ proc char::printed_slews {name arc} {
 proc char::slew_ends {name record result} {
     set driven [lmap arc [dict get $result arcs] {dict get $arc output}]
     foreach pin [dict get $record outputs] {
-        if {$pin ni $driven} {
+        if {$pin ni $driven && [llength [function_pins [dict get $record functions $pin]]] > 0} {
             error "char: $name has no arc to $pin"
         }
     }

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work started (rows R1 to R12). Rows P1 to P10 were found while drawing the first cells and in a review of the plan change that followed, and rows S1 to S4 come from a second reading of the plan. The plan changed after S1 to S4, and one fresh reviewer then read the whole changed plan, looking for faults between the changed parts and the rest, with short schematic DC sweeps of the threshold gate in ngspice. Rows V1 to V5 come from that review. Rows D1 to D8 were found while building the retargeter and the first dense cells, and rows C1 to C5 while building the characteriser. Row D9 comes from retargeting tall cells new to the project, rows X1 to X4 from the review of the plan change that followed it, and rows D10 to D14 from building that change. One fresh reviewer then went through the placement step that D10 added, and rows T1 to T8 come from that review. Rows C6 to C11 come from a review of the landed characteriser and from its first runs on kit cells with side inputs. Rows M1 to M4 and C12 to C13 were found while building mux2_1. Row W5 comes from the review of the plan before the threshold-gate work, and rows L1 to L4 from a review of the landed main at f71cf18 (its open-items list and the retargeter's messages) and from running the retargeter outside the project as a new user would. D1 changed the plan, and one fresh reviewer went through the change before it was built, with Magic and the KLayout deck on small arrays of the dense cells; D2 to D4 come from that review. Each row keeps the failing case, its fix and the test or run that covers it.
+The plan was reviewed before design work started (rows R1 to R12). Rows P1 to P10 were found while drawing the first cells and in a review of the plan change that followed, and rows S1 to S4 come from a second reading of the plan. The plan changed after S1 to S4, and one fresh reviewer then read the whole changed plan, looking for faults between the changed parts and the rest, with short schematic DC sweeps of the threshold gate in ngspice. Rows V1 to V5 come from that review. Rows D1 to D8 were found while building the retargeter and the first dense cells, and rows C1 to C5 while building the characteriser. Row D9 comes from retargeting tall cells new to the project, rows X1 to X4 from the review of the plan change that followed it, and rows D10 to D14 from building that change. One fresh reviewer then went through the placement step that D10 added, and rows T1 to T8 come from that review. Rows C6 to C11 come from a review of the landed characteriser and from its first runs on kit cells with side inputs. Rows M1 to M4 and C12 to C13 were found while building mux2_1, and rows B1 to B7 while building tie_1, fill_1 and the routed blocks. Row W5 comes from the review of the plan before the threshold-gate work, and rows L1 to L4 from a review of the landed main at f71cf18 (its open-items list and the retargeter's messages) and from running the retargeter outside the project as a new user would. D1 changed the plan, and one fresh reviewer went through the change before it was built, with Magic and the KLayout deck on small arrays of the dense cells; D2 to D4 come from that review. Each row keeps the failing case, its fix and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -412,3 +412,38 @@ The plan was reviewed before design work started (rows R1 to R12). Rows P1 to P1
      - In a scratch sign-off run, check arcs failed fr238__mux2_1 at tt_025C_0v40, A1 to X falling at slew 36 us and 1.3 fF, by +5.0% (561.1 ns against signoff's 534.3 ns). A reproduction found the time step, not the cell's history or the side state. The stack nodes agreed to 7 digits whichever way the cell reached the edge. At a 10 ns step both waveforms give 558.6 ns, so the table is 0.45% over the converged delay. Signoff's simulation took a step of up to 1 ms from the configuration's step_ns of 20 ms, set for ss −40 °C, and came out 4.3% under.
      - step_ns is left out of signoff/fr272.toml and signoff/fr238.toml, so that signoff takes each vector's time from the Liberty of its corner. The fr238 item then passes (signoff gives 536.6 ns). The same kind of point in fr272, A0 to X falling, still fails by +5.4%: signoff takes steps of several microseconds over the 60 us ramp with reltol 1e-3, and gives 576.9 ns where one copy at a 10 ns step and reltol 1e-6 gives 605.4 ns, 0.39% under the table. That item stays open as a 'tool:' row, and a fine-step run of our own stands in for it.
      - Check arcs of ``signoff run`` on fr272 and fr238, and tests/fine_step.test, which runs both points at a 10 ns step (fine-step-fr272-a0 and fine-step-fr238-a1, each within 5% of the table, at 0.39% and 0.45%) and refuses an arc that the Liberty lacks (fine-step-no-table).
+   * - B1
+     - high
+     - The plan has Yosys synthesise the ripple adder against our Liberty once mux2_1 exists. ABC refuses a library of fewer than three cell classes ("Library with only 2 cell classes cannot be used."), and inv_1 and mux2_1 are two. tie_1 does not count, because it has no input.
+     - The adder instantiates every cell by name, so synthesis maps nothing, and signoff/pending lists synthesis from RTL as not met until a third logic cell (buf_2) exists.
+     - The synthesis stage of ``make blocks``, and the pending row plan:block:synthesis.
+   * - B2
+     - medium
+     - Clock tree synthesis stops with RSZ-0110 ("No clock buffer candidates could be found from any libraries") even in a design with no clock.
+     - scripts/block.sh hands the placed database on as the CTS result (3_place.odb and .sdc copied to 4_1_cts.odb, 4_cts.odb and 4_cts.sdc). That is right for the unclocked adder only, and doc/blocks.md says so.
+     - ``make blocks``, whose later stages read that database.
+   * - B3
+     - high
+     - Without a fill cell, each gap between placed cells splits the row's nwell into islands that no tap reaches. A preview of the adder on fr238 failed the routed check with nwell.2a, nwell.1 and nwell.4 in both decks, and lvs found 20 pfet bodies off VPWR.
+     - fill_1 is one site wide and carries the row's wells and, in the tall library, tap_1's hvtp band, and the platform names it FILL_CELLS. The same run with tap_1 as the filler (a scratch run, never the design) passed all six routed items, which showed that the gaps were the only fault.
+     - Check routed of ``signoff run`` on fr272 and fr238.
+   * - B4
+     - medium
+     - A three-site tie_1 (1.38 um, as wide as the kit's conb_1) passed the dense checks, but the tall abutment failed npc.2 (0.27 um) against sky130_fd_sc_hd__nand2_1 and __dfxtp_1: its nitride poly cuts stood 0.2 and 0.165 um from the side edges. With each poly contact's cut 0.27 um inside the edges and the dense row's single band of poly contacts, two contacts side by side need 0.65 um where three sites leave 0.64 um.
+     - tie_1 is four sites (1.84 um). Each poly contact keeps its cut 0.27 um inside the side edges.
+     - Check abutment of ``signoff run signoff/fr272.toml``.
+   * - B5
+     - medium
+     - A cell script that made a port with two labels under the box built anyway. Magic printed "Exactly one label may be present under the cursor box" and went on, so the .mag held VPWR as a plain label and its LEF pin had no DIRECTION. fashrink refused the same source only later, as "label VPWR is not a port".
+     - The checked drawing commands of fashrink/draw.tcl, which the build and the retargeter both use, fail a ``port make`` after which the box holds no port of that number. The check then found the same fault in the tile form that fashrink writes for tests/write.test: it labelled the ports in the order of their numbers, so VPB was labelled inside VPWR's rail box before VPWR was made a port, and every tile-form GDS held VPWR as a plain label. The fixtures tests/cases/xor_inv_1.tcl and xor_inv_1_merged.tcl, taken from that writer, held the same order. The tile form now labels in the source's order, and the fixtures put VPWR before VPB.
+     - Unit test build-port-two-labels in tests/build.test on tests/cases/two_label_port.tcl, and the write-* and xor-* tests of tests/write.test, which build both forms of every dense cell.
+   * - B6
+     - low
+     - fill_1 has no device, and its wells join no port in the extracted netlist, so its supply leakage bench reads no current. Its stated bench stands in for logic and arcs all the same.
+     - The fill_leakage bench of each configuration and its [[spec]] row (at most 0.001 pW) record the figure at every corner.
+     - The spec check of each ``signoff run``.
+   * - B7
+     - low
+     - ORFS stops in global placement with "can't read \"::env(DONT_USE_CELLS)\": no such variable" on a platform that sets no dont-use list.
+     - The platform sets DONT_USE_CELLS to tap_1, fill_1 and the island cells thr3_1, thr3p_1 and fathr_1, which also keeps them out of synthesis. Until the island cells exist, OpenSTA warns that it finds none of them (STA-0122).
+     - ``make blocks``.

@@ -44,6 +44,17 @@ namespace eval fashrink::draw {
         record label $layer text $text
         uplevel #0 [list label $text $position $layer]
     }
+    # Magic prints a message and goes on when the box holds no label or more than one
+    proc port {args} {
+        set result [uplevel #0 [list port {*}$args]]
+        if {[lindex $args 0] eq "make"} {
+            set made [uplevel #0 {port index}]
+            if {$made eq "" || ([llength $args] > 1 && $made ne [lindex $args 1])} {
+                error "port make [lrange $args 1 end] made no port; the box must hold exactly one label"
+            }
+        }
+        return $result
+    }
     proc property {name args} {
         variable properties
         if {[llength $args] != 1} {

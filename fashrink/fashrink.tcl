@@ -443,7 +443,7 @@ proc fashrink::run {source cell options} {
     set properties [dict get $mag properties]
     dict create \
         script [write $source $to $width $commands [dict get $mag text] $hints $labels $stubs $properties] \
-        tiles [tile_script $source $to $width $mapped $hints $labels $stubs $properties] \
+        tiles [tile_script $source $to $width $mapped $hints $labels $stubs $properties $commands] \
         report [report $source $cell $to $moves $binding]
 }
 
@@ -629,7 +629,7 @@ proc fashrink::write {source target width commands text hints labels stubs prope
 }
 
 # the compacted tiles, one box and paint each, grouped by type
-proc fashrink::tile_script {source target width tiles hints labels stubs properties} {
+proc fashrink::tile_script {source target width tiles hints labels stubs properties commands} {
     set lines [list [header $source $target]]
     set order {}
     foreach tile $tiles {
@@ -643,9 +643,16 @@ proc fashrink::tile_script {source target width tiles hints labels stubs propert
         }
     }
     lappend lines {*}[stub_lines $stubs]
+    # labels in the source's order, in which each port make found one label under its box
     lappend lines "" "# PORTS"
-    foreach label [lsort -integer -index 1 [lmap label $labels {list $label [dict get $label port]}]] {
-        lappend lines {*}[label_lines [lindex $label 0]]
+    set by_text {}
+    foreach label $labels {
+        dict set by_text [dict get $label text] $label
+    }
+    foreach command $commands {
+        if {[dict get $command kind] eq "label"} {
+            lappend lines {*}[label_lines [dict get $by_text [dict get $command text]]]
+        }
     }
     lappend lines {*}[property_lines $width $target $hints $properties]
     return [join $lines \n]\n

@@ -459,4 +459,56 @@ library ("fr238__tt_025C_1v80") {
             }
         }
     }
+
+    cell ("fr238__tie_1") {
+        area : 4.3792;
+        cell_leakage_power : 7.65013e-08;
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            voltage_name : "VPWR";
+        }
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            physical_connection : "device_layer";
+            voltage_name : "VPB";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            physical_connection : "device_layer";
+            voltage_name : "VNB";
+        }
+        pin ("HI") {
+            direction : output;
+            function : "1";
+            max_capacitance : 0.02;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+        }
+        pin ("LO") {
+            direction : output;
+            function : "0";
+            max_capacitance : 0.02;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+        }
+    }
+
+    cell ("fr238__fill_1") {
+        area : 1.0948;
+        cell_leakage_power : 0;
+        dont_use : true;
+        dont_touch : true;
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            voltage_name : "VPWR";
+        }
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            voltage_name : "VGND";
+        }
+    }
 }

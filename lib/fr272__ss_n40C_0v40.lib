@@ -459,4 +459,56 @@ library ("fr272__ss_n40C_0v40") {
             }
         }
     }
+
+    cell ("fr272__tie_1") {
+        area : 5.0048;
+        cell_leakage_power : 6.07153e-10;
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            voltage_name : "VPWR";
+        }
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            physical_connection : "device_layer";
+            voltage_name : "VPB";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            physical_connection : "device_layer";
+            voltage_name : "VNB";
+        }
+        pin ("HI") {
+            direction : output;
+            function : "1";
+            max_capacitance : 0.02;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+        }
+        pin ("LO") {
+            direction : output;
+            function : "0";
+            max_capacitance : 0.02;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+        }
+    }
+
+    cell ("fr272__fill_1") {
+        area : 1.2512;
+        cell_leakage_power : 0;
+        dont_use : true;
+        dont_touch : true;
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            voltage_name : "VPWR";
+        }
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            voltage_name : "VGND";
+        }
+    }
 }

@@ -12,6 +12,7 @@ ROW_HEIGHT = 2.72
 SIDE_BAND = (1.25, 2.91)  # kit cells on either side
 TOP_BAND = (2.72, 4.19)  # kit cells in the flipped row above
 REACH = 1.0
+BLOCK_REACH = ROW_HEIGHT  # least distance in a block, gates farther out are clear
 
 
 @dataclass
@@ -23,14 +24,64 @@ class Findings:
     area: float = None  # least area of the cell's own hvtp shapes in um2
 
 
+def position(polygon):
+    return (polygon.bbox().left, polygon.bbox().bottom)
+
+
+def pfet_gates(layout, top):
+    poly = layer(layout, top, POLY)
+    diff = layer(layout, top, DIFF)
+    psdm = layer(layout, top, PSDM)
+    return sorted((poly & diff & psdm).overlapping(layer(layout, top, NWELL)).each(), key=position)
+
+
+# Each gate's least distance to hvtp, or None for a gate with no hvtp within reach. The decisions come
+# from the checks, and the reported distances from gap.
+def measure(findings, layout, gates, hvtp, reach):
+    name = findings.name
+    dbu = layout.dbu
+    limit = units(layout, LIMIT)
+    distances = []
+    for gate in gates:
+        region = db.Region(gate)
+        box = gate.bbox()
+        if not (region & hvtp).is_empty():
+            findings.violations.append(f"fail {name}: gate overlaps hvtp at {where(box, dbu)}")
+            distances.append(0.0)
+            continue
+        if not region.interacting(hvtp).is_empty():
+            findings.violations.append(f"fail {name}: gate at {where(box, dbu)} 0.000 um from hvtp")
+            distances.append(0.0)
+            continue
+        pairs = list(region.separation_check(hvtp, limit).each())
+        if pairs:
+            distance = min(gap(pair, dbu) for pair in pairs)
+            findings.violations.append(f"fail {name}: gate at {where(box, dbu)} {shown(distance):.4f} um from hvtp")
+            distances.append(distance)
+            continue
+        pairs = list(region.separation_check(hvtp, reach).each())
+        distances.append(min(gap(pair, dbu) for pair in pairs) if pairs else None)
+    return distances
+
+
+# area2 is twice the area in whole square units, so the comparison is exact
+def weigh(findings, layout, hvtp):
+    dbu = layout.dbu
+    least_area = area_units(layout, LEAST_AREA)
+    shapes = sorted(hvtp.each(), key=position)
+    for shape in shapes:
+        if shape.area2() < 2 * least_area:
+            area = shape.area2() / 2 * dbu ** 2
+            findings.violations.append(f"fail {findings.name}: hvtp shape at {where(shape.bbox(), dbu)} "
+                                       f"{shown(area):.4f} um2, under {LEAST_AREA} um2")
+    findings.area = min(shape.area2() for shape in shapes) / 2 * dbu ** 2
+
+
 def check(path):
     layout, top = read(path)
     name = top.name
     findings = Findings(name)
     dbu = layout.dbu
-
-    def position(polygon):
-        return (polygon.bbox().left, polygon.bbox().bottom)
 
     # BOUNDARY
     boundary = layer(layout, top, BOUNDARY)
@@ -57,50 +108,44 @@ def check(path):
     hvtp = (own + bands).merged()
 
     # GATES
-    poly = layer(layout, top, POLY)
-    diff = layer(layout, top, DIFF)
-    psdm = layer(layout, top, PSDM)
-    gates = sorted((poly & diff & psdm).overlapping(layer(layout, top, NWELL)).each(), key=position)
+    gates = pfet_gates(layout, top)
     findings.gates = len(gates)
-
-    # decisions come from the checks, and the reported distances from gap
-    limit = units(layout, LIMIT)
     reach = max(frame.width(), frame.height()) + 2 * reach
-    distances = []
-    for gate in gates:
-        region = db.Region(gate)
-        box = gate.bbox()
-        if not (region & hvtp).is_empty():
-            findings.violations.append(f"fail {name}: gate overlaps hvtp at {where(box, dbu)}")
-            distances.append(0.0)
-            continue
-        if not region.interacting(hvtp).is_empty():
-            findings.violations.append(f"fail {name}: gate at {where(box, dbu)} 0.000 um from hvtp")
-            distances.append(0.0)
-            continue
-        pairs = list(region.separation_check(hvtp, limit).each())
-        if pairs:
-            distance = min(gap(pair, dbu) for pair in pairs)
-            findings.violations.append(f"fail {name}: gate at {where(box, dbu)} {shown(distance):.4f} um from hvtp")
-            distances.append(distance)
-            continue
-        pairs = list(region.separation_check(hvtp, reach).each())
-        if not pairs:
-            raise Problem(f"gate at {where(box, dbu)} is more than {reach * dbu:.3f} um from any hvtp")
-        distances.append(min(gap(pair, dbu) for pair in pairs))
+    distances = measure(findings, layout, gates, hvtp, reach)
+    for gate, distance in zip(gates, distances):
+        if distance is None:
+            raise Problem(f"gate at {where(gate.bbox(), dbu)} is more than {reach * dbu:.3f} um from any hvtp")
     if distances:
         findings.distance = min(distances)
 
     # AREAS
-    # area2 is twice the area in whole square units, so the comparison is exact
-    least_area = area_units(layout, LEAST_AREA)
-    shapes = sorted(own.each(), key=position)
-    for shape in shapes:
-        if shape.area2() < 2 * least_area:
-            area = shape.area2() / 2 * dbu ** 2
-            findings.violations.append(f"fail {name}: hvtp shape at {where(shape.bbox(), dbu)} {shown(area):.4f} um2, "
-                                       f"under {LEAST_AREA} um2")
-    findings.area = min(shape.area2() for shape in shapes) / 2 * dbu ** 2
+    weigh(findings, layout, own)
+    return findings
+
+
+# A placed block brings its real neighbours, so no bands are added, and the boundary may be any size.
+def check_block(path):
+    layout, top = read(path)
+    name = top.name
+    findings = Findings(name)
+
+    # HVTP
+    hvtp = layer(layout, top, HVTP).merged()
+    if hvtp.is_empty():
+        raise Problem(f"block {name} has no hvtp on {HVTP[0]}/{HVTP[1]}")
+
+    # GATES
+    gates = pfet_gates(layout, top)
+    if not gates:
+        raise Problem(f"block {name} has no pfet gate")
+    findings.gates = len(gates)
+    distances = measure(findings, layout, gates, hvtp, units(layout, BLOCK_REACH))
+    distances = [distance for distance in distances if distance is not None]
+    if distances:
+        findings.distance = min(distances)
+
+    # AREAS
+    weigh(findings, layout, hvtp)
     return findings
 
 
@@ -111,19 +156,32 @@ def summary(findings):
     return f"pass {findings.name}: {', '.join(facts)}"
 
 
-def main(paths):
+def block_summary(findings):
+    facts = [f"{findings.gates} pfet gates"]
+    if findings.distance is None:
+        facts.append(f"none within {BLOCK_REACH} um of hvtp")
+    else:
+        facts.append(f"least gate-to-hvtp distance {findings.distance:.3f} um")
+    facts.append(f"least hvtp area {findings.area:.4f} um2")
+    return f"pass {findings.name}: {', '.join(facts)}"
+
+
+def main(arguments):
+    block = arguments[:1] == ["--block"]
+    paths = arguments[1:] if block else arguments
     if not paths:
-        print("usage: hvtp_check.py GDS...", file=sys.stderr)
+        print("usage: hvtp_check.py [--block] GDS...", file=sys.stderr)
         return 1
     failed = False
     for path in paths:
         try:
-            findings = check(path)
+            findings = check_block(path) if block else check(path)
         except Exception as error:
             print(f"hvtp_check: {path}: {error}", file=sys.stderr)
             failed = True
             continue
-        print("\n".join(findings.violations) or summary(findings), flush=True)
+        passed = block_summary(findings) if block else summary(findings)
+        print("\n".join(findings.violations) or passed, flush=True)
         failed = failed or bool(findings.violations)
     return 1 if failed else 0
 

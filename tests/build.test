@@ -70,6 +70,17 @@ test build-unknown-layer {a paint on an unknown layer fails the build and names 
     file delete -force $folder
 } -result {1 1 {}}
 
+test build-port-two-labels {a port made with two labels under the box fails the build} -setup {
+    set folder [scratch]
+} -body {
+    lassign [build [settings FR_SCRIPT $root/tests/cases/two_label_port.tcl FR_CELL fr272__two_label_port]] status errors
+    list [expr {$status != 0}] \
+        [string match {*port make 9 made no port; the box must hold exactly one label*} $errors] \
+        [glob -nocomplain $folder/out/gds/* $folder/out/lef/*]
+} -cleanup {
+    file delete -force $folder
+} -result {1 1 {}}
+
 test build-no-bbox {a cell script that sets no FIXED_BBOX fails} -setup {
     set folder [scratch]
 } -body {

@@ -532,6 +532,26 @@ test char-liberty-slew-tap {a tap cell next to an inverter gets no limit} -body 
         [slew_limits slew_tap]
 } -result {{0 {} slew_tap.lib} {default 0.04 fr272__inv_1 {} fr272__tap_1 {}}}
 
+# A tie cell states constant outputs, which have a function and no arc.
+write_file $work/tie_1.char.tcl "output HI {1}\noutput LO {0}\n"
+write_file $work/tie_1.lef [string map {fr272__inv_1 fr272__tie_1} [read_file $lef]]
+write_file $work/tie_1.result.tcl "cell fr272__tie_1 corner tt_025C_1v80 vdd 1.80 temp 25\
+    loads {1e-15 4e-15} leakage {{{} 1e-18}} pins {} arcs {}\n"
+set tie fr272__tie_1:$work/tie_1.char.tcl:$work/tie_1.lef:$work/tie_1.result.tcl
+
+test char-liberty-tie {a tie's outputs are written with their constant functions and no timing} -body {
+    set run [written tie fr272__inv_1:$inverter:$lef:$cases/inv_1.result.tcl $tie]
+    set text [read_file $work/tie.lib]
+    regexp {cell \("fr272__tie_1"\) \{(.*)} $text -> tie_text
+    list $run [regexp {pin \("HI"\) \{\s*direction : output;\s*function : "1";} $tie_text] \
+        [regexp {pin \("LO"\) \{\s*direction : output;\s*function : "0";} $tie_text] \
+        [regexp {timing \(} $tie_text]
+} -result {{0 {} tie.lib} 1 1 0}
+
+test char-liberty-output-no-arc {an output whose function reads an input still needs its arc} -body {
+    written lost_arc fr272__inv_1:$inverter:$lef:[arc_with lost_arc fr272__inv_1 replace output Z]
+} -result {1 {char: fr272__inv_1 has no arc to Y} {}}
+
 test char-liberty-no-arc {a library of only a tap cell has no slew limit, fails and writes nothing} -body {
     written no_arc $tap
 } -result {1 {char: no cell of fr272 has an arc at tt_025C_1v80, so nothing sets its slew limit} {}}

@@ -74,7 +74,7 @@ set cells [netlist $decks "* the generated cases\n[subckt limit_below 1][subckt 
 test hvtp-cases {the generator writes one GDS per case} -body {
     list [run $python $root/tests/cases/hvtp_cases.py $cases] \
         [lsort [glob -nocomplain -tails -directory $cases *]]
-} -result {{0 {}} {across_strip.gds area_limit.gds area_over.gds area_under.gds far_gate_first.gds gate_and_area.gds inside_strip.gds large_shape_first.gds limit_below.gds limit_side.gds near_below.gds near_below_coarse.gds near_corner.gds near_gate_first.gds near_side.gds no_boundary.gds no_gate.gds no_hvtp.gds small_shape_first.gds touching_strip.gds two_near_gates.gds}}
+} -result {{0 {}} {across_strip.gds area_limit.gds area_over.gds area_under.gds block_clear.gds block_near.gds block_no_gate.gds block_no_hvtp.gds block_sliver.gds far_gate_first.gds gate_and_area.gds inside_strip.gds large_shape_first.gds limit_below.gds limit_side.gds near_below.gds near_below_coarse.gds near_corner.gds near_gate_first.gds near_side.gds no_boundary.gds no_gate.gds no_hvtp.gds small_shape_first.gds touching_strip.gds two_near_gates.gds}}
 
 test hvtp-limit-below {a gate top exactly 0.18 um below the strip passes} -body {
     hvtp [case limit_below]
@@ -191,7 +191,7 @@ test hvtp-garbled-file {a file of junk bytes fails and is named} -setup {
 
 test hvtp-no-arguments {a run without files fails with its usage} -body {
     hvtp
-} -result {1 {} {usage: hvtp_check.py GDS...
+} -result {1 {} {usage: hvtp_check.py [--block] GDS...
 }}
 
 test hvtp-one-bad-file {a missing file fails the run even after a cell that passes} -setup {
@@ -202,6 +202,55 @@ test hvtp-one-bad-file {a missing file fails the run even after a cell that pass
 } -cleanup {
     file delete -force $folder
 } -result {1 {pass limit_below: least gate-to-hvtp distance 0.180 um, least hvtp area 0.5244 um2} 1}
+
+# BLOCKS
+test hvtp-block-clear {a two-row block whose gates keep 0.18 um from the shared strip passes} -body {
+    hvtp --block [case block_clear]
+} -result {0 {pass block_clear: 6 pfet gates, least gate-to-hvtp distance 0.180 um, least hvtp area 1.0488 um2} {}}
+
+test hvtp-block-near {a gate 0.175 um from the strip in the flipped row fails where it stands} -body {
+    hvtp --block [case block_near]
+} -result {1 {fail block_near: gate at (1.980,3.085;2.130,3.840) 0.1750 um from hvtp} {}}
+
+test hvtp-block-sliver {an hvtp sliver of 0.2641 um2 beside the rows fails} -body {
+    hvtp --block [case block_sliver]
+} -result {1 {fail block_sliver: hvtp shape at (3.200,2.530;3.895,2.910) 0.2641 um2, under 0.265 um2} {}}
+
+test hvtp-block-no-hvtp {a block without hvtp fails and says so} -body {
+    lassign [hvtp --block [case block_no_hvtp]] status report errors
+    list $status $report [string match "*block_no_hvtp.gds: block block_no_hvtp has no hvtp on 78/44*" $errors]
+} -result {1 {} 1}
+
+test hvtp-block-no-gate {a block without a pfet gate fails and says so} -body {
+    lassign [hvtp --block [case block_no_gate]] status report errors
+    list $status $report [string match "*block_no_gate.gds: block block_no_gate has no pfet gate*" $errors]
+} -result {1 {} 1}
+
+test hvtp-block-missing-file {a missing block fails and is named} -setup {
+    set folder [scratch]
+} -body {
+    lassign [hvtp --block $folder/no_such_block.gds] status report errors
+    list $status $report [string match "*$folder/no_such_block.gds: no such file*" $errors]
+} -cleanup {
+    file delete -force $folder
+} -result {1 {} 1}
+
+test hvtp-block-garbled-file {a block of junk bytes fails and is named} -setup {
+    set folder [scratch]
+    set file [open $folder/garbled.gds wb]
+    puts -nonewline $file [binary format H* 0006000200ff13370042deadbeef]
+    close $file
+} -body {
+    lassign [hvtp --block $folder/garbled.gds] status report errors
+    list $status $report [string match "*$folder/garbled.gds: *" $errors]
+} -cleanup {
+    file delete -force $folder
+} -result {1 {} 1}
+
+test hvtp-block-as-cell {the cell check refuses a block two rows high} -body {
+    lassign [hvtp [case block_clear]] status report errors
+    list $status $report [string match "*block_clear.gds: cell block_clear is 5.440 um high*" $errors]
+} -result {1 {} 1}
 
 # BENCH
 test hvtp-bench-clean {a clean cell whose netlist holds its pfet prints no violations} -body {

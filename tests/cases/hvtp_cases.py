@@ -54,15 +54,54 @@ CASES = {
     "no_hvtp": [FRAME[:3], gate(0.6, 1.6, 2.2)],
 }
 
+# tall cells for the blocks
+TALL = {
+    "tall_inv": [FRAME, gate(0.6, 1.6, 2.35)],
+    "tall_pair": [FRAME, gate(0.3, 1.6, 2.2), gate(0.9, 1.6, 2.2)],
+    "tall_near": [FRAME, gate(0.6, 1.6, 2.355)],
+    "tall_fill": [FRAME],
+    "tall_bare": [FRAME[:3], gate(0.6, 1.6, 2.35)],
+}
 
-def write(folder, name, groups, dbu=0.001):
-    layout = db.Layout()
-    layout.dbu = dbu
-    cell = layout.create_cell(name)
+# two rows each, bottom row first, and any shapes of the top cell; the upper row is flipped
+# so that both rows share the strip at the VPWR edge
+BLOCKS = {
+    "block_clear": [["tall_inv", "tall_pair"], ["tall_pair", "tall_inv"]],
+    "block_near": [["tall_inv", "tall_pair"], ["tall_pair", "tall_near"]],
+    "block_sliver": [["tall_inv", "tall_pair"], ["tall_pair", "tall_inv"], [("hvtp", (3.2, 2.53, 3.895, 2.91))]],
+    "block_no_hvtp": [["tall_bare", "tall_bare"], ["tall_bare", "tall_bare"]],
+    "block_no_gate": [["tall_fill", "tall_fill"], ["tall_fill", "tall_fill"]],
+}
+
+
+def draw(layout, cell, groups):
     for group in groups:
         for layer, box in group:
             index = layout.layer(*LAYERS[layer])
             cell.shapes(index).insert(db.DBox(*box))
+
+
+def write(folder, name, groups, dbu=0.001):
+    layout = db.Layout()
+    layout.dbu = dbu
+    draw(layout, layout.create_cell(name), groups)
+    layout.write(str(folder / f"{name}.gds"))
+
+
+def write_block(folder, name, bottom, upper, shapes=()):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    block = layout.create_cell(name)
+    cells = {}
+    for tall in dict.fromkeys(bottom + upper):
+        cells[tall] = layout.create_cell(tall)
+        draw(layout, cells[tall], TALL[tall])
+    for column, tall in enumerate(bottom):
+        block.insert(db.DCellInstArray(cells[tall].cell_index(), db.DTrans(column * WIDTH, 0)))
+    for column, tall in enumerate(upper):
+        flipped = db.DTrans(db.DTrans.M0, column * WIDTH, 2 * 2.72)
+        block.insert(db.DCellInstArray(cells[tall].cell_index(), flipped))
+    draw(layout, block, [shapes])
     layout.write(str(folder / f"{name}.gds"))
 
 
@@ -77,6 +116,9 @@ def main():
 
     # the same cell on a 5 nm database unit
     write(folder, "near_below_coarse", CASES["near_below"], dbu=0.005)
+
+    for name, rows in BLOCKS.items():
+        write_block(folder, name, *rows)
     return 0
 
 

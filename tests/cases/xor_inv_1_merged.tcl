@@ -87,14 +87,14 @@ label VNB c pwell
 port make 3
 port use ground
 port class bidirectional
-box 138 476 138 476
-label VPB c nwell
-port make 4
-port use power
-port class bidirectional
 box 138 459 138 493
 label VPWR c metal1
 port make 5
+port use power
+port class bidirectional
+box 138 476 138 476
+label VPB c nwell
+port make 4
 port use power
 port class bidirectional
 box 230 170 230 170

@@ -1,0 +1,1 @@
+bench fill_leakage

@@ -1,0 +1,2 @@
+output HI {1}
+output LO {0}

@@ -1,0 +1,18 @@
+// Tie cell.
+`timescale 1ns / 1ps
+`celldefine
+module tie_1 (
+    output HI,
+    output LO
+`ifdef USE_POWER_PINS
+    ,
+    inout  VPWR,
+    inout  VGND,
+    inout  VPB,
+    inout  VNB
+`endif
+);
+    assign HI = 1'b1;
+    assign LO = 1'b0;
+endmodule
+`endcelldefine

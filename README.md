@@ -4,14 +4,14 @@ fashrink is a Tcl package that runs inside Magic 8.3 in batch mode. It takes a s
 
 ## Status
 
-The repository holds the central cells inv_1, tap_1 and mux2_1 in both libraries, the retargeter fashrink, the characteriser, and four sign-off configurations of the libraries (fr272 and fr238 at 0.4 V, fr272_1v80 and fr238_1v80 at 1.8 V). A fifth, kit_reference, judges the characteriser against the kit's own tables on four kit cells. Each tall cell has its layout script, CDL, Verilog model and cell record. fashrink writes the dense layout script of each, which is committed in dense/, and the build makes the GDS and LEF of both libraries, extracts them, and characterises them at four corners into Liberty and timed Verilog. The fold step of the retargeter, the other cells, most benches and the routed blocks are not built yet. signoff/pending lists each of them.
+The repository holds the cells inv_1, tap_1, mux2_1, tie_1 and fill_1 in both libraries, the retargeter fashrink, the characteriser, and four sign-off configurations of the libraries (fr272 and fr238 at 0.4 V, fr272_1v80 and fr238_1v80 at 1.8 V). A fifth, kit_reference, judges the characteriser against the kit's own tables on four kit cells. Each tall cell has its layout script, CDL, Verilog model and cell record. fashrink writes the dense layout script of each, which is committed in dense/, and the build makes the GDS and LEF of both libraries, extracts them, and characterises them at four corners into Liberty and timed Verilog. A four-bit ripple adder made of these cells is placed and routed in both libraries (doc/blocks.md). The fold step of the retargeter, the other cells, most benches and the island cells of the blocks are not built yet. signoff/pending lists each of them.
 
 ## Getting started
 
 On a fresh machine with the tools below, two commands are needed:
 
-- `make` runs the main job. It builds every cell view from source into build/, extracts the cells and characterises them.
-- `make test` runs the tests. It runs the unit tests, then `make central` and `make`, then the implant check of the dense cells, then the four `signoff run` calls of the libraries and the one of the kit reference.
+- `make` runs the main job. It builds every cell view from source into build/, extracts the cells, characterises them, and places and routes the ripple adder of each library.
+- `make test` runs the tests. It runs the unit tests, then `make central`, the two routed blocks and the rest of `make`, then the implant check of the dense cells and the hvtp check of the routed tall block, then the four `signoff run` calls of the libraries and the one of the kit reference.
 
 The characterisation of the kit's full adder for the kit reference takes most of the time, about 23 minutes of `make` on 8 cores in the last measured run (doc/ci_budget.md).
 
@@ -58,6 +58,7 @@ A unit test that fails for a known reason is a listed miss. It still runs, and i
 | kit/NAME.char.tcl | our cell records of the four kit cells that the reference check judges |
 | verilog/LIB/, verilog/LIB_1v80/ | committed timed Verilog of each library, with the delays of its 0.4 V and its 1.8 V Liberty |
 | benches/ | the benches that sign-off runs |
+| blocks/ripple/ | the ripple adder, its constraints, its OpenSTA script and one ORFS configuration per library |
 | signoff/ | the sign-off configurations (fr272.toml, fr238.toml, fr272_1v80.toml, fr238_1v80.toml, kit_reference.toml) and the list of open items (pending) |
 | tests/ | unit tests, with our own inputs in cases/, files from elsewhere in fixtures/ and planted faults in faults/ |
 | doc/ | design notes and reports |
@@ -107,6 +108,14 @@ char/liberty.tcl writes one Liberty file per library and corner into build/lib/,
 The characteriser itself is judged against the kit by `signoff run signoff/kit_reference.toml`. It characterises sky130_fd_sc_hd__inv_1, __mux2_1, __maj3_1 and __fa_1 at the 1.8 V pair on the netlists that `signoff extract` makes from the kit's layouts, with cell records of our own in kit/, and the reference check holds the median error of those delays and slews against the kit's own tables to 10%. `make kit-reference` writes these Liberty files. A cell whose own median is over 10% at a corner is left out of that corner's file, and its row in signoff/pending, which the Makefile reads, is what leaves it out. doc/characterisation.md gives each median with the run that made it.
 
 tap_1 has no logic, so its stated bench, the well tie resistance, stands in for logic and arcs. Magic extracts no resistance for the tap, so benches/well_tie.py works each tie out from the layout with the contact and sheet resistances of the Magic technology file.
+
+## Routed blocks
+
+blocks/ripple/ripple.v is a four-bit ripple adder. Each bit is two inv_1 and three mux2_1, and a tie_1 holds the first carry low. `scripts/block.sh LIB` places and routes it with OpenROAD-flow-scripts on a platform that `scripts/platform.sh LIB` makes in build/platforms/LIB from `$FLOW_HOME/platforms/sky130hd` at build time. The platform drops the kit's cells and takes ours: one cell LEF with our sites first (fr238 and fr238dbl, or the kit's unithd and unithddbl for fr272, the double-height site given to the floorplan as ADDITIONAL_SITES), our GDS, CDL and Liberty (tt_025C_0v40), tap_1 as the tap and endcap every 15 um, fill_1 as the filler, tie_1 as the tie cell, and met1 rails as wide as the template's (0.48 um tall, 0.33 um dense). tap_1, fill_1 and the island cells (thr3_1, thr3p_1 and fathr_1, once they exist) are dont_use in synthesis, so an island cell appears only where a block instantiates it. No platform file is committed. `make blocks` builds both, and `signoff run` reads each routed block through [routed] in signoff/fr272.toml and signoff/fr238.toml.
+
+The libraries have no buffer yet, so the flow runs with DONT_BUFFER_PORTS = 1, SYNTH_INSBUF = 0, REMOVE_ABC_BUFFERS = 1, GPL_TIMING_DRIVEN = 0, SKIP_INCREMENTAL_REPAIR = 1 and no repair_design in the resize stage. Clock tree synthesis stops with RSZ-0110 when no clock buffer exists, and the adder has no clock, so block.sh hands the placed database on as the CTS result. ABC refuses a library with fewer than three cell classes ("Library with only 2 cell classes cannot be used."), so every cell of the adder is instantiated by name and synthesis maps nothing until a third logic cell exists. signoff/pending lists this. A fill cell must carry the row's well band. Without one, each gap between cells splits the nwell into islands with no tap, and the routed check fails on nwell spacing and on pfet bodies off VPWR.
+
+`make check-hvtp` runs scripts/hvtp_check.py on each tall cell and, with `--block`, on the routed tall block, where the real neighbours stand in for the bands that the cell check adds. doc/blocks.md gives each block's cell count, core area, utilisation and worst path.
 
 ## Magic in batch mode
 

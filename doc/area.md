@@ -7,9 +7,11 @@ They are written by `make area`, which runs `tclsh scripts/area.tcl lef/fr272 le
 
 | Cell | Tall area (um2) | Dense area (um2) | Dense / tall | Kit area (um2) | Dense / kit |
 | --- | ---: | ---: | ---: | ---: | ---: |
+| fill_1 | 1.2512 | 1.0948 | 0.875 | 1.2512 | 0.875 |
 | inv_1 | 3.7536 | 3.2844 | 0.875 | 3.7536 | 0.875 |
 | mux2_1 | 11.2608 | 9.8532 | 0.875 | 11.2608 | 0.875 |
 | tap_1 | 1.2512 | 1.0948 | 0.875 | 1.2512 | 0.875 |
+| tie_1 | 5.0048 | 4.3792 | 0.875 | no kit cell |  |
 
 ## Cells that do not shrink
 
