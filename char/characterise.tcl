@@ -71,43 +71,62 @@ proc char::analyse {folder setup leakage record cell corner_name} {
         dict set result pins $input [dict create rise_capacitance $rise fall_capacitance $fall]
     }
 
-    # tables, keeping the slowest side state at each point
+    # one timing group per sense
     foreach arc [arcs $record] {
         lassign $arc input output sides
-        set slews {}
-        set tables {}
-        for {set point 0} {$point < $count} {incr point} {
-            set entries [dict get $measured [list $input $output $point]]
-            set slew [dict get [lindex $entries 0 1] rise slew]
-            foreach entry $entries {
-                if {abs([dict get [lindex $entry 1] rise slew] - $slew) > 1e-3 * $slew} {
-                    error "char: $cell: side states of $input to $output ran at different slews"
-                }
-            }
-            lappend slews $slew
-            foreach out_edge {rise fall} {
-                set delays {}
-                set transitions {}
-                set energies {}
-                for {set k 0} {$k < [llength $loads]} {incr k} {
-                    set choices {}
-                    foreach entry $entries {
-                        lassign $entry side edges
-                        lassign [lindex [dict get $edges $out_edge rows] $k] delay slew_out energy
-                        lappend choices [list $side $delay $slew_out $energy]
-                    }
-                    lassign [slowest $choices] side delay slew_out energy
-                    lappend delays $delay
-                    lappend transitions $slew_out
-                    lappend energies $energy
-                }
-                dict lappend tables cell_$out_edge $delays
-                dict lappend tables ${out_edge}_transition $transitions
-                dict lappend tables ${out_edge}_power $energies
-            }
+        foreach group [sense_groups $sides] {
+            lassign $group sense states
+            lassign [group_tables $measured $input $output $states $count $loads $cell] slews tables
+            dict lappend result arcs [dict create input $input output $output sense $sense \
+                states $states slews $slews tables $tables]
         }
-        dict lappend result arcs [dict create input $input output $output \
-            sense [timing_sense $sides] slews $slews tables $tables]
     }
     return $result
+}
+
+# The slews and tables of one timing group.  measured holds, by {input output point}, a list of
+# {state edges} with the rows of each output edge as transient returns them.
+proc char::group_tables {measured input output states count loads cell} {
+    set slews {}
+    set tables {}
+    for {set point 0} {$point < $count} {incr point} {
+        set entries [lmap entry [dict get $measured [list $input $output $point]] {
+            if {[lindex $entry 0] ni $states} {
+                continue
+            }
+            set entry
+        }]
+        if {[llength $entries] != [llength $states]} {
+            error "char: $cell: [llength $entries] of [llength $states] side states of $input to\
+                $output ran at slew $point"
+        }
+        set slew [dict get [lindex $entries 0 1] rise slew]
+        foreach entry $entries {
+            if {abs([dict get [lindex $entry 1] rise slew] - $slew) > 1e-3 * $slew} {
+                error "char: $cell: side states of $input to $output ran at different slews"
+            }
+        }
+        lappend slews $slew
+        foreach out_edge {rise fall} {
+            set delays {}
+            set transitions {}
+            set energies {}
+            for {set k 0} {$k < [llength $loads]} {incr k} {
+                set choices {}
+                foreach entry $entries {
+                    lassign $entry side edges
+                    lassign [lindex [dict get $edges $out_edge rows] $k] delay slew_out energy
+                    lappend choices [list $side $delay $slew_out $energy]
+                }
+                lassign [worst $choices] side delay slew_out energy
+                lappend delays $delay
+                lappend transitions $slew_out
+                lappend energies $energy
+            }
+            dict lappend tables cell_$out_edge $delays
+            dict lappend tables ${out_edge}_transition $transitions
+            dict lappend tables ${out_edge}_power $energies
+        }
+    }
+    list $slews $tables
 }

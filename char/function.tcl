@@ -166,12 +166,23 @@ proc char::arcs {record} {
     return $arcs
 }
 
-proc char::timing_sense {sides} {
-    set senses [lsort -unique [lmap side $sides {lindex $side 1}]]
-    if {$senses eq "positive"} {
-        return positive_unate
-    } elseif {$senses eq "negative"} {
-        return negative_unate
+# The side states of an arc split by sense, positive first, one Liberty timing group each
+proc char::sense_groups {sides} {
+    set groups {}
+    foreach sense {positive negative} {
+        set states {}
+        foreach entry $sides {
+            lassign $entry side side_sense
+            if {$side_sense ni {positive negative}} {
+                error "char: side state '$side' has sense '$side_sense'"
+            }
+            if {$side_sense eq $sense} {
+                lappend states $side
+            }
+        }
+        if {[llength $states] > 0} {
+            lappend groups [list ${sense}_unate $states]
+        }
     }
-    return non_unate
+    return $groups
 }

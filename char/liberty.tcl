@@ -280,6 +280,20 @@ proc char::cell_lines {name record size result ends limit} {
             "        \}"
     }
 
+    # the timing groups of each input and output, one per sense
+    set groups {}
+    foreach arc [dict get $result arcs] {
+        set key [list [dict get $arc input] [dict get $arc output]]
+        set sense [dict get $arc sense]
+        if {$sense ni {positive_unate negative_unate}} {
+            error "char: $name arc [join $key " to "] has sense '$sense'"
+        }
+        if {[dict exists $groups $key] && $sense in [dict get $groups $key]} {
+            error "char: $name has two $sense arcs from [join $key " to "]"
+        }
+        dict lappend groups $key $sense
+    }
+
     set loads [dict get $result loads]
     foreach pin $outputs {
         lappend lines \
@@ -308,6 +322,10 @@ proc char::cell_lines {name record size result ends limit} {
                 "            internal_power () \{" \
                 "                related_pin : \"[dict get $arc input]\";" \
                 "                related_pg_pin : \"VPWR\";"
+            # an input with a group of each sense gives each group's energy under its side states
+            if {[llength [dict get $groups [list [dict get $arc input] $pin]]] > 1} {
+                lappend lines "                when : \"[group_when $name $arc]\";"
+            }
             foreach {table key} {rise_power rise_power fall_power fall_power} {
                 lappend lines {*}[table_lines 16 $table energy_5x5 $slews $loads \
                     [dict get $tables $key] 1e12]
@@ -318,6 +336,25 @@ proc char::cell_lines {name record size result ends limit} {
     }
     lappend lines "    \}"
     return $lines
+}
+
+# the side states of an arc as a Liberty condition
+proc char::group_when {name arc} {
+    set where "$name arc [dict get $arc input] to [dict get $arc output]"
+    if {![dict exists $arc states] || [catch {llength [dict get $arc states]} count] || $count == 0} {
+        error "char: $where gives no side states"
+    }
+    set terms {}
+    foreach state [dict get $arc states] {
+        if {[catch {dict size $state} size] || $size == 0} {
+            error "char: $where has side state '$state', which names no pin"
+        }
+        lappend terms [when $state]
+    }
+    if {[llength $terms] == 1} {
+        return [lindex $terms 0]
+    }
+    join [lmap term $terms {string cat ( $term )}] " | "
 }
 
 # usage: tclsh char/liberty.tcl LIBRARY CORNER OUT {NAME RECORD LEF RESULT} ...

@@ -144,16 +144,19 @@ proc char::integral {times values t0 t1} {
 }
 
 # SIDE STATES
-# Each entry is {state delay slew energy}; the slowest delay is kept.
-proc char::slowest {entries} {
+# Each entry is {state delay slew energy}.  A timing group keeps the slowest delay with that
+# state's energy, and the largest slew of any of its states.
+proc char::worst {entries} {
     if {[llength $entries] == 0} {
         error "char: no side state to choose from"
     }
     set best [lindex $entries 0]
+    set slew [lindex $best 2]
     foreach entry [lrange $entries 1 end] {
         if {[lindex $entry 1] > [lindex $best 1]} {
             set best $entry
         }
+        set slew [expr {max($slew, [lindex $entry 2])}]
     }
-    return $best
+    lreplace $best 2 2 $slew
 }

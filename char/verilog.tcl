@@ -239,6 +239,7 @@ proc char::verilog::arcs {library cell} {
 
     # refuse what could hold arcs that this reader would miss
     set arcs {}
+    set seen {}
     foreach statement [lindex $group 3] {
         lassign $statement kind name arguments body
         if {$kind ne "group"} {
@@ -272,11 +273,27 @@ proc char::verilog::arcs {library cell} {
                     error "$path: $where is [lindex $type 2], not combinational"
                 }
             }
-            if {[dict exists $arcs [list $input $pin]]} {
-                error "$path: $where appears more than once"
+            set senses [lmap sense [members $timing attribute timing_sense] {lindex $sense 2}]
+            if {[llength $senses] != 1} {
+                error "$path: $where has [llength $senses] timing_sense attributes, not one"
             }
-            dict set arcs [list $input $pin] \
-                [list [centre $timing cell_rise $where] [centre $timing cell_fall $where]]
+            set pair [list [centre $timing cell_rise $where] [centre $timing cell_fall $where]]
+            set key [list $input $pin]
+            if {[dict exists $seen $key]} {
+                if {[lindex $senses 0] in [dict get $seen $key]} {
+                    error "$path: $where appears more than once as [lindex $senses 0]"
+                }
+                # a path delay holds the slower group of each edge
+                set pair [lmap new $pair old [dict get $arcs $key] {
+                    if {$new > $old} {
+                        set new
+                    } else {
+                        set old
+                    }
+                }]
+            }
+            dict lappend seen $key [lindex $senses 0]
+            dict set arcs $key $pair
         }
     }
     return $arcs

@@ -412,6 +412,11 @@ The plan was reviewed before design work started (rows R1 to R12). Rows P1 to P1
      - In a scratch sign-off run, check arcs failed fr238__mux2_1 at tt_025C_0v40, A1 to X falling at slew 36 us and 1.3 fF, by +5.0% (561.1 ns against signoff's 534.3 ns). A reproduction found the time step, not the cell's history or the side state. The stack nodes agreed to 7 digits whichever way the cell reached the edge. At a 10 ns step both waveforms give 558.6 ns, so the table is 0.45% over the converged delay. Signoff's simulation took a step of up to 1 ms from the configuration's step_ns of 20 ms, set for ss −40 °C, and came out 4.3% under.
      - step_ns is left out of signoff/fr272.toml and signoff/fr238.toml, so that signoff takes each vector's time from the Liberty of its corner. The fr238 item then passes (signoff gives 536.6 ns). The same kind of point in fr272, A0 to X falling, still fails by +5.4%: signoff takes steps of several microseconds over the 60 us ramp with reltol 1e-3, and gives 576.9 ns where one copy at a 10 ns step and reltol 1e-6 gives 605.4 ns, 0.39% under the table. That item stays open as a 'tool:' row, and a fine-step run of our own stands in for it.
      - Check arcs of ``signoff run`` on fr272 and fr238, and tests/fine_step.test, which runs both points at a 10 ns step (fine-step-fr272-a0 and fine-step-fr238-a1, each within 5% of the table, at 0.39% and 0.45%) and refuses an arc that the Liberty lacks (fine-step-no-table).
+   * - C14
+     - high
+     - mux2_1's S to X group kept the slower state's slews, and the other state's slew ran up to 2.5 times the table.
+     - A timing group per sense, each with its states' largest slew.
+     - The side_states_mux2_1 rows and tests/char.test.
    * - B1
      - high
      - The plan has Yosys synthesise the ripple adder against our Liberty once mux2_1 exists. ABC refuses a library of fewer than three cell classes ("Library with only 2 cell classes cannot be used."), and inv_1 and mux2_1 are two. tie_1 does not count, because it has no input.

@@ -284,11 +284,11 @@ library ("fr238__ss_100C_1v60") {
                 rise_transition ("delay_5x5") {
                     index_1 ("0.0625152, 0.175043, 0.500122, 1.2503, 3.00073");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("0.0386724, 0.04924, 0.0735528, 0.136255, 0.30011", \
-                        "0.0387007, 0.0493039, 0.0735731, 0.13629, 0.300112", \
-                        "0.0437487, 0.0541024, 0.0778093, 0.138922, 0.300986", \
-                        "0.0565273, 0.0670133, 0.089537, 0.147031, 0.304474", \
-                        "0.0803246, 0.0933294, 0.117, 0.169202, 0.31516");
+                    values ("0.0386779, 0.0492581, 0.0735528, 0.13626, 0.30011", \
+                        "0.0388004, 0.0493413, 0.0736153, 0.13629, 0.300123", \
+                        "0.0437487, 0.0541045, 0.0778108, 0.138922, 0.300987", \
+                        "0.0565273, 0.0670142, 0.0895373, 0.147031, 0.304476", \
+                        "0.0803246, 0.0933452, 0.117, 0.169202, 0.31516");
                 }
                 cell_fall ("delay_5x5") {
                     index_1 ("0.0625152, 0.175043, 0.500122, 1.2503, 3.00073");
@@ -302,11 +302,11 @@ library ("fr238__ss_100C_1v60") {
                 fall_transition ("delay_5x5") {
                     index_1 ("0.0625152, 0.175043, 0.500122, 1.2503, 3.00073");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("0.0408907, 0.0503619, 0.0700208, 0.114059, 0.220189", \
+                    values ("0.0408907, 0.0504152, 0.0700243, 0.114086, 0.220189", \
                         "0.0409256, 0.0504492, 0.0700972, 0.114139, 0.220218", \
-                        "0.044819, 0.0544709, 0.0740605, 0.117339, 0.221842", \
-                        "0.0565474, 0.0672076, 0.0881805, 0.13246, 0.234928", \
-                        "0.0774349, 0.0898089, 0.113014, 0.158756, 0.258806");
+                        "0.0448212, 0.0544709, 0.0740746, 0.117339, 0.221842", \
+                        "0.0565474, 0.0672076, 0.0881805, 0.132463, 0.234944", \
+                        "0.0774349, 0.0898212, 0.113014, 0.158756, 0.258806");
                 }
             }
             internal_power () {
@@ -347,11 +347,11 @@ library ("fr238__ss_100C_1v60") {
                 rise_transition ("delay_5x5") {
                     index_1 ("0.0625152, 0.175043, 0.500122, 1.2503, 3.00073");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("0.0383598, 0.0489048, 0.073154, 0.135805, 0.299733", \
-                        "0.038335, 0.0489628, 0.0732188, 0.135847, 0.299739", \
+                    values ("0.0383598, 0.0489048, 0.0731716, 0.135819, 0.299733", \
+                        "0.0383831, 0.0489628, 0.0732372, 0.135864, 0.299739", \
                         "0.0436043, 0.054047, 0.0777434, 0.138882, 0.30078", \
-                        "0.0569915, 0.0676624, 0.0903817, 0.147667, 0.304637", \
-                        "0.0813143, 0.0949096, 0.119582, 0.172159, 0.316652");
+                        "0.0569976, 0.0676624, 0.0903817, 0.147667, 0.304639", \
+                        "0.0813143, 0.0949096, 0.119594, 0.172159, 0.316652");
                 }
                 cell_fall ("delay_5x5") {
                     index_1 ("0.0625152, 0.175043, 0.500122, 1.2503, 3.00073");
@@ -365,11 +365,11 @@ library ("fr238__ss_100C_1v60") {
                 fall_transition ("delay_5x5") {
                     index_1 ("0.0625152, 0.175043, 0.500122, 1.2503, 3.00073");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("0.0412362, 0.0507295, 0.0704045, 0.114453, 0.220638", \
-                        "0.0412612, 0.0508213, 0.0704909, 0.114521, 0.220668", \
-                        "0.0449078, 0.0545928, 0.0741625, 0.117426, 0.222041", \
-                        "0.0559316, 0.0665314, 0.0874151, 0.131716, 0.234576", \
-                        "0.0757697, 0.08785, 0.110688, 0.156115, 0.256505");
+                    values ("0.0412388, 0.0507895, 0.0704178, 0.114488, 0.220644", \
+                        "0.0412637, 0.0508216, 0.0704909, 0.114521, 0.220668", \
+                        "0.0449078, 0.0545928, 0.07419, 0.117426, 0.222041", \
+                        "0.0559316, 0.0665314, 0.0874259, 0.131716, 0.234576", \
+                        "0.0757697, 0.0878874, 0.110697, 0.156115, 0.256505");
                 }
             }
             internal_power () {
@@ -396,7 +396,71 @@ library ("fr238__ss_100C_1v60") {
             }
             timing () {
                 related_pin : "S";
-                timing_sense : non_unate;
+                timing_sense : positive_unate;
+                timing_type : combinational;
+                cell_rise ("delay_5x5") {
+                    index_1 ("0.0625152, 0.175043, 0.500122, 1.2503, 3.00073");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.131544, 0.1433, 0.166618, 0.216591, 0.331999", \
+                        "0.174387, 0.18606, 0.209272, 0.259212, 0.374788", \
+                        "0.262994, 0.27665, 0.302128, 0.354069, 0.471083", \
+                        "0.382066, 0.400882, 0.43327, 0.490609, 0.608939", \
+                        "0.545278, 0.571209, 0.616848, 0.691977, 0.819464");
+                }
+                rise_transition ("delay_5x5") {
+                    index_1 ("0.0625152, 0.175043, 0.500122, 1.2503, 3.00073");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.037838, 0.048454, 0.0729011, 0.135735, 0.299726", \
+                        "0.0385552, 0.0491346, 0.0733991, 0.135972, 0.299784", \
+                        "0.0497152, 0.0591809, 0.081281, 0.141248, 0.302061", \
+                        "0.071187, 0.0818899, 0.101805, 0.153468, 0.306818", \
+                        "0.102207, 0.117883, 0.143846, 0.19093, 0.324458");
+                }
+                cell_fall ("delay_5x5") {
+                    index_1 ("0.0625152, 0.175043, 0.500122, 1.2503, 3.00073");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.1794, 0.192317, 0.216951, 0.264843, 0.361247", \
+                        "0.217568, 0.230345, 0.254788, 0.302618, 0.399137", \
+                        "0.310043, 0.324071, 0.350495, 0.401385, 0.500906", \
+                        "0.421153, 0.438516, 0.469925, 0.526689, 0.632248", \
+                        "0.548002, 0.570053, 0.610026, 0.6797, 0.797471");
+                }
+                fall_transition ("delay_5x5") {
+                    index_1 ("0.0625152, 0.175043, 0.500122, 1.2503, 3.00073");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.0394096, 0.0488649, 0.0684872, 0.112636, 0.218944", \
+                        "0.0392762, 0.0488578, 0.0685486, 0.112725, 0.218958", \
+                        "0.0467344, 0.0562887, 0.0760639, 0.120029, 0.223572", \
+                        "0.0637524, 0.0738291, 0.0932633, 0.135152, 0.236577", \
+                        "0.0880962, 0.100824, 0.123834, 0.166393, 0.260552");
+                }
+            }
+            internal_power () {
+                related_pin : "S";
+                related_pg_pin : "VPWR";
+                when : "!A0&A1";
+                rise_power ("energy_5x5") {
+                    index_1 ("0.0625152, 0.175043, 0.500122, 1.2503, 3.00073");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.0053046, 0.0053692, 0.005486, 0.00564039, 0.00575317", \
+                        "0.00487526, 0.00491903, 0.00500403, 0.00513847, 0.00527483", \
+                        "0.00502505, 0.00503822, 0.00507771, 0.00516406, 0.00529065", \
+                        "0.00672551, 0.00670739, 0.00669467, 0.00671501, 0.00679224", \
+                        "0.0121422, 0.0120836, 0.0120093, 0.0119397, 0.011922");
+                }
+                fall_power ("energy_5x5") {
+                    index_1 ("0.0625152, 0.175043, 0.500122, 1.2503, 3.00073");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.0165878, 0.0166567, 0.0167916, 0.0169719, 0.0171056", \
+                        "0.0163801, 0.0164361, 0.0165468, 0.0167139, 0.0168665", \
+                        "0.0168592, 0.0168803, 0.0169455, 0.017078, 0.0172448", \
+                        "0.0188803, 0.0188573, 0.0188641, 0.0189379, 0.0190785", \
+                        "0.0244915, 0.0244052, 0.0243258, 0.0243084, 0.024384");
+                }
+            }
+            timing () {
+                related_pin : "S";
+                timing_sense : negative_unate;
                 timing_type : combinational;
                 cell_rise ("delay_5x5") {
                     index_1 ("0.0625152, 0.175043, 0.500122, 1.2503, 3.00073");
@@ -405,7 +469,7 @@ library ("fr238__ss_100C_1v60") {
                         "0.257133, 0.268812, 0.291966, 0.341805, 0.457309", \
                         "0.344533, 0.356241, 0.379451, 0.429419, 0.545447", \
                         "0.446178, 0.458056, 0.481459, 0.531615, 0.64744", \
-                        "0.561589, 0.574064, 0.616848, 0.691977, 0.819464");
+                        "0.561589, 0.574064, 0.598161, 0.648947, 0.765277");
                 }
                 rise_transition ("delay_5x5") {
                     index_1 ("0.0625152, 0.175043, 0.500122, 1.2503, 3.00073");
@@ -414,7 +478,7 @@ library ("fr238__ss_100C_1v60") {
                         "0.0390216, 0.0495381, 0.0738046, 0.136371, 0.300151", \
                         "0.0390937, 0.0496124, 0.073872, 0.136809, 0.300774", \
                         "0.0401113, 0.0504954, 0.0746523, 0.137014, 0.300518", \
-                        "0.0436242, 0.053606, 0.143846, 0.19093, 0.324458");
+                        "0.0436242, 0.053606, 0.0771026, 0.138586, 0.301347");
                 }
                 cell_fall ("delay_5x5") {
                     index_1 ("0.0625152, 0.175043, 0.500122, 1.2503, 3.00073");
@@ -438,6 +502,7 @@ library ("fr238__ss_100C_1v60") {
             internal_power () {
                 related_pin : "S";
                 related_pg_pin : "VPWR";
+                when : "A0&!A1";
                 rise_power ("energy_5x5") {
                     index_1 ("0.0625152, 0.175043, 0.500122, 1.2503, 3.00073");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
@@ -445,7 +510,7 @@ library ("fr238__ss_100C_1v60") {
                         "0.017235, 0.0172687, 0.0173344, 0.017433, 0.0175294", \
                         "0.0177164, 0.0177512, 0.0178174, 0.0179217, 0.0180253", \
                         "0.0189802, 0.0190095, 0.0190703, 0.0191738, 0.0192876", \
-                        "0.0220174, 0.0220343, 0.0120093, 0.0119397, 0.011922");
+                        "0.0220174, 0.0220343, 0.0220814, 0.0221726, 0.0222905");
                 }
                 fall_power ("energy_5x5") {
                     index_1 ("0.0625152, 0.175043, 0.500122, 1.2503, 3.00073");

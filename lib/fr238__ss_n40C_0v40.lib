@@ -284,9 +284,9 @@ library ("fr238__ss_n40C_0v40") {
                 rise_transition ("delay_5x5") {
                     index_1 ("714204, 1.99977e+06, 5.71362e+06, 1.4284e+07, 3.42817e+07");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("541656, 560838, 589144, 633479, 697353", \
-                        "541945, 560725, 589302, 633548, 697612", \
-                        "542317, 560586, 590224, 633349, 697760", \
+                    values ("541656, 560838, 589510, 633479, 697696", \
+                        "541945, 560735, 589302, 633548, 697612", \
+                        "542317, 561168, 590426, 633349, 697760", \
                         "554515, 569980, 596020, 636917, 699111", \
                         "1.09307e+06, 1.06797e+06, 1.03379e+06, 1.00144e+06, 992642");
                 }
@@ -302,11 +302,11 @@ library ("fr238__ss_n40C_0v40") {
                 fall_transition ("delay_5x5") {
                     index_1 ("714204, 1.99977e+06, 5.71362e+06, 1.4284e+07, 3.42817e+07");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("374901, 549302, 964126, 2.01108e+06, 4.62829e+06", \
-                        "379445, 552295, 965272, 2.01139e+06, 4.6284e+06", \
-                        "407907, 574370, 980300, 2.01962e+06, 4.63063e+06", \
-                        "530022, 674918, 1.04909e+06, 2.06054e+06, 4.65336e+06", \
-                        "929047, 1.04107e+06, 1.34331e+06, 2.24573e+06, 4.75411e+06");
+                    values ("375425, 549644, 964237, 2.01115e+06, 4.62833e+06", \
+                        "379452, 552295, 965272, 2.01139e+06, 4.6284e+06", \
+                        "407970, 574393, 980300, 2.01962e+06, 4.63063e+06", \
+                        "530225, 675162, 1.04917e+06, 2.06054e+06, 4.65336e+06", \
+                        "931052, 1.04263e+06, 1.34471e+06, 2.24617e+06, 4.75411e+06");
                 }
             }
             internal_power () {
@@ -347,11 +347,11 @@ library ("fr238__ss_n40C_0v40") {
                 rise_transition ("delay_5x5") {
                     index_1 ("714204, 1.99977e+06, 5.71362e+06, 1.4284e+07, 3.42817e+07");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("530355, 549549, 579883, 624239, 689743", \
-                        "529999, 549853, 579785, 624562, 689876", \
+                    values ("530424, 549549, 579988, 624239, 689861", \
+                        "529999, 549950, 579785, 624644, 689876", \
                         "530240, 550257, 580152, 624847, 689978", \
                         "540618, 557516, 585329, 627428, 691148", \
-                        "1.04699e+06, 1.02885e+06, 1.00306e+06, 979899, 977350");
+                        "1.04714e+06, 1.02885e+06, 1.00321e+06, 979899, 977350");
                 }
                 cell_fall ("delay_5x5") {
                     index_1 ("714204, 1.99977e+06, 5.71362e+06, 1.4284e+07, 3.42817e+07");
@@ -365,11 +365,11 @@ library ("fr238__ss_n40C_0v40") {
                 fall_transition ("delay_5x5") {
                     index_1 ("714204, 1.99977e+06, 5.71362e+06, 1.4284e+07, 3.42817e+07");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("375470, 550123, 965026, 2.0121e+06, 4.62933e+06", \
+                    values ("375470, 550196, 965030, 2.0121e+06, 4.62933e+06", \
                         "380582, 553509, 966381, 2.01213e+06, 4.62934e+06", \
-                        "408759, 576094, 982823, 2.02204e+06, 4.63215e+06", \
-                        "525016, 672737, 1.0512e+06, 2.06625e+06, 4.65891e+06", \
-                        "905164, 1.02051e+06, 1.33109e+06, 2.24734e+06, 4.76713e+06");
+                        "408759, 576117, 982823, 2.02204e+06, 4.63215e+06", \
+                        "525069, 672834, 1.05128e+06, 2.06625e+06, 4.65891e+06", \
+                        "906840, 1.02156e+06, 1.33236e+06, 2.24778e+06, 4.76713e+06");
                 }
             }
             internal_power () {
@@ -396,12 +396,12 @@ library ("fr238__ss_n40C_0v40") {
             }
             timing () {
                 related_pin : "S";
-                timing_sense : non_unate;
+                timing_sense : positive_unate;
                 timing_type : combinational;
                 cell_rise ("delay_5x5") {
                     index_1 ("714204, 1.99977e+06, 5.71362e+06, 1.4284e+07, 3.42817e+07");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("2.80236e+06, 2.90942e+06, 3.0741e+06, 3.30528e+06, 3.59634e+06", \
+                    values ("2.58358e+06, 2.68809e+06, 2.84941e+06, 3.07643e+06, 3.36346e+06", \
                         "3.39898e+06, 3.50309e+06, 3.66408e+06, 3.89173e+06, 4.17885e+06", \
                         "5.79252e+06, 5.89857e+06, 6.06194e+06, 6.29163e+06, 6.58058e+06", \
                         "1.12705e+07, 1.14103e+07, 1.16179e+07, 1.18904e+07, 1.2206e+07", \
@@ -410,11 +410,75 @@ library ("fr238__ss_n40C_0v40") {
                 rise_transition ("delay_5x5") {
                     index_1 ("714204, 1.99977e+06, 5.71362e+06, 1.4284e+07, 3.42817e+07");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("541490, 560806, 589399, 633830, 698084", \
+                    values ("524220, 545055, 576205, 622723, 688890", \
                         "525085, 545685, 577386, 623033, 689259", \
                         "537940, 557546, 586455, 629148, 692813", \
                         "745082, 744729, 741213, 736361, 752333", \
                         "1.5797e+06, 1.56479e+06, 1.53699e+06, 1.50551e+06, 1.48862e+06");
+                }
+                cell_fall ("delay_5x5") {
+                    index_1 ("714204, 1.99977e+06, 5.71362e+06, 1.4284e+07, 3.42817e+07");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("734765, 851392, 1.12693e+06, 1.81907e+06, 3.54451e+06", \
+                        "1.18902e+06, 1.3054e+06, 1.5801e+06, 2.27046e+06, 3.99481e+06", \
+                        "1.97138e+06, 2.08951e+06, 2.36422e+06, 3.05312e+06, 4.77339e+06", \
+                        "2.65744e+06, 2.79817e+06, 3.0916e+06, 3.78773e+06, 5.50522e+06", \
+                        "1.90238e+06, 2.12587e+06, 2.52056e+06, 3.29304e+06, 5.03599e+06");
+                }
+                fall_transition ("delay_5x5") {
+                    index_1 ("714204, 1.99977e+06, 5.71362e+06, 1.4284e+07, 3.42817e+07");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("374703, 548919, 962964, 2.00982e+06, 4.62705e+06", \
+                        "382985, 555061, 966812, 2.01094e+06, 4.62705e+06", \
+                        "426973, 589236, 990134, 2.02596e+06, 4.63276e+06", \
+                        "591357, 730444, 1.09248e+06, 2.0873e+06, 4.66818e+06", \
+                        "1.07252e+06, 1.18092e+06, 1.47196e+06, 2.34551e+06, 4.81544e+06");
+                }
+            }
+            internal_power () {
+                related_pin : "S";
+                related_pg_pin : "VPWR";
+                when : "!A0&A1";
+                rise_power ("energy_5x5") {
+                    index_1 ("714204, 1.99977e+06, 5.71362e+06, 1.4284e+07, 3.42817e+07");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.000323598, 0.000323155, 0.000324032, 0.000324489, 0.000325891", \
+                        "0.000317877, 0.000317222, 0.000317992, 0.000318208, 0.000321543", \
+                        "0.000314401, 0.000311244, 0.00031173, 0.000312008, 0.000313866", \
+                        "0.00031524, 0.000314332, 0.000314237, 0.000314878, 0.000315967", \
+                        "0.000335454, 0.000334209, 0.000333991, 0.000334147, 0.00033451");
+                }
+                fall_power ("energy_5x5") {
+                    index_1 ("714204, 1.99977e+06, 5.71362e+06, 1.4284e+07, 3.42817e+07");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.000932935, 0.000935376, 0.000937191, 0.000939304, 0.000939401", \
+                        "0.000932362, 0.000932894, 0.000934792, 0.000938061, 0.000939615", \
+                        "0.000921057, 0.000922145, 0.000923813, 0.000926006, 0.000927396", \
+                        "0.000927387, 0.000928548, 0.000930039, 0.000930676, 0.000933742", \
+                        "0.000962004, 0.000962735, 0.000963655, 0.00096507, 0.000967707");
+                }
+            }
+            timing () {
+                related_pin : "S";
+                timing_sense : negative_unate;
+                timing_type : combinational;
+                cell_rise ("delay_5x5") {
+                    index_1 ("714204, 1.99977e+06, 5.71362e+06, 1.4284e+07, 3.42817e+07");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("2.80236e+06, 2.90942e+06, 3.0741e+06, 3.30528e+06, 3.59634e+06", \
+                        "3.19704e+06, 3.304e+06, 3.46861e+06, 3.69982e+06, 3.99087e+06", \
+                        "3.82191e+06, 3.92623e+06, 4.08765e+06, 4.31689e+06, 4.6075e+06", \
+                        "4.28629e+06, 4.38971e+06, 4.55042e+06, 4.77869e+06, 5.06762e+06", \
+                        "3.32326e+06, 3.43061e+06, 3.59697e+06, 3.83255e+06, 4.12986e+06");
+                }
+                rise_transition ("delay_5x5") {
+                    index_1 ("714204, 1.99977e+06, 5.71362e+06, 1.4284e+07, 3.42817e+07");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("541490, 560806, 589399, 633830, 698084", \
+                        "540702, 560360, 589284, 633426, 697725", \
+                        "525866, 547683, 580116, 628891, 698421", \
+                        "522178, 543470, 576702, 624071, 692569", \
+                        "541441, 562443, 594862, 641180, 709249");
                 }
                 cell_fall ("delay_5x5") {
                     index_1 ("714204, 1.99977e+06, 5.71362e+06, 1.4284e+07, 3.42817e+07");
@@ -438,14 +502,15 @@ library ("fr238__ss_n40C_0v40") {
             internal_power () {
                 related_pin : "S";
                 related_pg_pin : "VPWR";
+                when : "A0&!A1";
                 rise_power ("energy_5x5") {
                     index_1 ("714204, 1.99977e+06, 5.71362e+06, 1.4284e+07, 3.42817e+07");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
                     values ("0.00100723, 0.00100525, 0.00100548, 0.00100493, 0.00100564", \
-                        "0.000317877, 0.000317222, 0.000317992, 0.000318208, 0.000321543", \
-                        "0.000314401, 0.000311244, 0.00031173, 0.000312008, 0.000313866", \
-                        "0.00031524, 0.000314332, 0.000314237, 0.000314878, 0.000315967", \
-                        "0.000335454, 0.000334209, 0.000333991, 0.000334147, 0.00033451");
+                        "0.000998595, 0.00100234, 0.00100302, 0.00100269, 0.000999347", \
+                        "0.000987493, 0.000989551, 0.000989975, 0.000992096, 0.000990618", \
+                        "0.000982086, 0.000981514, 0.000982042, 0.00098156, 0.000983108", \
+                        "0.000988831, 0.000988096, 0.000988585, 0.00098838, 0.000988603");
                 }
                 fall_power ("energy_5x5") {
                     index_1 ("714204, 1.99977e+06, 5.71362e+06, 1.4284e+07, 3.42817e+07");

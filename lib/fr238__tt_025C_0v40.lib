@@ -302,11 +302,11 @@ library ("fr238__tt_025C_0v40") {
                 fall_transition ("delay_5x5") {
                     index_1 ("1803.97, 5051.13, 14431.8, 36079.5, 86590.8");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("1140.06, 1678.73, 2955.72, 6181.14, 14241.3", \
+                    values ("1140.6, 1678.73, 2955.72, 6181.14, 14241.3", \
                         "1167.53, 1694.49, 2963.49, 6183.36, 14241.8", \
-                        "1364.14, 1843.48, 3054.2, 6233.31, 14260.5", \
-                        "1999.23, 2398.2, 3456.93, 6460.92, 14388.7", \
-                        "3297, 3689.38, 4621.45, 7305.36, 14910.1");
+                        "1369.17, 1845.76, 3054.2, 6233.31, 14260.5", \
+                        "2021.14, 2418.22, 3466.68, 6460.92, 14388.7", \
+                        "3359.59, 3750.66, 4672.57, 7330.67, 14915.3");
                 }
             }
             internal_power () {
@@ -367,9 +367,9 @@ library ("fr238__tt_025C_0v40") {
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
                     values ("1147.2, 1683.9, 2961.6, 6188.02, 14249", \
                         "1174.19, 1702.1, 2970.14, 6189.37, 14249", \
-                        "1363.85, 1847.69, 3067.25, 6249.63, 14272.9", \
-                        "1969.93, 2378.76, 3456.44, 6486.12, 14424.7", \
-                        "3227.22, 3625.05, 4576.15, 7312.13, 14976.6");
+                        "1368.1, 1849.08, 3067.25, 6249.63, 14272.9", \
+                        "1993.43, 2397.31, 3465.42, 6486.12, 14424.7", \
+                        "3291.03, 3684.94, 4624.98, 7332.58, 14976.6");
                 }
             }
             internal_power () {
@@ -396,12 +396,12 @@ library ("fr238__tt_025C_0v40") {
             }
             timing () {
                 related_pin : "S";
-                timing_sense : non_unate;
+                timing_sense : positive_unate;
                 timing_type : combinational;
                 cell_rise ("delay_5x5") {
                     index_1 ("1803.97, 5051.13, 14431.8, 36079.5, 86590.8");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("6241.59, 6721.79, 7496.92, 8626.98, 10067.8", \
+                    values ("5526.14, 5965.33, 6685.59, 7752.54, 9135.02", \
                         "7439.08, 7871.83, 8585.06, 9647.62, 11028.3", \
                         "13231.7, 13660.5, 14368.7, 15432.3, 16817.4", \
                         "25753.6, 26399.9, 27409.8, 28808.1, 30464.7", \
@@ -410,11 +410,75 @@ library ("fr238__tt_025C_0v40") {
                 rise_transition ("delay_5x5") {
                     index_1 ("1803.97, 5051.13, 14431.8, 36079.5, 86590.8");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("2141.38, 2296.89, 2517.45, 2796.87, 3133.98", \
+                    values ("1895.07, 2069.32, 2322, 2640.55, 3017.55", \
                         "1874.97, 2050.14, 2308.84, 2634.85, 3014.95", \
                         "1970.32, 2113.3, 2343.72, 2658.31, 3031.18", \
                         "3252.59, 3368.77, 3471.61, 3530.91, 3571.91", \
                         "5477.71, 5795.92, 6147.17, 6370.13, 6446.11");
+                }
+                cell_fall ("delay_5x5") {
+                    index_1 ("1803.97, 5051.13, 14431.8, 36079.5, 86590.8");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("2029.61, 2395.32, 3253.68, 5405.41, 10757", \
+                        "2617.83, 2984.17, 3843.67, 5988.78, 11334.8", \
+                        "2276.34, 2660.1, 3528.39, 5682.31, 11030.2", \
+                        "-2111.23, -1627.36, -656.096, 1562.69, 6950.71", \
+                        "-17832.6, -17124.2, -15830.2, -13267.2, -7578.5");
+                }
+                fall_transition ("delay_5x5") {
+                    index_1 ("1803.97, 5051.13, 14431.8, 36079.5, 86590.8");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("1137.25, 1673.48, 2950.56, 6178.34, 14245.6", \
+                        "1187.93, 1714.52, 2976.61, 6187.67, 14245.3", \
+                        "1419.69, 1897.43, 3104.87, 6280.06, 14294.1", \
+                        "2089.81, 2499.57, 3574.4, 6593.35, 14513.4", \
+                        "3424.99, 3843.88, 4843.84, 7664.77, 15355.8");
+                }
+            }
+            internal_power () {
+                related_pin : "S";
+                related_pg_pin : "VPWR";
+                when : "!A0&A1";
+                rise_power ("energy_5x5") {
+                    index_1 ("1803.97, 5051.13, 14431.8, 36079.5, 86590.8");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.000285395, 0.000284259, 0.00028316, 0.000282005, 0.000280292", \
+                        "0.000266053, 0.000264589, 0.000262934, 0.000261189, 0.000259214", \
+                        "0.000258372, 0.000255539, 0.000251753, 0.000247406, 0.000242951", \
+                        "0.000291553, 0.000286038, 0.00027802, 0.000267893, 0.000257221", \
+                        "0.000429548, 0.000419861, 0.000405113, 0.000385206, 0.0003619");
+                }
+                fall_power ("energy_5x5") {
+                    index_1 ("1803.97, 5051.13, 14431.8, 36079.5, 86590.8");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.000931868, 0.000933003, 0.000934131, 0.000933203, 0.000925245", \
+                        "0.000929447, 0.000929979, 0.000930479, 0.000929042, 0.000920882", \
+                        "0.000966002, 0.000965343, 0.000964322, 0.000961434, 0.000952289", \
+                        "0.00111332, 0.00111064, 0.00110683, 0.00110085, 0.00108915", \
+                        "0.00154242, 0.00153635, 0.00152745, 0.00151514, 0.00149737");
+                }
+            }
+            timing () {
+                related_pin : "S";
+                timing_sense : negative_unate;
+                timing_type : combinational;
+                cell_rise ("delay_5x5") {
+                    index_1 ("1803.97, 5051.13, 14431.8, 36079.5, 86590.8");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("6241.59, 6721.79, 7496.92, 8626.98, 10067.8", \
+                        "6510.49, 6988.49, 7760.68, 8887.48, 10325.8", \
+                        "5873.91, 6321.07, 7041.91, 8096.91, 9462.61", \
+                        "1053.49, 1492.89, 2201.9, 3242.46, 4593.44", \
+                        "-14738.2, -14268.4, -13513.6, -12412.5, -10993");
+                }
+                rise_transition ("delay_5x5") {
+                    index_1 ("1803.97, 5051.13, 14431.8, 36079.5, 86590.8");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("2141.38, 2296.89, 2517.45, 2796.87, 3133.98", \
+                        "2113.59, 2275.01, 2500.72, 2786.56, 3128.3", \
+                        "2014.15, 2155.83, 2359.75, 2634.81, 3000.17", \
+                        "1999.62, 2135.18, 2333.66, 2605.19, 2968.35", \
+                        "2186.52, 2317.63, 2506.21, 2762.43, 3111.11");
                 }
                 cell_fall ("delay_5x5") {
                     index_1 ("1803.97, 5051.13, 14431.8, 36079.5, 86590.8");
@@ -438,14 +502,15 @@ library ("fr238__tt_025C_0v40") {
             internal_power () {
                 related_pin : "S";
                 related_pg_pin : "VPWR";
+                when : "A0&!A1";
                 rise_power ("energy_5x5") {
                     index_1 ("1803.97, 5051.13, 14431.8, 36079.5, 86590.8");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
                     values ("0.000996654, 0.000994572, 0.000992045, 0.000988972, 0.000985544", \
-                        "0.000266053, 0.000264589, 0.000262934, 0.000261189, 0.000259214", \
-                        "0.000258372, 0.000255539, 0.000251753, 0.000247406, 0.000242951", \
-                        "0.000291553, 0.000286038, 0.00027802, 0.000267893, 0.000257221", \
-                        "0.000429548, 0.000419861, 0.000405113, 0.000385206, 0.0003619");
+                        "0.000980531, 0.000978661, 0.000976469, 0.000973931, 0.000970671", \
+                        "0.000982949, 0.000980922, 0.000978457, 0.000975764, 0.000972834", \
+                        "0.00103382, 0.00103149, 0.00102854, 0.00102528, 0.00102171", \
+                        "0.00120894, 0.00120582, 0.00120163, 0.00119668, 0.00119179");
                 }
                 fall_power ("energy_5x5") {
                     index_1 ("1803.97, 5051.13, 14431.8, 36079.5, 86590.8");

@@ -284,10 +284,10 @@ library ("fr238__tt_025C_1v80") {
                 rise_transition ("delay_5x5") {
                     index_1 ("0.0416317, 0.116569, 0.333054, 0.832632, 1.99832");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("0.0255112, 0.0334705, 0.0521292, 0.100798, 0.227185", \
-                        "0.0256993, 0.0336182, 0.0521918, 0.100812, 0.227187", \
-                        "0.0293361, 0.0371106, 0.0551271, 0.102532, 0.227761", \
-                        "0.0381271, 0.0458924, 0.0627127, 0.107058, 0.229317", \
+                    values ("0.0255694, 0.0335055, 0.0521292, 0.100798, 0.227185", \
+                        "0.0257181, 0.0336182, 0.0521918, 0.100824, 0.227187", \
+                        "0.0293361, 0.0371106, 0.0551278, 0.102532, 0.227762", \
+                        "0.0381283, 0.0458924, 0.062714, 0.107058, 0.229317", \
                         "0.052486, 0.0624128, 0.0804161, 0.120712, 0.235154");
                 }
                 cell_fall ("delay_5x5") {
@@ -302,11 +302,11 @@ library ("fr238__tt_025C_1v80") {
                 fall_transition ("delay_5x5") {
                     index_1 ("0.0416317, 0.116569, 0.333054, 0.832632, 1.99832");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("0.0273859, 0.0336615, 0.046419, 0.0743599, 0.140202", \
-                        "0.0273763, 0.0336645, 0.0464519, 0.0743942, 0.140216", \
-                        "0.0299445, 0.0363288, 0.0490938, 0.0765578, 0.14139", \
-                        "0.0375612, 0.044482, 0.0580994, 0.0862638, 0.149998", \
-                        "0.0505955, 0.0585388, 0.0737316, 0.103233, 0.165662");
+                    values ("0.0273859, 0.0336629, 0.046419, 0.0743599, 0.140202", \
+                        "0.0273882, 0.0336694, 0.0464519, 0.0743942, 0.140216", \
+                        "0.0299571, 0.0363288, 0.0490938, 0.0765737, 0.14139", \
+                        "0.0375616, 0.044482, 0.0580994, 0.0862641, 0.149998", \
+                        "0.0506026, 0.0585388, 0.0737316, 0.103254, 0.165662");
                 }
             }
             internal_power () {
@@ -347,11 +347,11 @@ library ("fr238__tt_025C_1v80") {
                 rise_transition ("delay_5x5") {
                     index_1 ("0.0416317, 0.116569, 0.333054, 0.832632, 1.99832");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("0.0252225, 0.0331898, 0.0518469, 0.100479, 0.226969", \
-                        "0.0254676, 0.0333427, 0.0519603, 0.100544, 0.22697", \
-                        "0.0293883, 0.0372087, 0.0551595, 0.102477, 0.227675", \
-                        "0.0386921, 0.0466023, 0.0634397, 0.107426, 0.229359", \
-                        "0.0534846, 0.0637545, 0.0823172, 0.122529, 0.235829");
+                    values ("0.0252827, 0.0332403, 0.0518469, 0.100495, 0.226969", \
+                        "0.0254676, 0.0333919, 0.0519603, 0.100544, 0.226975", \
+                        "0.0293994, 0.0372087, 0.0551595, 0.102477, 0.227675", \
+                        "0.0386957, 0.0466023, 0.0634397, 0.10743, 0.229359", \
+                        "0.0534853, 0.0637577, 0.0823172, 0.122529, 0.235829");
                 }
                 cell_fall ("delay_5x5") {
                     index_1 ("0.0416317, 0.116569, 0.333054, 0.832632, 1.99832");
@@ -365,11 +365,11 @@ library ("fr238__tt_025C_1v80") {
                 fall_transition ("delay_5x5") {
                     index_1 ("0.0416317, 0.116569, 0.333054, 0.832632, 1.99832");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("0.0275377, 0.0338297, 0.0466198, 0.074553, 0.140394", \
-                        "0.0275503, 0.0338598, 0.0466342, 0.0745822, 0.140408", \
-                        "0.0299929, 0.0363564, 0.0491527, 0.076603, 0.141438", \
-                        "0.0371815, 0.0440713, 0.057633, 0.0857516, 0.14967", \
-                        "0.0498908, 0.0576589, 0.072587, 0.101784, 0.164239");
+                    values ("0.0275381, 0.0338299, 0.0466199, 0.074553, 0.140394", \
+                        "0.0275503, 0.0338598, 0.046636, 0.0745903, 0.140408", \
+                        "0.0299929, 0.0363774, 0.0491599, 0.076603, 0.141439", \
+                        "0.0371815, 0.0440713, 0.057633, 0.0857635, 0.149681", \
+                        "0.0498971, 0.0576589, 0.072587, 0.101784, 0.164239");
                 }
             }
             internal_power () {
@@ -396,7 +396,71 @@ library ("fr238__tt_025C_1v80") {
             }
             timing () {
                 related_pin : "S";
-                timing_sense : non_unate;
+                timing_sense : positive_unate;
+                timing_type : combinational;
+                cell_rise ("delay_5x5") {
+                    index_1 ("0.0416317, 0.116569, 0.333054, 0.832632, 1.99832");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.0794227, 0.0875735, 0.104094, 0.140764, 0.227635", \
+                        "0.103583, 0.111749, 0.128234, 0.164854, 0.251835", \
+                        "0.142677, 0.152107, 0.169935, 0.207561, 0.29545", \
+                        "0.181525, 0.194155, 0.216245, 0.256698, 0.344549", \
+                        "0.205772, 0.222507, 0.252809, 0.304386, 0.397018");
+                }
+                rise_transition ("delay_5x5") {
+                    index_1 ("0.0416317, 0.116569, 0.333054, 0.832632, 1.99832");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.0249827, 0.0329972, 0.0517044, 0.100458, 0.226971", \
+                        "0.0261228, 0.0339951, 0.0523166, 0.100698, 0.227001", \
+                        "0.0333402, 0.0404324, 0.0572682, 0.103797, 0.228557", \
+                        "0.0463859, 0.0545233, 0.0699636, 0.110707, 0.230631", \
+                        "0.0650053, 0.0766831, 0.096659, 0.134229, 0.24124");
+                }
+                cell_fall ("delay_5x5") {
+                    index_1 ("0.0416317, 0.116569, 0.333054, 0.832632, 1.99832");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.115604, 0.12425, 0.140609, 0.172074, 0.234288", \
+                        "0.141099, 0.149661, 0.165907, 0.197342, 0.259633", \
+                        "0.203946, 0.213406, 0.231026, 0.264507, 0.328903", \
+                        "0.287783, 0.299435, 0.320723, 0.358668, 0.427219", \
+                        "0.415539, 0.429677, 0.455814, 0.502406, 0.580073");
+                }
+                fall_transition ("delay_5x5") {
+                    index_1 ("0.0416317, 0.116569, 0.333054, 0.832632, 1.99832");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.0257205, 0.0320494, 0.0448809, 0.0730583, 0.139195", \
+                        "0.025645, 0.0320137, 0.0449213, 0.0730859, 0.139175", \
+                        "0.0312954, 0.0375489, 0.0502743, 0.0782122, 0.142585", \
+                        "0.042449, 0.0495689, 0.0627991, 0.0893582, 0.151675", \
+                        "0.0574103, 0.065955, 0.0819541, 0.110971, 0.169321");
+                }
+            }
+            internal_power () {
+                related_pin : "S";
+                related_pg_pin : "VPWR";
+                when : "!A0&A1";
+                rise_power ("energy_5x5") {
+                    index_1 ("0.0416317, 0.116569, 0.333054, 0.832632, 1.99832");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.00627195, 0.00635691, 0.00651417, 0.00672971, 0.00689787", \
+                        "0.00579268, 0.00584254, 0.00594977, 0.00613109, 0.0063299", \
+                        "0.00616837, 0.00617365, 0.00620992, 0.00631437, 0.00648721", \
+                        "0.00908715, 0.00904788, 0.0090094, 0.00901191, 0.00910163", \
+                        "0.0182801, 0.0181784, 0.0180485, 0.0179139, 0.0178501");
+                }
+                fall_power ("energy_5x5") {
+                    index_1 ("0.0416317, 0.116569, 0.333054, 0.832632, 1.99832");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.0205586, 0.020637, 0.0207964, 0.0210074, 0.021161", \
+                        "0.020399, 0.0204594, 0.0205903, 0.0207905, 0.0209699", \
+                        "0.0213746, 0.0213795, 0.0214456, 0.0216008, 0.0217972", \
+                        "0.0248397, 0.024758, 0.0247265, 0.0247993, 0.0249612", \
+                        "0.0342272, 0.0340232, 0.0338245, 0.0337522, 0.0338254");
+                }
+            }
+            timing () {
+                related_pin : "S";
+                timing_sense : negative_unate;
                 timing_type : combinational;
                 cell_rise ("delay_5x5") {
                     index_1 ("0.0416317, 0.116569, 0.333054, 0.832632, 1.99832");
@@ -422,8 +486,8 @@ library ("fr238__tt_025C_1v80") {
                     values ("0.170528, 0.1794, 0.196114, 0.228142, 0.291037", \
                         "0.189003, 0.197874, 0.214596, 0.246645, 0.309545", \
                         "0.215963, 0.224734, 0.24136, 0.273374, 0.336663", \
-                        "0.287783, 0.299435, 0.320723, 0.358668, 0.427219", \
-                        "0.415539, 0.429677, 0.455814, 0.502406, 0.580073");
+                        "0.246132, 0.254865, 0.271387, 0.303261, 0.366197", \
+                        "0.272817, 0.281635, 0.298302, 0.330437, 0.393855");
                 }
                 fall_transition ("delay_5x5") {
                     index_1 ("0.0416317, 0.116569, 0.333054, 0.832632, 1.99832");
@@ -431,13 +495,14 @@ library ("fr238__tt_025C_1v80") {
                     values ("0.0275373, 0.0338485, 0.0466208, 0.0745973, 0.14044", \
                         "0.027536, 0.0338431, 0.0466055, 0.0745772, 0.14043", \
                         "0.0268616, 0.0332586, 0.0462309, 0.0746437, 0.141106", \
-                        "0.042449, 0.0495689, 0.0627991, 0.0893582, 0.151675", \
-                        "0.0574103, 0.065955, 0.0819541, 0.110971, 0.169321");
+                        "0.0267165, 0.0330976, 0.0460125, 0.0742798, 0.14055", \
+                        "0.027556, 0.0339202, 0.0468216, 0.0750599, 0.1415");
                 }
             }
             internal_power () {
                 related_pin : "S";
                 related_pg_pin : "VPWR";
+                when : "A0&!A1";
                 rise_power ("energy_5x5") {
                     index_1 ("0.0416317, 0.116569, 0.333054, 0.832632, 1.99832");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
@@ -453,8 +518,8 @@ library ("fr238__tt_025C_1v80") {
                     values ("0.0127919, 0.0128304, 0.0129375, 0.0131123, 0.0132748", \
                         "0.0122878, 0.0123268, 0.0124371, 0.0126192, 0.0127826", \
                         "0.0121941, 0.0122423, 0.0123605, 0.0125444, 0.0127047", \
-                        "0.0248397, 0.024758, 0.0247265, 0.0247993, 0.0249612", \
-                        "0.0342272, 0.0340232, 0.0338245, 0.0337522, 0.0338254");
+                        "0.0135306, 0.0135774, 0.0136896, 0.0138684, 0.014033", \
+                        "0.0183838, 0.0184141, 0.0185041, 0.0186675, 0.0188436");
                 }
             }
         }

@@ -284,11 +284,11 @@ library ("fr272__ss_100C_1v60") {
                 rise_transition ("delay_5x5") {
                     index_1 ("0.0624762, 0.174934, 0.499812, 1.24953, 2.99887");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("0.038647, 0.0492095, 0.0735324, 0.136223, 0.300096", \
-                        "0.038651, 0.0492686, 0.0735403, 0.136259, 0.300094", \
-                        "0.0436603, 0.0541332, 0.0778084, 0.138915, 0.300953", \
-                        "0.0564866, 0.0669718, 0.0894871, 0.146993, 0.304446", \
-                        "0.0803183, 0.0932462, 0.116934, 0.169118, 0.3151");
+                    values ("0.0387318, 0.0492438, 0.0735523, 0.136223, 0.3001", \
+                        "0.0387774, 0.0492889, 0.0736006, 0.136259, 0.300106", \
+                        "0.0437133, 0.0541917, 0.0778285, 0.138918, 0.300958", \
+                        "0.0564888, 0.0669822, 0.0894871, 0.146995, 0.304449", \
+                        "0.0803183, 0.0932832, 0.116934, 0.16914, 0.315105");
                 }
                 cell_fall ("delay_5x5") {
                     index_1 ("0.0624762, 0.174934, 0.499812, 1.24953, 2.99887");
@@ -302,11 +302,11 @@ library ("fr272__ss_100C_1v60") {
                 fall_transition ("delay_5x5") {
                     index_1 ("0.0624762, 0.174934, 0.499812, 1.24953, 2.99887");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("0.0408675, 0.0503508, 0.070002, 0.114021, 0.220153", \
-                        "0.0408651, 0.0504081, 0.0700327, 0.1141, 0.220172", \
-                        "0.044778, 0.0544181, 0.0740278, 0.117292, 0.221802", \
-                        "0.0564956, 0.0671381, 0.0881385, 0.132395, 0.234893", \
-                        "0.0773872, 0.0897607, 0.11296, 0.158685, 0.258738");
+                    values ("0.0408675, 0.0503817, 0.070002, 0.114045, 0.220153", \
+                        "0.0408659, 0.0504081, 0.0700327, 0.1141, 0.220172", \
+                        "0.044778, 0.05443, 0.0740278, 0.117292, 0.221802", \
+                        "0.0564956, 0.0671453, 0.0881385, 0.132418, 0.234893", \
+                        "0.0773872, 0.0897693, 0.112984, 0.158685, 0.258742");
                 }
             }
             internal_power () {
@@ -347,11 +347,11 @@ library ("fr272__ss_100C_1v60") {
                 rise_transition ("delay_5x5") {
                     index_1 ("0.0624762, 0.174934, 0.499812, 1.24953, 2.99887");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("0.0383218, 0.048873, 0.0731353, 0.135775, 0.299707", \
-                        "0.0383685, 0.0489264, 0.073217, 0.135813, 0.299712", \
-                        "0.0435735, 0.0540114, 0.0777525, 0.138846, 0.300749", \
-                        "0.0568709, 0.0676508, 0.0903239, 0.147623, 0.304611", \
-                        "0.081216, 0.0948007, 0.119475, 0.172078, 0.316598");
+                    values ("0.0383379, 0.048873, 0.0731451, 0.135775, 0.299708", \
+                        "0.038379, 0.0489264, 0.073217, 0.135827, 0.299712", \
+                        "0.0435735, 0.0540698, 0.0777525, 0.138846, 0.300754", \
+                        "0.0569411, 0.0676508, 0.0903426, 0.147623, 0.304611", \
+                        "0.081216, 0.0948007, 0.119479, 0.172078, 0.316598");
                 }
                 cell_fall ("delay_5x5") {
                     index_1 ("0.0624762, 0.174934, 0.499812, 1.24953, 2.99887");
@@ -365,11 +365,11 @@ library ("fr272__ss_100C_1v60") {
                 fall_transition ("delay_5x5") {
                     index_1 ("0.0624762, 0.174934, 0.499812, 1.24953, 2.99887");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("0.0412015, 0.0507501, 0.0703713, 0.114439, 0.220595", \
-                        "0.0412182, 0.050711, 0.0704108, 0.114458, 0.220607", \
-                        "0.0448638, 0.0545509, 0.0741409, 0.117373, 0.221997", \
-                        "0.0558991, 0.0664865, 0.0873684, 0.131663, 0.234524", \
-                        "0.0756486, 0.0877959, 0.110603, 0.156009, 0.25641");
+                    values ("0.0412281, 0.0507501, 0.0703967, 0.114439, 0.220598", \
+                        "0.0412182, 0.0507486, 0.0704137, 0.114458, 0.22061", \
+                        "0.0448638, 0.0545509, 0.0741452, 0.117379, 0.221997", \
+                        "0.0558991, 0.0664865, 0.0873733, 0.131663, 0.234524", \
+                        "0.0756555, 0.0877959, 0.110603, 0.156023, 0.256421");
                 }
             }
             internal_power () {
@@ -396,7 +396,71 @@ library ("fr272__ss_100C_1v60") {
             }
             timing () {
                 related_pin : "S";
-                timing_sense : non_unate;
+                timing_sense : positive_unate;
+                timing_type : combinational;
+                cell_rise ("delay_5x5") {
+                    index_1 ("0.0624762, 0.174934, 0.499812, 1.24953, 2.99887");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.131716, 0.143469, 0.166778, 0.21674, 0.332134", \
+                        "0.174533, 0.186202, 0.209407, 0.259324, 0.374893", \
+                        "0.263221, 0.276857, 0.30232, 0.354242, 0.471248", \
+                        "0.382427, 0.401222, 0.433572, 0.490867, 0.609177", \
+                        "0.545818, 0.571741, 0.617341, 0.692377, 0.819792");
+                }
+                rise_transition ("delay_5x5") {
+                    index_1 ("0.0624762, 0.174934, 0.499812, 1.24953, 2.99887");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.0378947, 0.0484939, 0.0729032, 0.135694, 0.29971", \
+                        "0.03843, 0.0490604, 0.073356, 0.13596, 0.299756", \
+                        "0.0495945, 0.0590085, 0.0812212, 0.141185, 0.302031", \
+                        "0.0711207, 0.0817858, 0.101668, 0.153361, 0.306767", \
+                        "0.102134, 0.117801, 0.14368, 0.19071, 0.324316");
+                }
+                cell_fall ("delay_5x5") {
+                    index_1 ("0.0624762, 0.174934, 0.499812, 1.24953, 2.99887");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.179815, 0.192723, 0.217344, 0.265215, 0.361595", \
+                        "0.217922, 0.230696, 0.255135, 0.302944, 0.399441", \
+                        "0.310477, 0.3245, 0.350911, 0.401785, 0.501272", \
+                        "0.421764, 0.439096, 0.470494, 0.527225, 0.632745", \
+                        "0.548761, 0.570818, 0.610781, 0.680407, 0.798109");
+                }
+                fall_transition ("delay_5x5") {
+                    index_1 ("0.0624762, 0.174934, 0.499812, 1.24953, 2.99887");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.0394439, 0.0488581, 0.0684664, 0.112633, 0.218929", \
+                        "0.0393179, 0.0488685, 0.0685312, 0.112721, 0.218944", \
+                        "0.0466957, 0.0562547, 0.0760254, 0.120018, 0.223523", \
+                        "0.063671, 0.0737765, 0.093181, 0.135083, 0.236518", \
+                        "0.0880755, 0.100791, 0.123753, 0.166264, 0.260413");
+                }
+            }
+            internal_power () {
+                related_pin : "S";
+                related_pg_pin : "VPWR";
+                when : "!A0&A1";
+                rise_power ("energy_5x5") {
+                    index_1 ("0.0624762, 0.174934, 0.499812, 1.24953, 2.99887");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.00517038, 0.00523465, 0.00535075, 0.00550409, 0.00561563", \
+                        "0.00473664, 0.00478003, 0.00486425, 0.00499773, 0.00513296", \
+                        "0.00487715, 0.00488946, 0.00492903, 0.00501471, 0.0051404", \
+                        "0.00657347, 0.0065552, 0.00654215, 0.00656185, 0.00663824", \
+                        "0.0119852, 0.0119265, 0.0118519, 0.0117818, 0.0117633");
+                }
+                fall_power ("energy_5x5") {
+                    index_1 ("0.0624762, 0.174934, 0.499812, 1.24953, 2.99887");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.0167544, 0.0168227, 0.0169567, 0.0171356, 0.0172675", \
+                        "0.0165427, 0.0165979, 0.0167077, 0.0168735, 0.0170245", \
+                        "0.017017, 0.017038, 0.0171026, 0.0172342, 0.0173998", \
+                        "0.0190346, 0.0190116, 0.0190181, 0.0190912, 0.0192309", \
+                        "0.0246408, 0.0245545, 0.0244749, 0.0244571, 0.0245319");
+                }
+            }
+            timing () {
+                related_pin : "S";
+                timing_sense : negative_unate;
                 timing_type : combinational;
                 cell_rise ("delay_5x5") {
                     index_1 ("0.0624762, 0.174934, 0.499812, 1.24953, 2.99887");
@@ -405,7 +469,7 @@ library ("fr272__ss_100C_1v60") {
                         "0.25695, 0.268626, 0.291772, 0.341595, 0.457099", \
                         "0.344264, 0.355959, 0.379165, 0.429113, 0.545141", \
                         "0.445663, 0.457514, 0.480908, 0.531045, 0.646854", \
-                        "0.560565, 0.573025, 0.617341, 0.692377, 0.819792");
+                        "0.560565, 0.573025, 0.5971, 0.647858, 0.76417");
                 }
                 rise_transition ("delay_5x5") {
                     index_1 ("0.0624762, 0.174934, 0.499812, 1.24953, 2.99887");
@@ -414,7 +478,7 @@ library ("fr272__ss_100C_1v60") {
                         "0.038952, 0.0494956, 0.0737385, 0.136346, 0.300131", \
                         "0.0390433, 0.0495985, 0.0738424, 0.136782, 0.300743", \
                         "0.0400933, 0.0505148, 0.0746034, 0.136955, 0.300491", \
-                        "0.0435286, 0.0534949, 0.14368, 0.19071, 0.324316");
+                        "0.0435286, 0.0534949, 0.0770018, 0.138539, 0.301297");
                 }
                 cell_fall ("delay_5x5") {
                     index_1 ("0.0624762, 0.174934, 0.499812, 1.24953, 2.99887");
@@ -438,6 +502,7 @@ library ("fr272__ss_100C_1v60") {
             internal_power () {
                 related_pin : "S";
                 related_pg_pin : "VPWR";
+                when : "A0&!A1";
                 rise_power ("energy_5x5") {
                     index_1 ("0.0624762, 0.174934, 0.499812, 1.24953, 2.99887");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
@@ -445,7 +510,7 @@ library ("fr272__ss_100C_1v60") {
                         "0.0172954, 0.0173292, 0.0173954, 0.0174942, 0.0175911", \
                         "0.0177726, 0.0178078, 0.0178743, 0.0179787, 0.0180826", \
                         "0.0190322, 0.0190622, 0.0191229, 0.0192264, 0.0193404", \
-                        "0.0220648, 0.022082, 0.0118519, 0.0117818, 0.0117633");
+                        "0.0220648, 0.022082, 0.0221294, 0.0222207, 0.0223387");
                 }
                 fall_power ("energy_5x5") {
                     index_1 ("0.0624762, 0.174934, 0.499812, 1.24953, 2.99887");

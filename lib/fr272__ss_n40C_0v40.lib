@@ -284,9 +284,9 @@ library ("fr272__ss_n40C_0v40") {
                 rise_transition ("delay_5x5") {
                     index_1 ("713646, 1.9982e+06, 5.70916e+06, 1.42729e+07, 3.4255e+07");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("541180, 559894, 588477, 632632, 696636", \
-                        "541069, 559317, 589090, 632133, 696763", \
-                        "541579, 560446, 589474, 632533, 696781", \
+                    values ("541180, 559894, 589066, 632632, 696754", \
+                        "541177, 559411, 589090, 632375, 696763", \
+                        "541579, 560446, 589594, 632533, 696781", \
                         "553749, 569197, 595219, 636072, 698230", \
                         "1.09173e+06, 1.06664e+06, 1.03249e+06, 1.00018e+06, 991440");
                 }
@@ -302,11 +302,11 @@ library ("fr272__ss_n40C_0v40") {
                 fall_transition ("delay_5x5") {
                     index_1 ("713646, 1.9982e+06, 5.70916e+06, 1.42729e+07, 3.4255e+07");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("375154, 549071, 963908, 2.01098e+06, 4.62818e+06", \
-                        "378844, 552334, 965405, 2.01116e+06, 4.62827e+06", \
-                        "407794, 574258, 980188, 2.01952e+06, 4.63051e+06", \
-                        "529855, 674786, 1.04898e+06, 2.06044e+06, 4.65327e+06", \
-                        "928689, 1.04072e+06, 1.34303e+06, 2.2456e+06, 4.75407e+06");
+                    values ("375154, 549556, 964088, 2.01108e+06, 4.62819e+06", \
+                        "378880, 552334, 965405, 2.01117e+06, 4.62827e+06", \
+                        "407855, 574280, 980188, 2.01952e+06, 4.63051e+06", \
+                        "530053, 675025, 1.04907e+06, 2.06044e+06, 4.65327e+06", \
+                        "930667, 1.04226e+06, 1.34445e+06, 2.24605e+06, 4.75407e+06");
                 }
             }
             internal_power () {
@@ -347,8 +347,8 @@ library ("fr272__ss_n40C_0v40") {
                 rise_transition ("delay_5x5") {
                     index_1 ("713646, 1.9982e+06, 5.70916e+06, 1.42729e+07, 3.4255e+07");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("529455, 548114, 578916, 622753, 688592", \
-                        "528657, 549000, 578434, 623649, 688681", \
+                    values ("529455, 548596, 578927, 623237, 688752", \
+                        "528781, 549000, 578532, 623649, 688693", \
                         "529382, 549181, 579208, 623697, 688815", \
                         "539636, 556556, 584259, 626381, 690016", \
                         "1.04499e+06, 1.02685e+06, 1.00113e+06, 978123, 975661");
@@ -365,11 +365,11 @@ library ("fr272__ss_n40C_0v40") {
                 fall_transition ("delay_5x5") {
                     index_1 ("713646, 1.9982e+06, 5.70916e+06, 1.42729e+07, 3.4255e+07");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("375843, 550368, 964812, 2.01192e+06, 4.62917e+06", \
+                    values ("375843, 550388, 964812, 2.01193e+06, 4.62917e+06", \
                         "380438, 553371, 966232, 2.01198e+06, 4.62917e+06", \
-                        "408563, 575893, 982663, 2.02192e+06, 4.63201e+06", \
-                        "524575, 672327, 1.05088e+06, 2.06604e+06, 4.65877e+06", \
-                        "904062, 1.01944e+06, 1.33011e+06, 2.24665e+06, 4.76685e+06");
+                        "408563, 575917, 982663, 2.02192e+06, 4.63201e+06", \
+                        "524628, 672424, 1.05096e+06, 2.06604e+06, 4.65877e+06", \
+                        "905735, 1.02048e+06, 1.33138e+06, 2.24709e+06, 4.76685e+06");
                 }
             }
             internal_power () {
@@ -396,12 +396,12 @@ library ("fr272__ss_n40C_0v40") {
             }
             timing () {
                 related_pin : "S";
-                timing_sense : non_unate;
+                timing_sense : positive_unate;
                 timing_type : combinational;
                 cell_rise ("delay_5x5") {
                     index_1 ("713646, 1.9982e+06, 5.70916e+06, 1.42729e+07, 3.4255e+07");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("2.79217e+06, 2.89921e+06, 3.06342e+06, 3.29435e+06, 3.58514e+06", \
+                    values ("2.58992e+06, 2.69404e+06, 2.85488e+06, 3.08219e+06, 3.36891e+06", \
                         "3.40395e+06, 3.50798e+06, 3.66886e+06, 3.89632e+06, 4.18324e+06", \
                         "5.79573e+06, 5.90168e+06, 6.06468e+06, 6.29417e+06, 6.5828e+06", \
                         "1.12694e+07, 1.14096e+07, 1.16167e+07, 1.18889e+07, 1.22036e+07", \
@@ -410,11 +410,75 @@ library ("fr272__ss_n40C_0v40") {
                 rise_transition ("delay_5x5") {
                     index_1 ("713646, 1.9982e+06, 5.70916e+06, 1.42729e+07, 3.4255e+07");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("541214, 559883, 588705, 633044, 697095", \
+                    values ("523868, 544410, 575492, 621647, 687883", \
                         "524478, 545082, 576511, 622167, 688186", \
                         "537992, 556831, 585462, 628389, 691825", \
                         "745089, 743951, 740092, 734853, 750518", \
                         "1.57919e+06, 1.564e+06, 1.53594e+06, 1.50373e+06, 1.48592e+06");
+                }
+                cell_fall ("delay_5x5") {
+                    index_1 ("713646, 1.9982e+06, 5.70916e+06, 1.42729e+07, 3.4255e+07");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("734336, 850933, 1.12644e+06, 1.81852e+06, 3.54394e+06", \
+                        "1.18818e+06, 1.30469e+06, 1.57931e+06, 2.26991e+06, 3.9942e+06", \
+                        "1.97155e+06, 2.08964e+06, 2.36436e+06, 3.05325e+06, 4.77348e+06", \
+                        "2.65945e+06, 2.80005e+06, 3.09335e+06, 3.78952e+06, 5.5071e+06", \
+                        "1.91032e+06, 2.13352e+06, 2.5278e+06, 3.29989e+06, 5.04278e+06");
+                }
+                fall_transition ("delay_5x5") {
+                    index_1 ("713646, 1.9982e+06, 5.70916e+06, 1.42729e+07, 3.4255e+07");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("374525, 548800, 962848, 2.00973e+06, 4.62692e+06", \
+                        "382201, 555205, 966473, 2.01091e+06, 4.62691e+06", \
+                        "426530, 588923, 989924, 2.02573e+06, 4.63257e+06", \
+                        "590658, 729528, 1.09178e+06, 2.0868e+06, 4.6679e+06", \
+                        "1.07083e+06, 1.17892e+06, 1.46985e+06, 2.34382e+06, 4.81456e+06");
+                }
+            }
+            internal_power () {
+                related_pin : "S";
+                related_pg_pin : "VPWR";
+                when : "!A0&A1";
+                rise_power ("energy_5x5") {
+                    index_1 ("713646, 1.9982e+06, 5.70916e+06, 1.42729e+07, 3.4255e+07");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.00032549, 0.000326195, 0.000327394, 0.000324972, 0.000326777", \
+                        "0.000311015, 0.000312083, 0.000312965, 0.00031328, 0.00031487", \
+                        "0.000306816, 0.000308504, 0.000308941, 0.00030865, 0.000311143", \
+                        "0.000302888, 0.000307574, 0.000305232, 0.000305969, 0.000307385", \
+                        "0.000329636, 0.000328755, 0.000328601, 0.000328322, 0.000329893");
+                }
+                fall_power ("energy_5x5") {
+                    index_1 ("713646, 1.9982e+06, 5.70916e+06, 1.42729e+07, 3.4255e+07");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.000946736, 0.000948181, 0.000948007, 0.000949434, 0.00095294", \
+                        "0.000947615, 0.000950217, 0.000950776, 0.000951587, 0.000954018", \
+                        "0.000935939, 0.000937116, 0.00093665, 0.000937948, 0.000942913", \
+                        "0.000939035, 0.00093993, 0.000938619, 0.000939923, 0.000944215", \
+                        "0.000976477, 0.00097622, 0.000975332, 0.00097622, 0.000979611");
+                }
+            }
+            timing () {
+                related_pin : "S";
+                timing_sense : negative_unate;
+                timing_type : combinational;
+                cell_rise ("delay_5x5") {
+                    index_1 ("713646, 1.9982e+06, 5.70916e+06, 1.42729e+07, 3.4255e+07");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("2.79217e+06, 2.89921e+06, 3.06342e+06, 3.29435e+06, 3.58514e+06", \
+                        "3.188e+06, 3.29479e+06, 3.45916e+06, 3.69031e+06, 3.98098e+06", \
+                        "3.81331e+06, 3.91717e+06, 4.07845e+06, 4.30748e+06, 4.59753e+06", \
+                        "4.27823e+06, 4.38157e+06, 4.54212e+06, 4.77005e+06, 5.05858e+06", \
+                        "3.31363e+06, 3.42082e+06, 3.58687e+06, 3.82193e+06, 4.11864e+06");
+                }
+                rise_transition ("delay_5x5") {
+                    index_1 ("713646, 1.9982e+06, 5.70916e+06, 1.42729e+07, 3.4255e+07");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("541214, 559883, 588705, 633044, 697095", \
+                        "540191, 559308, 588703, 632186, 696911", \
+                        "525070, 546293, 579373, 627325, 697068", \
+                        "521356, 542368, 575796, 622834, 691480", \
+                        "539954, 561414, 593426, 640168, 707808");
                 }
                 cell_fall ("delay_5x5") {
                     index_1 ("713646, 1.9982e+06, 5.70916e+06, 1.42729e+07, 3.4255e+07");
@@ -438,14 +502,15 @@ library ("fr272__ss_n40C_0v40") {
             internal_power () {
                 related_pin : "S";
                 related_pg_pin : "VPWR";
+                when : "A0&!A1";
                 rise_power ("energy_5x5") {
                     index_1 ("713646, 1.9982e+06, 5.70916e+06, 1.42729e+07, 3.4255e+07");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
                     values ("0.00101156, 0.00101112, 0.00101255, 0.00101097, 0.00101168", \
-                        "0.000311015, 0.000312083, 0.000312965, 0.00031328, 0.00031487", \
-                        "0.000306816, 0.000308504, 0.000308941, 0.00030865, 0.000311143", \
-                        "0.000302888, 0.000307574, 0.000305232, 0.000305969, 0.000307385", \
-                        "0.000329636, 0.000328755, 0.000328601, 0.000328322, 0.000329893");
+                        "0.00100561, 0.00100682, 0.00100628, 0.00100945, 0.00100789", \
+                        "0.000992254, 0.000993073, 0.000993549, 0.00099993, 0.000993134", \
+                        "0.000990162, 0.000990317, 0.000990613, 0.000990105, 0.000994016", \
+                        "0.000997519, 0.000994719, 0.000995051, 0.000995418, 0.000996172");
                 }
                 fall_power ("energy_5x5") {
                     index_1 ("713646, 1.9982e+06, 5.70916e+06, 1.42729e+07, 3.4255e+07");

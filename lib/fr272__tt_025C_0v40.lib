@@ -302,11 +302,11 @@ library ("fr272__tt_025C_0v40") {
                 fall_transition ("delay_5x5") {
                     index_1 ("1802.86, 5048.02, 14422.9, 36057.2, 86537.4");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("1140.88, 1678.29, 2955.63, 6180.81, 14240.8", \
+                    values ("1140.89, 1678.29, 2955.63, 6180.81, 14240.8", \
                         "1166.79, 1694.33, 2963.22, 6182.99, 14241.5", \
-                        "1363.76, 1843.08, 3053.84, 6232.97, 14260.1", \
-                        "1998.56, 2397.62, 3456.43, 6460.56, 14388.3", \
-                        "3295.69, 3688.26, 4620.22, 7304.61, 14909.8");
+                        "1369.72, 1844.01, 3053.84, 6232.97, 14260.1", \
+                        "2021.58, 2418.36, 3466.71, 6460.56, 14388.3", \
+                        "3358.17, 3748.93, 4670.91, 7330.08, 14915.1");
                 }
             }
             internal_power () {
@@ -365,11 +365,11 @@ library ("fr272__tt_025C_0v40") {
                 fall_transition ("delay_5x5") {
                     index_1 ("1802.86, 5048.02, 14422.9, 36057.2, 86537.4");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("1145.07, 1683.54, 2960.78, 6187.03, 14248.4", \
-                        "1173.63, 1701.66, 2969.71, 6188.89, 14248.5", \
-                        "1362.11, 1847.06, 3066.81, 6249.35, 14272.5", \
-                        "1968.34, 2377, 3455.24, 6485.59, 14424.5", \
-                        "3223.55, 3621.48, 4572.79, 7309.61, 14975.5");
+                    values ("1145.62, 1683.54, 2960.78, 6187.03, 14248.4", \
+                        "1173.76, 1701.66, 2969.71, 6188.89, 14248.5", \
+                        "1367.74, 1848.72, 3066.81, 6249.35, 14272.5", \
+                        "1991.64, 2395.62, 3464.03, 6485.59, 14424.5", \
+                        "3287.26, 3681.16, 4621.42, 7329.65, 14975.5");
                 }
             }
             internal_power () {
@@ -396,12 +396,12 @@ library ("fr272__tt_025C_0v40") {
             }
             timing () {
                 related_pin : "S";
-                timing_sense : non_unate;
+                timing_sense : positive_unate;
                 timing_type : combinational;
                 cell_rise ("delay_5x5") {
                     index_1 ("1802.86, 5048.02, 14422.9, 36057.2, 86537.4");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("6220.08, 6700.23, 7474.56, 8603.54, 10042.9", \
+                    values ("5540.26, 5980.44, 6700.88, 7767.62, 9149.21", \
                         "7450.56, 7884.4, 8597.78, 9660.32, 11040.3", \
                         "13237.2, 13666.8, 14376.1, 15440, 16824.7", \
                         "25753.3, 26399.3, 27410.1, 28808.9, 30463.5", \
@@ -410,11 +410,75 @@ library ("fr272__tt_025C_0v40") {
                 rise_transition ("delay_5x5") {
                     index_1 ("1802.86, 5048.02, 14422.9, 36057.2, 86537.4");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("2139.19, 2295.03, 2514.77, 2794.03, 3130.44", \
+                    values ("1897.39, 2071.41, 2321.8, 2639.67, 3014.42", \
                         "1878.65, 2053.73, 2309.38, 2634.05, 3012.03", \
                         "1973.59, 2117.15, 2345.83, 2658.14, 3028.62", \
                         "3253.76, 3368.86, 3472.34, 3528.26, 3566.95", \
                         "5476.36, 5795.16, 6146.42, 6368.54, 6440.92");
+                }
+                cell_fall ("delay_5x5") {
+                    index_1 ("1802.86, 5048.02, 14422.9, 36057.2, 86537.4");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("2029.43, 2395.03, 3253.24, 5404.79, 10756.1", \
+                        "2618.89, 2984.65, 3844.3, 5989.68, 11335.5", \
+                        "2281.39, 2665.02, 3533.23, 5687.17, 11035.1", \
+                        "-2097.43, -1613.82, -642.983, 1575.56, 6963.77", \
+                        "-17801.1, -17092.9, -15799.6, -13237.8, -7549.72");
+                }
+                fall_transition ("delay_5x5") {
+                    index_1 ("1802.86, 5048.02, 14422.9, 36057.2, 86537.4");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("1136.79, 1673.1, 2950.16, 6177.94, 14245.3", \
+                        "1185.77, 1713.93, 2975.85, 6187, 14244.9", \
+                        "1418.33, 1896.19, 3103.96, 6279.38, 14293.6", \
+                        "2087.4, 2496.89, 3571.87, 6591.65, 14512.6", \
+                        "3421, 3840.13, 4839.26, 7659.97, 15352.2");
+                }
+            }
+            internal_power () {
+                related_pin : "S";
+                related_pg_pin : "VPWR";
+                when : "!A0&A1";
+                rise_power ("energy_5x5") {
+                    index_1 ("1802.86, 5048.02, 14422.9, 36057.2, 86537.4");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.000275425, 0.000274236, 0.000273094, 0.000271879, 0.000270017", \
+                        "0.000255653, 0.000254157, 0.000252445, 0.000250706, 0.000248394", \
+                        "0.000247705, 0.000244884, 0.00024109, 0.000236697, 0.000232177", \
+                        "0.000280708, 0.000275173, 0.000267147, 0.000256932, 0.000246235", \
+                        "0.000418545, 0.00040885, 0.000394099, 0.000374182, 0.000350783");
+                }
+                fall_power ("energy_5x5") {
+                    index_1 ("1802.86, 5048.02, 14422.9, 36057.2, 86537.4");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.000943638, 0.00094475, 0.000945845, 0.000944871, 0.000936876", \
+                        "0.000940972, 0.000941476, 0.00094195, 0.000940481, 0.000932268", \
+                        "0.000977212, 0.000976533, 0.000975502, 0.000972585, 0.000963409", \
+                        "0.0011243, 0.00112162, 0.00111779, 0.00111181, 0.00110007", \
+                        "0.00155292, 0.00154686, 0.00153797, 0.00152565, 0.00150785");
+                }
+            }
+            timing () {
+                related_pin : "S";
+                timing_sense : negative_unate;
+                timing_type : combinational;
+                cell_rise ("delay_5x5") {
+                    index_1 ("1802.86, 5048.02, 14422.9, 36057.2, 86537.4");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("6220.08, 6700.23, 7474.56, 8603.54, 10042.9", \
+                        "6490.92, 6968.9, 7739.72, 8865.32, 10302", \
+                        "5858.92, 6305.35, 7024.92, 8078.11, 9441.45", \
+                        "1038.81, 1477.59, 2185.58, 3224.66, 4573.73", \
+                        "-14753.3, -14284.6, -13531.2, -12432.2, -11015.5");
+                }
+                rise_transition ("delay_5x5") {
+                    index_1 ("1802.86, 5048.02, 14422.9, 36057.2, 86537.4");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("2139.19, 2295.03, 2514.77, 2794.03, 3130.44", \
+                        "2110.8, 2271.15, 2497.36, 2783.22, 3124.65", \
+                        "2010.2, 2152.21, 2355.79, 2630.43, 2994.71", \
+                        "1996.03, 2132.39, 2330.66, 2601.91, 2963.95", \
+                        "2182.07, 2312.17, 2501.15, 2756.7, 3105.42");
                 }
                 cell_fall ("delay_5x5") {
                     index_1 ("1802.86, 5048.02, 14422.9, 36057.2, 86537.4");
@@ -438,14 +502,15 @@ library ("fr272__tt_025C_0v40") {
             internal_power () {
                 related_pin : "S";
                 related_pg_pin : "VPWR";
+                when : "A0&!A1";
                 rise_power ("energy_5x5") {
                     index_1 ("1802.86, 5048.02, 14422.9, 36057.2, 86537.4");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
                     values ("0.00100155, 0.00099947, 0.000996942, 0.000994089, 0.000990613", \
-                        "0.000255653, 0.000254157, 0.000252445, 0.000250706, 0.000248394", \
-                        "0.000247705, 0.000244884, 0.00024109, 0.000236697, 0.000232177", \
-                        "0.000280708, 0.000275173, 0.000267147, 0.000256932, 0.000246235", \
-                        "0.000418545, 0.00040885, 0.000394099, 0.000374182, 0.000350783");
+                        "0.000985266, 0.000983427, 0.000981258, 0.00097874, 0.000975519", \
+                        "0.000987629, 0.000985613, 0.000983156, 0.000980479, 0.000977387", \
+                        "0.00103842, 0.0010361, 0.00103315, 0.0010299, 0.00102628", \
+                        "0.00121346, 0.00121034, 0.00120615, 0.00120122, 0.00119626");
                 }
                 fall_power ("energy_5x5") {
                     index_1 ("1802.86, 5048.02, 14422.9, 36057.2, 86537.4");

@@ -284,10 +284,10 @@ library ("fr272__tt_025C_1v80") {
                 rise_transition ("delay_5x5") {
                     index_1 ("0.0416072, 0.1165, 0.332858, 0.832146, 1.99715");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("0.0255411, 0.0334815, 0.0520886, 0.100763, 0.227175", \
-                        "0.0256544, 0.0335765, 0.052178, 0.100817, 0.227169", \
-                        "0.0293275, 0.0371086, 0.055107, 0.102509, 0.227744", \
-                        "0.0381032, 0.0458669, 0.0626881, 0.107033, 0.229301", \
+                    values ("0.025542, 0.0334822, 0.0520886, 0.100766, 0.227175", \
+                        "0.025685, 0.0335944, 0.052178, 0.100817, 0.227176", \
+                        "0.0293275, 0.0371086, 0.0551083, 0.102509, 0.227748", \
+                        "0.0381032, 0.0458669, 0.0626905, 0.107033, 0.229302", \
                         "0.0524834, 0.0623931, 0.0804148, 0.120691, 0.235125");
                 }
                 cell_fall ("delay_5x5") {
@@ -302,11 +302,11 @@ library ("fr272__tt_025C_1v80") {
                 fall_transition ("delay_5x5") {
                     index_1 ("0.0416072, 0.1165, 0.332858, 0.832146, 1.99715");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("0.0273597, 0.033635, 0.0463731, 0.0743288, 0.140157", \
+                    values ("0.0273597, 0.033635, 0.0463925, 0.0743304, 0.140171", \
                         "0.0273462, 0.033654, 0.0464241, 0.0743664, 0.140185", \
                         "0.0299279, 0.0362788, 0.0490615, 0.0765266, 0.141356", \
-                        "0.0375037, 0.0444575, 0.0580721, 0.0862162, 0.149964", \
-                        "0.0505542, 0.0585016, 0.0736904, 0.103188, 0.165612");
+                        "0.0375262, 0.0444575, 0.0580721, 0.0862242, 0.149964", \
+                        "0.0505542, 0.0585018, 0.0736904, 0.1032, 0.165612");
                 }
             }
             internal_power () {
@@ -347,11 +347,11 @@ library ("fr272__tt_025C_1v80") {
                 rise_transition ("delay_5x5") {
                     index_1 ("0.0416072, 0.1165, 0.332858, 0.832146, 1.99715");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("0.0251879, 0.03317, 0.0518256, 0.100462, 0.226953", \
-                        "0.0254455, 0.0333709, 0.0519243, 0.100525, 0.226953", \
-                        "0.0294166, 0.0371705, 0.0550882, 0.102457, 0.227667", \
-                        "0.0386444, 0.0465572, 0.0634017, 0.107395, 0.229343", \
-                        "0.0534264, 0.063722, 0.0822595, 0.12248, 0.235799");
+                    values ("0.0252702, 0.0332225, 0.0518256, 0.100476, 0.226954", \
+                        "0.0254455, 0.0333709, 0.0519294, 0.100526, 0.226955", \
+                        "0.0294172, 0.0371711, 0.0550889, 0.102457, 0.227667", \
+                        "0.0386547, 0.0465572, 0.0634017, 0.107402, 0.229347", \
+                        "0.0534264, 0.063722, 0.082267, 0.122497, 0.235799");
                 }
                 cell_fall ("delay_5x5") {
                     index_1 ("0.0416072, 0.1165, 0.332858, 0.832146, 1.99715");
@@ -365,11 +365,11 @@ library ("fr272__tt_025C_1v80") {
                 fall_transition ("delay_5x5") {
                     index_1 ("0.0416072, 0.1165, 0.332858, 0.832146, 1.99715");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
-                    values ("0.0275038, 0.0338149, 0.0465848, 0.0745141, 0.140357", \
-                        "0.02751, 0.0338306, 0.0466173, 0.0745495, 0.140371", \
-                        "0.0299627, 0.036339, 0.0491231, 0.0765669, 0.141405", \
-                        "0.0371184, 0.0440369, 0.057587, 0.0857183, 0.149636", \
-                        "0.0498404, 0.0575991, 0.0725216, 0.101707, 0.164175");
+                    values ("0.027516, 0.0338149, 0.0465888, 0.0745183, 0.140358", \
+                        "0.0275254, 0.0338306, 0.0466173, 0.0745553, 0.140372", \
+                        "0.0299691, 0.036339, 0.0491231, 0.0765724, 0.141405", \
+                        "0.0371338, 0.0440369, 0.057591, 0.0857252, 0.149643", \
+                        "0.0498404, 0.0575991, 0.0725216, 0.101728, 0.164175");
                 }
             }
             internal_power () {
@@ -396,7 +396,71 @@ library ("fr272__tt_025C_1v80") {
             }
             timing () {
                 related_pin : "S";
-                timing_sense : non_unate;
+                timing_sense : positive_unate;
+                timing_type : combinational;
+                cell_rise ("delay_5x5") {
+                    index_1 ("0.0416072, 0.1165, 0.332858, 0.832146, 1.99715");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.0795251, 0.0876689, 0.10418, 0.140847, 0.227707", \
+                        "0.103683, 0.111843, 0.128319, 0.164935, 0.251906", \
+                        "0.142839, 0.152256, 0.170073, 0.207685, 0.295572", \
+                        "0.181784, 0.194399, 0.216474, 0.256896, 0.344737", \
+                        "0.206173, 0.222905, 0.253187, 0.304704, 0.397296");
+                }
+                rise_transition ("delay_5x5") {
+                    index_1 ("0.0416072, 0.1165, 0.332858, 0.832146, 1.99715");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.0250012, 0.0330119, 0.0516681, 0.100437, 0.226954", \
+                        "0.0261267, 0.0339899, 0.0522705, 0.100677, 0.226984", \
+                        "0.0332532, 0.0403766, 0.0572427, 0.103781, 0.228545", \
+                        "0.0462803, 0.054448, 0.06985, 0.11063, 0.230606", \
+                        "0.0649418, 0.0766382, 0.096559, 0.134098, 0.241161");
+                }
+                cell_fall ("delay_5x5") {
+                    index_1 ("0.0416072, 0.1165, 0.332858, 0.832146, 1.99715");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.115879, 0.124524, 0.140877, 0.172331, 0.234528", \
+                        "0.141352, 0.149912, 0.166156, 0.197582, 0.259859", \
+                        "0.204236, 0.213702, 0.231325, 0.264795, 0.329169", \
+                        "0.288167, 0.299818, 0.321098, 0.359023, 0.42755", \
+                        "0.415955, 0.430105, 0.456237, 0.502812, 0.580433");
+                }
+                fall_transition ("delay_5x5") {
+                    index_1 ("0.0416072, 0.1165, 0.332858, 0.832146, 1.99715");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.0257067, 0.0320362, 0.0448602, 0.0730281, 0.139171", \
+                        "0.0256588, 0.0320062, 0.0449088, 0.0730573, 0.139164", \
+                        "0.0312844, 0.0375409, 0.0502828, 0.0781891, 0.142539", \
+                        "0.0424328, 0.0495465, 0.0627631, 0.0893088, 0.15163", \
+                        "0.0573941, 0.0659252, 0.0819244, 0.110886, 0.169243");
+                }
+            }
+            internal_power () {
+                related_pin : "S";
+                related_pg_pin : "VPWR";
+                when : "!A0&A1";
+                rise_power ("energy_5x5") {
+                    index_1 ("0.0416072, 0.1165, 0.332858, 0.832146, 1.99715");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.00610614, 0.00619048, 0.0063468, 0.0065609, 0.00672731", \
+                        "0.00561729, 0.00566669, 0.00577307, 0.00595314, 0.00615037", \
+                        "0.00598484, 0.00598951, 0.00602545, 0.00612903, 0.00630069", \
+                        "0.00889815, 0.00885852, 0.00881949, 0.00882109, 0.00890957", \
+                        "0.0180835, 0.0179816, 0.0178514, 0.0177161, 0.0176511");
+                }
+                fall_power ("energy_5x5") {
+                    index_1 ("0.0416072, 0.1165, 0.332858, 0.832146, 1.99715");
+                    index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
+                    values ("0.0207628, 0.0208409, 0.0209991, 0.0212082, 0.0213596", \
+                        "0.0205995, 0.0206593, 0.0207892, 0.0209876, 0.0211652", \
+                        "0.0215702, 0.0215748, 0.0216402, 0.021794, 0.0219891", \
+                        "0.025031, 0.0249492, 0.0249173, 0.0249891, 0.0251498", \
+                        "0.0344105, 0.0342065, 0.0340078, 0.0339349, 0.034007");
+                }
+            }
+            timing () {
+                related_pin : "S";
+                timing_sense : negative_unate;
                 timing_type : combinational;
                 cell_rise ("delay_5x5") {
                     index_1 ("0.0416072, 0.1165, 0.332858, 0.832146, 1.99715");
@@ -422,8 +486,8 @@ library ("fr272__tt_025C_1v80") {
                     values ("0.170361, 0.179221, 0.195934, 0.227953, 0.290841", \
                         "0.188779, 0.197642, 0.214364, 0.246404, 0.309296", \
                         "0.215664, 0.224435, 0.241053, 0.273054, 0.336328", \
-                        "0.288167, 0.299818, 0.321098, 0.359023, 0.42755", \
-                        "0.415955, 0.430105, 0.456237, 0.502812, 0.580433");
+                        "0.245747, 0.254473, 0.27099, 0.302854, 0.365775", \
+                        "0.272267, 0.281076, 0.297733, 0.329855, 0.393257");
                 }
                 fall_transition ("delay_5x5") {
                     index_1 ("0.0416072, 0.1165, 0.332858, 0.832146, 1.99715");
@@ -431,13 +495,14 @@ library ("fr272__tt_025C_1v80") {
                     values ("0.027516, 0.0338085, 0.0466091, 0.074566, 0.140403", \
                         "0.0275044, 0.0338155, 0.0465931, 0.0745436, 0.140393", \
                         "0.0268288, 0.03322, 0.0461878, 0.0745842, 0.141053", \
-                        "0.0424328, 0.0495465, 0.0627631, 0.0893088, 0.15163", \
-                        "0.0573941, 0.0659252, 0.0819244, 0.110886, 0.169243");
+                        "0.0266904, 0.0330631, 0.0459839, 0.0742433, 0.140505", \
+                        "0.0275336, 0.033875, 0.046762, 0.0750141, 0.141449");
                 }
             }
             internal_power () {
                 related_pin : "S";
                 related_pg_pin : "VPWR";
+                when : "A0&!A1";
                 rise_power ("energy_5x5") {
                     index_1 ("0.0416072, 0.1165, 0.332858, 0.832146, 1.99715");
                     index_2 ("0.0005, 0.0013, 0.0032, 0.008, 0.02");
@@ -453,8 +518,8 @@ library ("fr272__tt_025C_1v80") {
                     values ("0.0127059, 0.0127444, 0.0128512, 0.0130263, 0.0131904", \
                         "0.0121589, 0.0121978, 0.012308, 0.0124903, 0.0126552", \
                         "0.0120589, 0.012107, 0.0122252, 0.0124092, 0.0125704", \
-                        "0.025031, 0.0249492, 0.0249173, 0.0249891, 0.0251498", \
-                        "0.0344105, 0.0342065, 0.0340078, 0.0339349, 0.034007");
+                        "0.0133942, 0.0134412, 0.0135535, 0.0137324, 0.0138974", \
+                        "0.0182454, 0.0182761, 0.0183662, 0.0185298, 0.018706");
                 }
             }
         }

@@ -5,6 +5,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 
 source [file join $root tests common.tcl]
 source [file join $root char characterise.tcl]
+source [file join $root char liberty.tcl]
 
 set cases [file join $root tests cases char]
 set work [scratch]
@@ -65,21 +66,68 @@ test char-rc-charge {charging C to V draws C V^2 from the supply and a charge of
 } -match near -result {0 10e-15}
 
 # SIDE STATES
-test char-slowest-second {the slower second entry wins with its slew and energy} -body {
-    char::slowest {{{B 0} 20e-12 15e-12 3e-15} {{B 1} 31e-12 22e-12 5e-15}}
-} -result {{B 1} 31e-12 22e-12 5e-15}
+# numbers to four digits, in nested lists
+proc digits {value} {
+    if {[string is double -strict $value]} {
+        return [format %.4g $value]
+    }
+    if {[llength $value] < 2 && $value eq [lindex $value 0]} {
+        return $value
+    }
+    lmap item $value {digits $item}
+}
 
-test char-slowest-first {the slower first entry wins with its slew and energy} -body {
-    char::slowest {{{B 1} 31e-12 22e-12 5e-15} {{B 0} 20e-12 15e-12 3e-15}}
-} -result {{B 1} 31e-12 22e-12 5e-15}
+test char-worst-second {the slower second entry gives its delay and energy, and the larger slew} -body {
+    digits [char::worst {{{B 0} 20e-12 15e-12 3e-15} {{B 1} 31e-12 22e-12 5e-15}}]
+} -result {{B 1} 3.1e-11 2.2e-11 5e-15}
 
-test char-slowest-equal {of two equal delays the first entry is kept} -body {
-    char::slowest {{{B 0} 25e-12 15e-12 3e-15} {{B 1} 25e-12 22e-12 5e-15}}
-} -result {{B 0} 25e-12 15e-12 3e-15}
+test char-worst-first {the slower first entry gives its delay and energy, and the larger slew} -body {
+    digits [char::worst {{{B 1} 31e-12 22e-12 5e-15} {{B 0} 20e-12 15e-12 3e-15}}]
+} -result {{B 1} 3.1e-11 2.2e-11 5e-15}
 
-test char-slowest-empty {no side state fails} -body {
-    failure {char::slowest {}}
+test char-worst-slew-of-faster-second {the faster second entry's larger slew is kept with the slower delay} -body {
+    digits [char::worst {{{B 0} 31e-12 15e-12 5e-15} {{B 1} 20e-12 22e-12 3e-15}}]
+} -result {{B 0} 3.1e-11 2.2e-11 5e-15}
+
+test char-worst-slew-of-faster-first {the faster first entry's larger slew is kept with the slower delay} -body {
+    digits [char::worst {{{B 1} 20e-12 22e-12 3e-15} {{B 0} 31e-12 15e-12 5e-15}}]
+} -result {{B 0} 3.1e-11 2.2e-11 5e-15}
+
+test char-worst-equal {of two equal delays the first entry's energy is kept} -body {
+    digits [char::worst {{{B 0} 25e-12 15e-12 3e-15} {{B 1} 25e-12 22e-12 5e-15}}]
+} -result {{B 0} 2.5e-11 2.2e-11 3e-15}
+
+test char-worst-empty {no side state fails} -body {
+    failure {char::worst {}}
 } -result {char: no side state to choose from}
+
+# Two side states of one sense and one of the other, at one slew and two loads.  Each edge
+# holds {delay slew energy} rows; the second state is slower into the first load and the
+# first into the second, and the first has the larger slews.
+proc edges {rise_rows fall_rows} {
+    dict create rise [dict create input_edge rise slew 10e-12 capacitance 1e-15 rows $rise_rows] \
+        fall [dict create input_edge fall slew 10e-12 capacitance 1e-15 rows $fall_rows]
+}
+set measured [dict create {A X 0} [list \
+    [list {B 0 C 0} [edges {{20e-12 40e-12 1e-15} {60e-12 90e-12 2e-15}} {{10e-12 30e-12 1e-15} {30e-12 70e-12 2e-15}}]] \
+    [list {B 1 C 1} [edges {{25e-12 20e-12 3e-15} {50e-12 80e-12 4e-15}} {{15e-12 25e-12 3e-15} {20e-12 60e-12 4e-15}}]] \
+    [list {B 0 C 1} [edges {{90e-12 95e-12 9e-15} {99e-12 99e-12 9e-15}} {{90e-12 95e-12 9e-15} {99e-12 99e-12 9e-15}}]]]]
+
+test char-group-tables {a group keeps the slowest delay with its energy and the largest slew of its own states} -body {
+    lassign [char::group_tables $measured A X {{B 0 C 0} {B 1 C 1}} 1 {1e-15 2e-15} fr272__cell] slews tables
+    digits [list $slews {*}[lmap table {cell_rise rise_transition rise_power cell_fall fall_transition fall_power} {
+        dict get $tables $table
+    }]]
+} -result {1e-11 {{2.5e-11 6e-11}} {{4e-11 9e-11}} {{3e-15 2e-15}} {{1.5e-11 3e-11}} {{3e-11 7e-11}} {{3e-15 2e-15}}}
+
+test char-group-tables-other-sense {a group of one state reads that state alone} -body {
+    lassign [char::group_tables $measured A X {{B 0 C 1}} 1 {1e-15 2e-15} fr272__cell] slews tables
+    digits [dict get $tables rise_transition]
+} -result {{9.5e-11 9.9e-11}}
+
+test char-group-tables-missing-state {a state of the group that was not simulated fails} -body {
+    failure {char::group_tables $measured A X {{B 0 C 0} {B 1 C 0}} 1 {1e-15 2e-15} fr272__cell}
+} -result {char: fr272__cell: 1 of 2 side states of A to X ran at slew 0}
 
 # CHARACTERISATION
 test char-inv {a short run of inv_1 gives one negative-unate arc slowing with load} -setup {
@@ -362,18 +410,26 @@ test char-delay-negative {an output that passes 50% before its input gives a neg
 # CELL RECORDS
 test char-record-inverter {an inverter has one negative-unate arc without side inputs} -body {
     set arcs [char::arcs [char::read_record $inverter]]
-    list $arcs [char::timing_sense [lindex $arcs 0 2]]
-} -result {{{A Y {{{} negative}}}} negative_unate}
+    list $arcs [char::sense_groups [lindex $arcs 0 2]]
+} -result {{{A Y {{{} negative}}}} {{negative_unate {{}}}}}
 
-test char-record-mux {the select of a 2:1 mux is non-unate over two side states} -body {
+test char-record-mux {the select of a 2:1 mux has a group of each sense, positive first} -body {
     set arcs [char::arcs [char::read_record $cases/mux2_1.char.tcl]]
-    list [lmap arc $arcs {char::timing_sense [lindex $arc 2]}] [lindex $arcs 2]
-} -result {{positive_unate positive_unate non_unate} {S X {{{A0 0 A1 1} positive} {{A0 1 A1 0} negative}}}}
+    list [lmap arc $arcs {char::sense_groups [lindex $arc 2]}] [lindex $arcs 2]
+} -result {{{{positive_unate {{A1 0 S 0} {A1 1 S 0}}}} {{positive_unate {{A0 0 S 1} {A0 1 S 1}}}} {{positive_unate {{A0 0 A1 1}}} {negative_unate {{A0 1 A1 0}}}}} {S X {{{A0 0 A1 1} positive} {{A0 1 A1 0} negative}}}}
 
-test char-record-xor {an XOR is non-unate from both inputs} -body {
+test char-record-xor {an XOR has a group of each sense from both inputs} -body {
     set arcs [char::arcs [char::read_record $cases/xor2_1.char.tcl]]
-    list [lmap arc $arcs {char::timing_sense [lindex $arc 2]}] [lindex $arcs 0]
-} -result {{non_unate non_unate} {A X {{{B 0} positive} {{B 1} negative}}}}
+    list [lmap arc $arcs {char::sense_groups [lindex $arc 2]}] [lindex $arcs 0]
+} -result {{{{positive_unate {{B 0}}} {negative_unate {{B 1}}}} {{positive_unate {{A 0}}} {negative_unate {{A 1}}}}} {A X {{{B 0} positive} {{B 1} negative}}}}
+
+test char-sense-groups-negative-first {a negative state listed first still follows the positive group} -body {
+    char::sense_groups {{{B 1} negative} {{B 0} positive}}
+} -result {{positive_unate {{B 0}}} {negative_unate {{B 1}}}}
+
+test char-sense-groups-unknown {a side state of no known sense fails} -body {
+    failure {char::sense_groups {{{B 0} positive} {{B 1} both}}}
+} -result {char: side state 'B 1' has sense 'both'}
 
 test char-record-unknown-pin {a function reading a pin that is no input fails} -body {
     failure {char::read_record $cases/bad_unknown_pin.char.tcl}
@@ -555,6 +611,73 @@ test char-liberty-output-no-arc {an output whose function reads an input still n
 test char-liberty-no-arc {a library of only a tap cell has no slew limit, fails and writes nothing} -body {
     written no_arc $tap
 } -result {1 {char: no cell of fr272 has an arc at tt_025C_1v80, so nothing sets its slew limit} {}}
+
+# A 2:1 mux whose select has a group of each sense.  Each arc takes the hand-made inverter's
+# tables, and its states as the characteriser gives them.
+set mux_record $cases/mux2_1.char.tcl
+set mux_lef $root/lef/fr272/fr272__mux2_1.lef
+proc mux_result {name arcs} {
+    set result [dict replace [read_file $::cases/inv_1.result.tcl] cell fr272__mux2_1]
+    set template [lindex [dict get $result arcs] 0]
+    set capacitance {rise_capacitance 1.5e-15 fall_capacitance 2.5e-15}
+    dict set result pins [dict create A0 $capacitance A1 $capacitance S $capacitance]
+    dict set result arcs [lmap arc $arcs {
+        lassign $arc input sense states
+        dict replace $template input $input output X sense $sense states $states
+    }]
+    write_file $::work/$name.tcl $result
+    written $name fr272__mux2_1:$::mux_record:$::mux_lef:$::work/$name.tcl
+}
+set mux_arcs {
+    {A0 positive_unate {{A1 0 S 0} {A1 1 S 0}}}
+    {A1 positive_unate {{A0 0 S 1} {A0 1 S 1}}}
+    {S positive_unate {{A0 0 A1 1}}}
+    {S negative_unate {{A0 1 A1 0}}}
+}
+
+# the related pin, sense and when of each timing and internal_power group, in order
+proc groups {text} {
+    lmap {- kind body} [regexp -all -inline {(timing|internal_power) \(\) \{\s*([^\{]*)} $text] {
+        regexp {related_pin : "(\w+)"} $body -> pin
+        set sense [expr {[regexp {timing_sense : (\w+);} $body -> sense] ? $sense : "-"}]
+        set when [expr {[regexp {when : "([^"]*)"} $body -> when] ? $when : "-"}]
+        list $kind $pin $sense $when
+    }
+}
+
+test char-liberty-mux {a select with a group of each sense gets two timing groups and energy under each state} -body {
+    set run [mux_result mux $mux_arcs]
+    list $run [groups [read_file $work/mux.lib]]
+} -result {{0 {} mux.lib} {{timing A0 positive_unate -} {internal_power A0 - -} {timing A1 positive_unate -} {internal_power A1 - -} {timing S positive_unate -} {internal_power S - !A0&A1} {timing S negative_unate -} {internal_power S - A0&!A1}}}
+
+test char-liberty-mux-negative-first {a negative group written first keeps its own when} -body {
+    set run [mux_result mux_negative [lreverse $mux_arcs]]
+    list $run [lrange [groups [read_file $work/mux_negative.lib]] 0 3]
+} -result {{0 {} mux_negative.lib} {{timing S negative_unate -} {internal_power S - A0&!A1} {timing S positive_unate -} {internal_power S - !A0&A1}}}
+
+test char-liberty-when-states {a group of several states is the union of their conditions} -body {
+    char::group_when fr272__mux2_1 {input A0 output X states {{A1 0 S 0} {A1 1 S 0}}}
+} -result {(!A1&!S) | (A1&!S)}
+
+test char-liberty-mux-two-positive {two groups of one sense fail and write nothing} -body {
+    mux_result two_positive [lreplace $mux_arcs 3 3 {S positive_unate {{A0 1 A1 0}}}]
+} -result {1 {char: fr272__mux2_1 has two positive_unate arcs from S to X} {}}
+
+test char-liberty-mux-non-unate {a non_unate group fails and writes nothing} -body {
+    mux_result non_unate [lreplace $mux_arcs 2 3 {S non_unate {{A0 0 A1 1} {A0 1 A1 0}}}]
+} -result {1 {char: fr272__mux2_1 arc S to X has sense 'non_unate'} {}}
+
+test char-liberty-mux-no-states {a split group without its states fails and writes nothing} -body {
+    mux_result no_states [lreplace $mux_arcs 3 3 {S negative_unate {}}]
+} -result {1 {char: fr272__mux2_1 arc S to X gives no side states} {}}
+
+test char-liberty-mux-empty-state {a split group whose state names no pin fails and writes nothing} -body {
+    mux_result empty_state [lreplace $mux_arcs 3 3 {S negative_unate {{}}}]
+} -result {1 {char: fr272__mux2_1 arc S to X has side state '', which names no pin} {}}
+
+test char-liberty-mux-garbled-state {a split group whose state is no dict fails and writes nothing} -body {
+    mux_result garbled_state [lreplace $mux_arcs 3 3 {S negative_unate {{A0 1 A1}}}]
+} -result {1 {char: fr272__mux2_1 arc S to X has side state 'A0 1 A1', which names no pin} {}}
 
 # the committed files, each at the largest index_1 of its tables
 test char-liberty-committed-limits {every committed Liberty file limits slews at its largest table slew} -body {

@@ -130,6 +130,57 @@ test verilog-slew-limits {the slew limits that the Liberty writer adds are read 
     file delete -force $folder
 } -result {2 {0 {}} {{(A => Y) = (0.133:0.133:0.333, 0.233:0.233:0.433);}}}
 
+# TWO SENSES
+# The NAND's second group is turned into a positive group from A, as a mux select has, with
+# its typical fall lowered under the first group's, so each edge keeps the slower group.
+proc two_groups {name sense} {
+    foreach file {typical slow} {
+        set text [contents [case $file.lib]]
+        regsub "related_pin : \"B\";\n( +)timing_sense : negative_unate;" $text \
+            "related_pin : \"A\";\n\\1timing_sense : $sense;" text
+        set text [string map {"1.231, 1.232, 1.233" "1.031, 1.032, 1.033"} $text]
+        set file [open $::folder/$name.$file.lib w]
+        puts -nonewline $file $text
+        close $file
+    }
+    run [info nameofexecutable] $::root/char/verilog.tcl [case fr272__nand2_1.v] \
+        $::folder/$name.typical.lib $::folder/$name.slow.lib $::folder/$name.v
+}
+
+test verilog-two-senses {a pin with a group of each sense gets one path with the slower group of each edge} -setup {
+    set folder [scratch]
+} -body {
+    list [two_groups senses positive_unate] [specify $folder/senses.v]
+} -cleanup {
+    file delete -force $folder
+} -result {{0 {}} {{(A => Y) = (1.533:1.533:2.533, 1.133:1.133:2.233);}}}
+
+test verilog-two-same-sense {two groups of one sense from a pin fail and write nothing} -setup {
+    set folder [scratch]
+} -body {
+    lassign [two_groups same negative_unate] status errors
+    list $status [string match "verilog: *fr272__nand2_1 arc A to Y appears more than once as negative_unate*" \
+        $errors] [file exists $folder/same.v]
+} -cleanup {
+    file delete -force $folder
+} -result {1 1 0}
+
+test verilog-no-sense {a timing group with no timing_sense fails and writes nothing} -setup {
+    set folder [scratch]
+    set text [contents [case typical.lib]]
+    regsub {timing_sense : negative_unate;} $text {} text
+    set file [open $folder/no_sense.lib w]
+    puts -nonewline $file $text
+    close $file
+} -body {
+    lassign [run [info nameofexecutable] $root/char/verilog.tcl [case fr272__inv_1.v] \
+        $folder/no_sense.lib [case slow.lib] $folder/out.v] status errors
+    list $status [string match "verilog: *fr272__inv_1 arc A to Y has 0 timing_sense attributes, not one*" \
+        $errors] [file exists $folder/out.v]
+} -cleanup {
+    file delete -force $folder
+} -result {1 1 0}
+
 # FAILURES
 test verilog-missing-source {a missing model fails and writes nothing} -setup {
     set folder [scratch]

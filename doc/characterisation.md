@@ -7,17 +7,17 @@ Our characteriser (char/) is judged by `signoff`'s reference check. signoff/kit_
 | cell | tt_025C_1v80 (%) | ss_100C_1v60 (%) |
 |---|---:|---:|
 | sky130_fd_sc_hd__inv_1 | 8.97 | 17.8, left out |
-| sky130_fd_sc_hd__mux2_1 | 7.38 | 10.4, left out |
-| sky130_fd_sc_hd__maj3_1 | 5.08 | 10.2, left out |
-| sky130_fd_sc_hd__fa_1 | 7.96 | 8.07 |
-| the corner, as judged | 6.91 | 8.07 |
-| the corner, with all four cells | 6.91 | 9.50 |
+| sky130_fd_sc_hd__mux2_1 | 9.26 | 5.50 |
+| sky130_fd_sc_hd__maj3_1 | 6.75 | 8.37 |
+| sky130_fd_sc_hd__fa_1 | 9.18 | 6.95 |
+| the corner, as judged | 8.72 | 7.23 |
+| the corner, with all four cells | 8.72 | 7.54 |
 
-Each figure is the median that check reference of `signoff run signoff/kit_reference.toml --only reference -v` prints. A cell's own median comes from a run on Liberty files that hold that cell alone, each written from the results of `make kit-reference` by `tclsh char/liberty.tcl kit_reference CORNER lib/kit_reference__CORNER.lib sky130_fd_sc_hd__CELL:kit/CELL.char.tcl:LEF:build/char/kit_reference/CORNER/CELL/result.tcl`, with the kit's LEF. The corner figures come from runs on the files that `make kit-reference` writes, with and without the cells left out.
+Each figure is the median that check reference of `signoff run signoff/kit_reference.toml --only reference -v` prints. A cell's own median comes from a run on Liberty files that hold that cell alone, each written from the results of `make kit-reference` by `tclsh char/liberty.tcl kit_reference CORNER lib/kit_reference__CORNER.lib sky130_fd_sc_hd__CELL:kit/CELL.char.tcl:LEF:build/char/kit_reference/CORNER/CELL/result.tcl`, with the kit's LEF. The corner figures come from runs on the files that `make kit-reference` writes, and on a file at ss_100C_1v60 that also holds inv_1. inv_1 at ss_100C_1v60, which the Makefile leaves out, was characterised by `tclsh char/run.tcl` with the arguments that the Makefile gives the other cells. The slew tables that these medians compare hold, in each timing group, the largest slew of the side states that the group covers (README, section Characterisation).
 
 ## What the figures show
 
-Check arcs of `signoff run signoff/kit_reference.toml` holds every delay and slew table of the configuration within 5% of signoff's own ngspice runs on the same netlists, and a first run with all four cells at both corners found the same for the three cells left out at ss_100C_1v60. So our tables follow the installed models and signoff's extraction, and the differences lie between those and the kit's tables. Their cause is not established. In signoff's models/reference.CORNER.csv of the same runs, our inv_1 rises 18 to 46% slower than the kit's table at tt_025C_1v80, while its falls are 0 to 29% faster with a median of 4%. At ss_100C_1v60 its falls run 15 to 46% faster than the kit's and its rises 11 to 45% slower. The falling delays of mux2_1 there are 8 to 19% faster than the kit's.
+Check arcs of `signoff run signoff/kit_reference.toml` holds every delay and slew table of the configuration within 5% of signoff's own ngspice runs on the same netlists, and a run with all four cells at both corners found the same for inv_1, which is left out at ss_100C_1v60. So our tables follow the installed models and signoff's extraction, and the differences lie between those and the kit's tables. Their cause is not established. In signoff's models/reference.CORNER.csv of the same runs, our inv_1 rises 18 to 46% slower than the kit's table at tt_025C_1v80, while its falls are 0 to 29% faster with a median of 4%. At ss_100C_1v60 its falls run 15 to 46% faster than the kit's and its rises 11 to 45% slower.
 
 ## Simulator settings
 
