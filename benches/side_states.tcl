@@ -231,7 +231,7 @@ proc side_states::cases {library cell_name} {
 }
 
 # FIGURES
-# Measured over the specification's bound, 5% or 2 ps above the table, whichever is larger,
+# Measured over its bound, 5% or 2 ps above the table, whichever is larger,
 # all in ns.  At 0.4 V a slow input can give a negative delay, so where either delay is not
 # positive both are taken from the start of the input ramp (offset, half the ramp) instead.
 proc side_states::ratio {measured table {offset 0}} {

@@ -13,7 +13,7 @@ On a fresh machine with the tools below, two commands are needed:
 - `make` runs the main job. It builds every cell view from source into build/, extracts the cells, characterises them, and places and routes the ripple adder of each library.
 - `make test` runs the tests. It runs the unit tests, then `make central`, the two routed blocks and the rest of `make`, then the implant check of the dense cells and the hvtp check of the routed tall block, then the four `signoff run` calls of the libraries and the one of the kit reference.
 
-The characterisation of the kit's full adder for the kit reference takes most of the time, about 23 minutes of `make` on 8 cores in the last measured run (doc/ci_budget.md).
+The characterisation of the kit's full adder for the kit reference takes most of the time, about 9 minutes of `make` on 8 cores in the last measured run (doc/ci_budget.md).
 
 `bash .ci/run` installs what CI needs and then runs `make test`. `make dense` retargets the cells and builds everything that sign-off reads of the dense library, and prints each cell's retarget time. `make char` writes the Liberty files (build/lib/) and the timed Verilog (build/verilog/). After a layout change, `make views` copies the rebuilt LEF of both libraries and the dense scripts over the committed files, and then the Liberty and timed Verilog made from them. `make area` writes doc/area.md from the committed LEF, with the area of the kit cell of the same name beside each of ours. doc/ci_budget.md keeps the stage times of a measured CI run on 8 and on 2 cores.
 
