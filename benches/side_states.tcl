@@ -51,23 +51,6 @@ proc side_states::check_thresholds {library} {
     }
 }
 
-proc side_states::cell {library name} {
-    set path $char::verilog::path
-    set found {}
-    foreach group [char::verilog::members $library group cell] {
-        if {[lindex $group 2] eq [list $name]} {
-            lappend found $group
-        }
-    }
-    if {[llength $found] == 0} {
-        error "$path: no cell $name"
-    }
-    if {[llength $found] > 1} {
-        error "$path: more than one cell $name"
-    }
-    lindex $found 0
-}
-
 # the pin groups of a cell with that direction, as {NAME GROUP}
 proc side_states::pins {cell direction} {
     set path $char::verilog::path
@@ -204,7 +187,7 @@ proc side_states::point {timing where} {
 # entries of its covering group at the point.
 proc side_states::cases {library cell_name} {
     check_thresholds $library
-    set cell [cell $library $cell_name]
+    set cell [char::verilog::cell $library $cell_name]
     set inputs [dict keys [pins $cell input]]
     set cases {}
     foreach {output group} [pins $cell output] {
@@ -488,25 +471,8 @@ proc side_states::ports {netlist cell {depth 0}} {
 
 # SIMULATION
 proc side_states::simulate {folder deck} {
-    file mkdir $folder
-    set file [open [file join $folder .spiceinit] w]
-    puts $file "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\nset norefvalue"
-    close $file
-    set file [open [file join $folder side_states.sp] w]
-    puts -nonewline $file $deck
-    close $file
-
-    set here [pwd]
-    cd $folder
-    try {
-        set status [catch {exec ngspice -b side_states.sp > side_states.log 2>@1} message]
-    } finally {
-        cd $here
-    }
+    char::simulate $folder $deck side_states
     set log [file join $folder side_states.log]
-    if {$status} {
-        error "ngspice failed in $folder: [string range $message 0 200]"
-    }
     check_log $log
     return $log
 }

@@ -306,7 +306,7 @@ the supply from its rail at 0.4 V}
 
 test side_states-ngspice-failure {an ngspice run that stops fails} -body {
     failure {side_states::simulate $work/broken "* broken\n.include \"$work/none.spice\"\n.end\n"}
-} -result {ngspice failed in broken: child process exited abnormally}
+} -result {char: ngspice failed in broken: child process exited abnormally}
 
 # COMMAND
 proc bench {args} {
