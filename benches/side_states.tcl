@@ -143,29 +143,8 @@ proc side_states::point {timing where} {
     set path $char::verilog::path
     set result {}
     foreach name {cell_rise rise_transition cell_fall fall_transition} {
-        set table [char::verilog::single $timing group $name $where]
         set place "$name of $where"
-        set axes {}
-        foreach index {index_1 index_2} {
-            set arguments [char::verilog::members $table complex $index]
-            if {[llength $arguments] != 1 || [llength [lindex $arguments 0 2]] != 1} {
-                error "$path: $place gives no $index of its own as one quoted list"
-            }
-            lappend axes [char::verilog::numbers [lindex $arguments 0 2 0] "$index of $place"]
-        }
-        lassign $axes rows columns
-        set values [lmap row [char::verilog::single $table complex values $place] {
-            char::verilog::numbers $row "values of $place"
-        }]
-        if {[llength $values] != [llength $rows]} {
-            error "$path: values of $place has [llength $values] rows for [llength $rows] index_1 entries"
-        }
-        foreach row $values {
-            if {[llength $row] != [llength $columns]} {
-                error "$path: values of $place has a row of [llength $row] for [llength $columns]\
-                    index_2 entries"
-            }
-        }
+        lassign [char::verilog::grid $timing $name $where] rows columns values
 
         set row [lsearch -exact -real $rows [tcl::mathfunc::max {*}$rows]]
         set column [lsearch -exact -real $columns [tcl::mathfunc::min {*}$columns]]
@@ -451,14 +430,10 @@ proc side_states::ports {netlist cell {depth 0}} {
     if {$depth > 4} {
         error "$netlist nests its includes more than four deep"
     }
-    set text [regsub -all {\n\+} [char::read_text $netlist netlist] " "]
-    foreach line [split $text \n] {
-        set fields [regexp -all -inline {\S+} $line]
-        if {[string tolower [lindex $fields 0]] eq ".subckt" && [lindex $fields 1] eq $cell} {
-            return [lrange $fields 2 end]
-        }
+    if {![catch {char::subckt_ports $netlist $cell} found]} {
+        return $found
     }
-    foreach line [split $text \n] {
+    foreach line [split [char::read_text $netlist netlist] \n] {
         if {[regexp -nocase {^\s*\.include\s+"?([^"]+?)"?\s*$} $line -> included]} {
             set included [file join [file dirname $netlist] $included]
             if {![catch {ports $included $cell [expr {$depth + 1}]} found]} {

@@ -181,7 +181,8 @@ proc char::verilog::numbers {text where} {
 }
 
 # LIBERTY ARCS
-proc char::verilog::centre {timing name where} {
+# the index_1, index_2 and rows of values of one table of a timing group
+proc char::verilog::grid {timing name where} {
     variable path
     set table [single $timing group $name $where]
     set where "$name of $where"
@@ -206,10 +207,16 @@ proc char::verilog::centre {timing name where} {
             error "$path: values of $where has a row of [llength $row] for [llength $columns] index_2 entries"
         }
     }
+    list $rows $columns $values
+}
+
+proc char::verilog::centre {timing name where} {
+    variable path
+    lassign [grid $timing $name $where] rows columns values
 
     # a 5 x 5 grid has one centre entry; an even axis has none
     if {[llength $rows] != 5 || [llength $columns] != 5} {
-        error "$path: $where is [llength $rows] x [llength $columns], not 5 x 5"
+        error "$path: $name of $where is [llength $rows] x [llength $columns], not 5 x 5"
     }
     lindex $values 2 2
 }
