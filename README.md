@@ -99,6 +99,8 @@ fashrink::retarget writes the dense script and the report, which gives the folds
 
 ## Characterisation
 
+The 0.4 V libraries are characterised at tt 25 °C and ss −40 °C (tt_025C_0v40 and ss_n40C_0v40) and are not for use above 25 °C, where device mismatch can leave an output on the wrong side of the next gate's threshold. The 1.8 V pair is characterised at tt 25 °C 1.8 V and ss 100 °C 1.6 V (tt_025C_1v80 and ss_100C_1v60).
+
 char/run.tcl simulates one cell at one corner in its own folder under build/char/, on the netlist that `signoff extract` writes. Two ngspice runs hold all points. The first (leak.sp) holds one copy of the cell and an operating point in every input state. The second (char.sp) holds a first transient that estimates the delay, and then one transient per side state and input slew. It holds one copy of the cell per output load, so one transient fills a row of the table. The loads are 0.5, 1.3, 3.2, 8 and 20 fF. The input slews are 0.25, 0.7, 2, 5 and 12 times the estimate, so the tables follow each corner's speed. Delay runs from 50% to 50%, and slew is the 20 to 80% time of a straight ramp. An input that moves an output in both senses, such as the select of mux2_1, gets one timing group of each sense, as in the kit's Liberty. At each point the delay tables of a group hold the slowest delay of the side states that it covers, its transition tables the largest slew of any of them, and its internal power the energy of the state with the slowest delay. Where an input has two groups, each internal power group carries its side states as its `when` condition. Pin capacitance is the input's charge over its swing, and internal energy is what VPWR and VPB give during an edge, less the static power and, on a rising output, the load's CV². benches/side_states.tcl checks the groups. In every configuration it runs each side state of mux2_1 in ngspice at the largest slew and the smallest load of its group's tables, and two [[spec]] rows hold every delay and output slew within 5% or 2 ps of that group's table, or under it.
 
 Leakage is taken from an operating point in each input state. At ss −40 °C 0.4 V the stack nodes of mux2_1 that sit between two off transistors carry currents near 1e-19 A, and ngspice's Newton iteration needs more than 100,000 steps to converge them in one state, far past its default limit of 100. It then falls back on a short transient, which leaves the output mid-rail (0.17 V and 44 pA of supply current where the converged point gives 13 uV and 0.38 fA). The leakage run therefore allows 1,000,000 iterations (itl1), and with one copy each state converges within it. Five copies need far more, so the transients may still take their starting point from the fallback. At the 0.4 V corners each transient therefore holds its start state for 60 estimated delays before the first edge. Every transient checks that each output sits within 2% of its rail before that edge, and the transient run's log may show the fallback only where each transient op it started also finished. The leakage run's log may not show it at all. The decks and every sign-off configuration set gmin to 1e-21 S, because at the earlier 1e-15 S the conductance across the junctions, not the devices, gave most of the leakage at ss −40 °C 0.4 V. The absolute current tolerance is 1e-16 A at the 0.4 V corners and ngspice's default of 1e-12 A at the 1.8 V pair, where a tighter one stops the first time point of a cell with side inputs. Where a state's leakage lies under the resolution of ngspice's supply currents (it rounds them to about 1e-18 A, which at 0.4 V is about 4e-19 W), the figure is rounding and not the devices' own. signoff/pending lists the one such state today, inv_1 with its input low at ss −40 °C 0.4 V, in both libraries.
