@@ -92,24 +92,14 @@ proc side_states::timings {pin_group where} {
 }
 
 # SIDE STATES
-# Every side state in which input moves the function, as {SIDE SENSE}, with the sense
-# positive where the output follows the input.
+# the characteriser's side states of input, once the function reads only inputs
 proc side_states::states {function inputs input} {
     foreach pin [char::function_pins $function] {
         if {$pin ni $inputs} {
             error "function '$function' reads $pin, which is no input of the cell"
         }
     }
-    set others [lsearch -all -inline -exact -not $inputs $input]
-    set found {}
-    foreach side [char::states $others] {
-        set low [char::evaluate $function [dict replace $side $input 0]]
-        set high [char::evaluate $function [dict replace $side $input 1]]
-        if {$low != $high} {
-            lappend found [list $side [expr {$high ? "positive" : "negative"}]]
-        }
-    }
-    return $found
+    char::side_states $function $inputs $input
 }
 
 # the one timing group from input whose sense covers a side state of that sense

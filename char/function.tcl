@@ -141,23 +141,29 @@ proc char::when {state} {
 }
 
 # ARCS
-# For each output and input, the side states where the input moves the output, each
-# with its sense: positive when the output follows the input.
+# Every side state in which input moves the function, as {SIDE SENSE}, with the sense
+# positive where the output follows the input.
+proc char::side_states {function inputs input} {
+    set others [lsearch -all -inline -exact -not $inputs $input]
+    set sides {}
+    foreach side [states $others] {
+        set low [evaluate $function [dict replace $side $input 0]]
+        set high [evaluate $function [dict replace $side $input 1]]
+        if {$low != $high} {
+            lappend sides [list $side [expr {$high ? "positive" : "negative"}]]
+        }
+    }
+    return $sides
+}
+
+# For each output and input, the side states where the input moves the output
 proc char::arcs {record} {
     set arcs {}
     set inputs [dict get $record inputs]
     foreach output [dict get $record outputs] {
         set function [dict get $record functions $output]
         foreach input $inputs {
-            set others [lsearch -all -inline -exact -not $inputs $input]
-            set sides {}
-            foreach side [states $others] {
-                set low [evaluate $function [dict replace $side $input 0]]
-                set high [evaluate $function [dict replace $side $input 1]]
-                if {$low != $high} {
-                    lappend sides [list $side [expr {$high ? "positive" : "negative"}]]
-                }
-            }
+            set sides [side_states $function $inputs $input]
             if {[llength $sides] > 0} {
                 lappend arcs [list $input $output $sides]
             }
